@@ -1,0 +1,124 @@
+* sl_path: KEY through sl_driver onto a loaded search line, latch hold while KEYEN is low
+
+.param tedge=30p
+
+* SUPPLY
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* KEY AND KEYEN SOURCES
+vkey keysrc 0 pwl(0 0 200p 0 {200p+tedge} {vdd} 800p {vdd} {800p+tedge} 0
++ 1400p 0 {1400p+tedge} {vdd} 2100p {vdd} {2100p+tedge} 0 2600p 0 {2600p+tedge} {vdd}
++ 3000p {vdd} {3000p+tedge} 0 4100p 0 {4100p+tedge} {vdd})
+rkey keysrc key 1k
+vkeyen keyensrc 0 pwl(0 {vdd} 2000p {vdd} {2000p+tedge} 0 3400p 0 {3400p+tedge} {vdd}
++ 4000p {vdd} {4000p+tedge} 0 4600p 0 {4600p+tedge} {vdd})
+rkeyen keyensrc keyen 1k
+
+* DRIVER
+xdrv key keyen sl slb vdd vss sl_driver
+
+* COLUMN OF EIGHT CELLS
+* Each row's ML is held at VSS as in idle, when the search lines change.
+xc0 vss sl slb vdd vdd vdd vdd vss vdd vss tcam_cell
+xc1 vss sl slb vdd vdd vdd vdd vss vdd vss tcam_cell
+xc2 vss sl slb vdd vdd vdd vdd vss vdd vss tcam_cell
+xc3 vss sl slb vdd vdd vdd vdd vss vdd vss tcam_cell
+xc4 vss sl slb vdd vdd vdd vdd vss vdd vss tcam_cell
+xc5 vss sl slb vdd vdd vdd vdd vss vdd vss tcam_cell
+xc6 vss sl slb vdd vdd vdd vdd vss vdd vss tcam_cell
+xc7 vss sl slb vdd vdd vdd vdd vss vdd vss tcam_cell
+
+* WIRE ESTIMATES
+* 0.15 fF/um over one 4.0 um row pitch per cell
+csl0 sl 0 0.6f
+csl1 sl 0 0.6f
+csl2 sl 0 0.6f
+csl3 sl 0 0.6f
+csl4 sl 0 0.6f
+csl5 sl 0 0.6f
+csl6 sl 0 0.6f
+csl7 sl 0 0.6f
+cslb0 slb 0 0.6f
+cslb1 slb 0 0.6f
+cslb2 slb 0 0.6f
+cslb3 slb 0 0.6f
+cslb4 slb 0 0.6f
+cslb5 slb 0 0.6f
+cslb6 slb 0 0.6f
+cslb7 slb 0 0.6f
+
+* STORED PATTERN
+* Alternate 1, 0, X and invalid so both compare stacks see both data states.
+.ic v(xc0.q0)=0 v(xc0.q0b)={vdd} v(xc0.q1)={vdd} v(xc0.q1b)=0
++ v(xc1.q0)={vdd} v(xc1.q0b)=0 v(xc1.q1)=0 v(xc1.q1b)={vdd}
++ v(xc2.q0)=0 v(xc2.q0b)={vdd} v(xc2.q1)=0 v(xc2.q1b)={vdd}
++ v(xc3.q0)={vdd} v(xc3.q0b)=0 v(xc3.q1)={vdd} v(xc3.q1b)=0
++ v(xc4.q0)=0 v(xc4.q0b)={vdd} v(xc4.q1)={vdd} v(xc4.q1b)=0
++ v(xc5.q0)={vdd} v(xc5.q0b)=0 v(xc5.q1)=0 v(xc5.q1b)={vdd}
++ v(xc6.q0)=0 v(xc6.q0b)={vdd} v(xc6.q1)=0 v(xc6.q1b)={vdd}
++ v(xc7.q0)={vdd} v(xc7.q0b)=0 v(xc7.q1)={vdd} v(xc7.q1b)=0
+
+.control
+set num_threads=1
+save v(vdd) v(key) v(keyen) v(sl) v(slb) i(vdd)
+tran 1p 5.2n 0 2p
+
+let vh = 0.5*v(vdd)[0]
+let vhi = 0.9*v(vdd)[0]
+let vlo = 0.1*v(vdd)[0]
+
+* EDGE TIMES
+* Each crossing is the window start plus the time spent on the far side of
+* the 50% level, so a line that never switches gives a clipped time and no
+* failed measure.
+let key_lo = v(key) lt vh
+let key_hi = v(key) gt vh
+let sl_lo = v(sl) lt vh
+let sl_hi = v(sl) gt vh
+let slb_lo = v(slb) lt vh
+let slb_hi = v(slb) gt vh
+meas tran w_key_r integ key_lo from=150p to=750p
+meas tran w_sl_r integ sl_lo from=150p to=750p
+meas tran w_slb_f integ slb_hi from=150p to=750p
+meas tran w_key_f integ key_hi from=750p to=1350p
+meas tran w_sl_f integ sl_hi from=750p to=1350p
+meas tran w_slb_r integ slb_lo from=750p to=1350p
+
+let sl_rise = 1e12*(w_sl_r - w_key_r)
+let sl_fall = 1e12*(w_sl_f - w_key_f)
+let slb_fall = 1e12*(w_slb_f - w_key_r)
+let slb_rise = 1e12*(w_slb_r - w_key_f)
+let sl_delay = sl_rise
+if sl_fall gt sl_delay
+  let sl_delay = sl_fall
+end
+let slb_delay = slb_rise
+if slb_fall gt slb_delay
+  let slb_delay = slb_fall
+end
+let skew = abs(sl_rise - slb_fall)
+if abs(sl_fall - slb_rise) gt skew
+  let skew = abs(sl_fall - slb_rise)
+end
+
+* HOLD WHILE KEYEN IS LOW
+meas tran h1_sl_min min v(sl) from=2000p to=3400p
+meas tran h1_slb_max max v(slb) from=2000p to=3400p
+meas tran h2_sl_max max v(sl) from=4000p to=4600p
+meas tran h2_slb_min min v(slb) from=4000p to=4600p
+meas tran o1_sl find v(sl) at=3900p
+meas tran o2_sl find v(sl) at=5150p
+let hold_errors = (h1_sl_min lt vhi) + (h1_slb_max gt vlo) + (h2_sl_max gt vlo) + (h2_slb_min lt vhi)
+let hold_errors = hold_errors + (o1_sl gt vlo) + (o2_sl lt vhi)
+
+echo "sl_delay_ps = $&sl_delay"
+echo "slb_delay_ps = $&slb_delay"
+echo "sl_rise_ps = $&sl_rise"
+echo "sl_fall_ps = $&sl_fall"
+echo "slb_rise_ps = $&slb_rise"
+echo "slb_fall_ps = $&slb_fall"
+echo "sl_skew_ps = $&skew"
+echo "hold_errors = $&hold_errors"
+.endc
+.end

@@ -1,0 +1,201 @@
+#!/usr/bin/env python3
+import argparse
+import pathlib
+import sys
+from dataclasses import dataclass, field
+
+WORDS = 8
+BITS = 16
+EDGE_NS = 0.04
+SOURCE_OHMS = 1000
+SETUP_NS = 0.3
+SHORT_HIGH_NS = 0.5
+
+
+class PatternError(ValueError):
+    pass
+
+
+@dataclass
+class Search:
+    key: str
+    clock_ns: float
+    end_ns: float
+    pm: int
+    lm: int
+    expected: list
+    mode: str = ""
+
+
+@dataclass
+class Schedule:
+    stop_ns: float
+    searches: list = field(default_factory=list)
+    presets: dict = field(default_factory=dict)
+    waves: dict = field(default_factory=dict)
+
+
+def word_matches(content, key):
+    """Ternary compare: content and key are MSB-first strings."""
+    if "I" in content:
+        return False
+    return all(c == "X" or c == k for c, k in zip(content, key))
+
+
+def bits_lsb_first(text):
+    return [text[BITS - 1 - i] for i in range(BITS)]
+
+
+def check_word(text, line_number, allowed):
+    if len(text) != BITS or any(c not in allowed for c in text):
+        raise PatternError(f"line {line_number}: '{text}' is not {BITS} of {allowed}")
+
+
+class Wave:
+    """Piecewise-linear logic input with finite edges."""
+
+    def __init__(self, level=0):
+        self.points = [(0.0, level)]
+
+    def set(self, time_ns, level):
+        last_time, last_level = self.points[-1]
+        if time_ns < last_time:
+            raise PatternError(f"event at {time_ns} ns comes before {last_time} ns")
+        if level != last_level:
+            self.points.append((time_ns, last_level))
+            self.points.append((time_ns + EDGE_NS, level))
+
+    def pwl(self):
+        return " ".join(f"{t:.3f}n {{vlogic*{v}}}" for t, v in self.points)
+
+
+def parse(path):
+    text = pathlib.Path(path).read_text()
+    settings = {"period": 2.5, "write_slot": 1.5, "start": 1.0, "tail": 1.0}
+    steps = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#", 1)[0].split()
+        if not line:
+            continue
+        word = line[0]
+        if word in settings and len(line) == 2:
+            settings[word] = float(line[1])
+        elif word == "codes" and len(line) == 3 and all(v in "0123" and len(v) == 1 for v in line[1:]):
+            steps.append(("codes", int(line[1]), int(line[2])))
+        elif word in ("write", "preset") and len(line) == 3 and line[1] in [str(w) for w in range(WORDS)]:
+            check_word(line[2], number, "01XI")
+            steps.append((word, int(line[1]), line[2]))
+        elif word == "search" and len(line) in (2, 3):
+            check_word(line[1], number, "01")
+            mode = line[2] if len(line) == 3 else ""
+            if mode not in ("", "short", "early"):
+                raise PatternError(f"line {number}: unknown search mode '{mode}'")
+            steps.append(("search", line[1], mode))
+        else:
+            raise PatternError(f"line {number}: cannot read '{raw.strip()}'")
+    if not any(s[0] == "search" for s in steps):
+        raise PatternError(f"{path}: no search")
+    return settings, steps
+
+
+def schedule(path):
+    settings, steps = parse(path)
+    names = (["clk", "we"] + [f"key{i}" for i in range(BITS)] + ["pm0", "pm1", "lm0", "lm1"]
+             + [f"wl{w}" for w in range(WORDS)] + [f"wd{i}" for i in range(BITS)]
+             + [f"wm{i}" for i in range(BITS)])
+    waves = {name: Wave() for name in names}
+    contents = {}
+    result = Schedule(stop_ns=0.0, waves=waves)
+    time = settings["start"]
+    pm = lm = 0
+
+    for step in steps:
+        kind = step[0]
+        if kind == "codes":
+            pm, lm = step[1], step[2]
+            for bit in range(2):
+                waves[f"pm{bit}"].set(time, (pm >> bit) & 1)
+                waves[f"lm{bit}"].set(time, (lm >> bit) & 1)
+        elif kind == "preset":
+            contents[step[1]] = step[2]
+            result.presets[step[1]] = step[2]
+        elif kind == "write":
+            word, content = step[1], step[2]
+            contents[word] = content
+            for bit, char in enumerate(bits_lsb_first(content)):
+                data = 1 if char in "1I" else 0
+                mask = 1 if char in "01" else 0
+                waves[f"wd{bit}"].set(time, data)
+                waves[f"wm{bit}"].set(time, mask)
+            waves[f"wl{word}"].set(time, 1)
+            waves["we"].set(time + 0.2, 1)
+            waves["we"].set(time + settings["write_slot"] - 0.3, 0)
+            waves[f"wl{word}"].set(time + settings["write_slot"] - 0.1, 0)
+            time += settings["write_slot"]
+        else:
+            key, mode = step[1], step[2]
+            missing = [w for w in range(WORDS) if w not in contents]
+            if missing:
+                raise PatternError(f"search {key} before words {missing} are set")
+            for bit, char in enumerate(bits_lsb_first(key)):
+                waves[f"key{bit}"].set(time, int(char))
+            clock = time + SETUP_NS
+            high = SHORT_HIGH_NS if mode == "short" else settings["period"] / 2
+            waves["clk"].set(clock, 1)
+            if mode == "early":
+                waves["clk"].set(clock + 0.25, 0)
+                waves["clk"].set(clock + 0.5, 1)
+                waves["clk"].set(clock + 0.75, 0)
+            else:
+                waves["clk"].set(clock + high, 0)
+            if mode == "short":
+                for bit, char in enumerate(bits_lsb_first(key)):
+                    waves[f"key{bit}"].set(clock + high + 0.05, 1 - int(char))
+            expected = [int(word_matches(contents[w], key)) for w in range(WORDS)]
+            time += settings["period"]
+            result.searches.append(Search(key, clock, time + SETUP_NS, pm, lm, expected, mode))
+    result.stop_ns = time + settings["tail"]
+    result.searches[-1].end_ns = result.stop_ns
+    return result
+
+
+def initial_conditions(presets):
+    lines = []
+    for word, content in sorted(presets.items()):
+        for bit, char in enumerate(bits_lsb_first(content)):
+            q0 = 1 if char in "1I" else 0
+            q1 = 1 if char in "0I" else 0
+            cell = f"xdut.xarr.xrow{word}.xc{bit}"
+            lines.append(f".ic v({cell}.q0)={{vlogic*{q0}}} v({cell}.q0b)={{vlogic*{1 - q0}}}"
+                         f" v({cell}.q1)={{vlogic*{q1}}} v({cell}.q1b)={{vlogic*{1 - q1}}}")
+    return lines
+
+
+def render(path):
+    plan = schedule(path)
+    lines = [f"* stimulus for {pathlib.Path(path).name}, written by scripts/stimulus.py"]
+    for name, wave in plan.waves.items():
+        lines.append(f"v{name} {name}_source 0 pwl({wave.pwl()})")
+        lines.append(f"r{name} {name}_source {name} {SOURCE_OHMS}")
+    lines += initial_conditions(plan.presets)
+    lines.append(f".tran 5p {plan.stop_ns:.3f}n")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="ngspice stimulus from a search pattern")
+    parser.add_argument("pattern")
+    parser.add_argument("output")
+    args = parser.parse_args()
+    try:
+        text = render(args.pattern)
+    except (PatternError, OSError) as error:
+        print(f"stimulus: {error}", file=sys.stderr)
+        return 1
+    pathlib.Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+    pathlib.Path(args.output).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,64 @@
+.subckt ml_row SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15 SLB0 SLB1 SLB2
++ SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15 BL0_0 BL0_1 BL0_2 BL0_3
++ BL0_4 BL0_5 BL0_6 BL0_7 BL0_8 BL0_9 BL0_10 BL0_11 BL0_12 BL0_13 BL0_14 BL0_15 BL0B_0 BL0B_1 BL0B_2
++ BL0B_3 BL0B_4 BL0B_5 BL0B_6 BL0B_7 BL0B_8 BL0B_9 BL0B_10 BL0B_11 BL0B_12 BL0B_13 BL0B_14 BL0B_15
++ BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11 BL1_12 BL1_13 BL1_14
++ BL1_15 BL1B_0 BL1B_1 BL1B_2 BL1B_3 BL1B_4 BL1B_5 BL1B_6 BL1B_7 BL1B_8 BL1B_9 BL1B_10 BL1B_11
++ BL1B_12 BL1B_13 BL1B_14 BL1B_15 WL PRE_N MLRST MLOUT VDD VSS
+
+* CELLS, xc0 at the west end
+xc0 ml SL0 SLB0 BL0_0 BL0B_0 BL1_0 BL1B_0 WL VDD VSS tcam_cell
+xc1 ml SL1 SLB1 BL0_1 BL0B_1 BL1_1 BL1B_1 WL VDD VSS tcam_cell
+xc2 ml SL2 SLB2 BL0_2 BL0B_2 BL1_2 BL1B_2 WL VDD VSS tcam_cell
+xc3 ml SL3 SLB3 BL0_3 BL0B_3 BL1_3 BL1B_3 WL VDD VSS tcam_cell
+xc4 ml SL4 SLB4 BL0_4 BL0B_4 BL1_4 BL1B_4 WL VDD VSS tcam_cell
+xc5 ml SL5 SLB5 BL0_5 BL0B_5 BL1_5 BL1B_5 WL VDD VSS tcam_cell
+xc6 ml SL6 SLB6 BL0_6 BL0B_6 BL1_6 BL1B_6 WL VDD VSS tcam_cell
+xc7 ml SL7 SLB7 BL0_7 BL0B_7 BL1_7 BL1B_7 WL VDD VSS tcam_cell
+xc8 ml SL8 SLB8 BL0_8 BL0B_8 BL1_8 BL1B_8 WL VDD VSS tcam_cell
+xc9 ml SL9 SLB9 BL0_9 BL0B_9 BL1_9 BL1B_9 WL VDD VSS tcam_cell
+xc10 ml SL10 SLB10 BL0_10 BL0B_10 BL1_10 BL1B_10 WL VDD VSS tcam_cell
+xc11 ml SL11 SLB11 BL0_11 BL0B_11 BL1_11 BL1B_11 WL VDD VSS tcam_cell
+xc12 ml SL12 SLB12 BL0_12 BL0B_12 BL1_12 BL1B_12 WL VDD VSS tcam_cell
+xc13 ml SL13 SLB13 BL0_13 BL0B_13 BL1_13 BL1B_13 WL VDD VSS tcam_cell
+xc14 ml SL14 SLB14 BL0_14 BL0B_14 BL1_14 BL1B_14 WL VDD VSS tcam_cell
+xc15 ml SL15 SLB15 BL0_15 BL0B_15 BL1_15 BL1B_15 WL VDD VSS tcam_cell
+
+* SENSE AMPLIFIER
+xsa ml PRE_N MLRST MLOUT VDD VSS srss_sa
+
+* WIRE ESTIMATES
+* Until the row is drawn, ML is 0.25 fF/um and WL 0.15 fF/um over a 4.8 um pitch, one share per cell.
+cml0 ml VSS 1.2f
+cml1 ml VSS 1.2f
+cml2 ml VSS 1.2f
+cml3 ml VSS 1.2f
+cml4 ml VSS 1.2f
+cml5 ml VSS 1.2f
+cml6 ml VSS 1.2f
+cml7 ml VSS 1.2f
+cml8 ml VSS 1.2f
+cml9 ml VSS 1.2f
+cml10 ml VSS 1.2f
+cml11 ml VSS 1.2f
+cml12 ml VSS 1.2f
+cml13 ml VSS 1.2f
+cml14 ml VSS 1.2f
+cml15 ml VSS 1.2f
+cwl0 WL VSS 0.72f
+cwl1 WL VSS 0.72f
+cwl2 WL VSS 0.72f
+cwl3 WL VSS 0.72f
+cwl4 WL VSS 0.72f
+cwl5 WL VSS 0.72f
+cwl6 WL VSS 0.72f
+cwl7 WL VSS 0.72f
+cwl8 WL VSS 0.72f
+cwl9 WL VSS 0.72f
+cwl10 WL VSS 0.72f
+cwl11 WL VSS 0.72f
+cwl12 WL VSS 0.72f
+cwl13 WL VSS 0.72f
+cwl14 WL VSS 0.72f
+cwl15 WL VSS 0.72f
+.ends ml_row
