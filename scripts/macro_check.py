@@ -80,6 +80,19 @@ def signal(waves, name):
     raise RawError(f"the raw file has no {name}")
 
 
+def search_windows(plan, waves, time, half):
+    """(search, start, end) for every search, from the pattern or, when READY clocks the
+    bench, from the CLK edges that the bench made. Searches that never started are left out."""
+    if plan.clocking != "ready":
+        return [(search, search.clock_ns, search.end_ns) for search in plan.searches]
+    clocks = crossings(time, signal(waves, "clk"), half, True)
+    windows = []
+    for index, search in enumerate(plan.searches[:len(clocks)]):
+        end = clocks[index + 1] if index + 1 < len(clocks) else time[-1]
+        windows.append((search, clocks[index], end))
+    return windows
+
+
 def judge(plan, waves, watchdog_node):
     time = [t * 1e9 for t in waves["time"]]
     half = [v / 2 for v in signal(waves, "vdd")]
@@ -92,11 +105,14 @@ def judge(plan, waves, watchdog_node):
     ready_rises = crossings(time, ready, half, True)
     ready_falls = crossings(time, ready, half, False)
     watchdog_rises = crossings(time, watchdog, half, True)
+    windows = search_windows(plan, waves, time, half)
 
     result = {"match_errors": 0, "latch_errors": 0, "watchdog_latches": 0,
-              "search_cycle_ns": 0.0, "access_ns": 0.0, "searches": len(plan.searches)}
-    for search in plan.searches:
-        start, end = search.clock_ns, search.end_ns
+              "missing_searches": len(plan.searches) - len(windows),
+              "search_cycle_ns": 0.0, "access_ns": 0.0, "searches": len(windows)}
+    if result["missing_searches"]:
+        result["search_cycle_ns"] = time[-1] - (windows[-1][1] if windows else time[0])
+    for search, start, end in windows:
         window = end - start
         strobes = [t for t in latch_rises if start <= t < end]
         if len(strobes) != 1:
@@ -115,8 +131,64 @@ def judge(plan, waves, watchdog_node):
             got = int(value_at(time, matches[word], sample) > level)
             if got != expected:
                 result["match_errors"] += 1
-    result["errors"] = result["match_errors"] + result["latch_errors"] + result["watchdog_latches"]
+    result["errors"] = (result["match_errors"] + result["latch_errors"] + result["watchdog_latches"]
+                        + result["missing_searches"])
     return result
+
+
+STEPS = [
+    ("clk_to_keyen", "clk", True, "xdut.keyen", False),
+    ("clk_to_release", "clk", True, "xdut.mlrst", False),
+    ("release_to_precharge", "xdut.mlrst", False, "xdut.pre_n", False),
+    ("precharge", "xdut.pre_n", False, "xdut.rmlout", False),
+    ("precharge_end", "xdut.rmlout", False, "xdut.pre_n", True),
+    ("detect", "xdut.pre_n", True, "xdut.rmlout", True),
+    ("latch", "xdut.rmlout", True, "xdut.latch", False),
+    ("reset", "xdut.latch", False, "xdut.mlrst", True),
+    ("ready", "xdut.mlrst", True, "ready", True),
+]
+RESIDUE_FRACTION = 0.1
+
+
+def phase_steps(windows, waves, time, half):
+    """Worst duration of each step of the search sequence over the searches, in ps."""
+    edges = {}
+    for _, source, source_rising, target, target_rising in STEPS:
+        for name, rising in ((source, source_rising), (target, target_rising)):
+            if (name, rising) not in edges:
+                edges[(name, rising)] = crossings(time, signal(waves, name), half, rising)
+    worst = {}
+    for label, source, source_rising, target, target_rising in STEPS:
+        worst[label] = 0.0
+        for _, start, end in windows:
+            begin = next((t for t in edges[(source, source_rising)] if start <= t < end), None)
+            finish = None
+            if begin is not None:
+                finish = next((t for t in edges[(target, target_rising)] if begin <= t < end), None)
+            duration = (finish - begin) if finish is not None else end - start
+            worst[label] = max(worst[label], duration)
+    return {f"step_{label}_ps": 1000 * value for label, value in worst.items()}
+
+
+def residue(waves, time, nodes):
+    """Match-line and sense-node levels at every MLRST release after the first search."""
+    supply = signal(waves, "vdd")
+    half = [v / 2 for v in supply]
+    releases = crossings(time, signal(waves, "xdut.mlrst"), half, False)[1:]
+    errors = 0
+    worst = 0.0
+    for instant in releases:
+        limit = RESIDUE_FRACTION * value_at(time, supply, instant)
+        for node in nodes:
+            level = value_at(time, signal(waves, node), instant)
+            worst = max(worst, level / value_at(time, supply, instant))
+            errors += level > limit
+    return {"residue_errors": errors, "residue_pct": 100 * worst, "releases": len(releases)}
+
+
+def residue_nodes():
+    rows = [f"xdut.xarr.xrow{w}" for w in range(stimulus.WORDS)] + ["xdut.xarr.xref.xrow"]
+    return [f"{row}.ml" for row in rows] + [f"{row}.xsa.sn" for row in rows]
 
 
 def main():
@@ -124,11 +196,20 @@ def main():
     parser.add_argument("pattern")
     parser.add_argument("--raw", default=None, help="default: $SIGNOFF_DIR/macro.raw")
     parser.add_argument("--watchdog", default="xdut.xctl.expired")
+    parser.add_argument("--steps", action="store_true", help="print the worst duration of each search step")
+    parser.add_argument("--residue", action="store_true", help="check every ML and SN at each MLRST release")
     args = parser.parse_args()
     raw = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "macro.raw")
     try:
         plan = stimulus.schedule(args.pattern)
-        result = judge(plan, read_raw(raw), args.watchdog)
+        waves = read_raw(raw)
+        result = judge(plan, waves, args.watchdog)
+        time = [t * 1e9 for t in waves["time"]]
+        half = [v / 2 for v in signal(waves, "vdd")]
+        if args.steps:
+            result.update(phase_steps(search_windows(plan, waves, time, half), waves, time, half))
+        if args.residue:
+            result.update(residue(waves, time, residue_nodes()))
     except (RawError, stimulus.PatternError, OSError, struct.error) as error:
         print(f"macro_check: {error}", file=sys.stderr)
         return 1

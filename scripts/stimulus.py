@@ -30,6 +30,8 @@ class Search:
 @dataclass
 class Schedule:
     stop_ns: float
+    clocking: str = "schedule"
+    first_key: str = ""
     searches: list = field(default_factory=list)
     presets: dict = field(default_factory=dict)
     waves: dict = field(default_factory=dict)
@@ -71,15 +73,20 @@ class Wave:
 
 def parse(path):
     text = pathlib.Path(path).read_text()
-    settings = {"period": 2.5, "write_slot": 1.5, "start": 1.0, "tail": 1.0}
+    settings = {"period": 2.5, "write_slot": 1.5, "start": 1.0, "tail": 1.0, "clocking": "schedule"}
     steps = []
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.split("#", 1)[0].split()
         if not line:
             continue
         word = line[0]
-        if word in settings and len(line) == 2:
-            settings[word] = float(line[1])
+        if word == "clocking" and len(line) == 2 and line[1] in ("schedule", "ready"):
+            settings[word] = line[1]
+        elif word in settings and word != "clocking" and len(line) == 2:
+            try:
+                settings[word] = float(line[1])
+            except ValueError:
+                raise PatternError(f"line {number}: '{line[1]}' is not a number") from None
         elif word == "codes" and len(line) == 3 and all(v in "0123" and len(v) == 1 for v in line[1:]):
             steps.append(("codes", int(line[1]), int(line[2])))
         elif word in ("write", "preset") and len(line) == 3 and line[1] in [str(w) for w in range(WORDS)]:
@@ -93,9 +100,23 @@ def parse(path):
             steps.append(("search", line[1], mode))
         else:
             raise PatternError(f"line {number}: cannot read '{raw.strip()}'")
-    if not any(s[0] == "search" for s in steps):
+    searches = [s for s in steps if s[0] == "search"]
+    if not searches:
         raise PatternError(f"{path}: no search")
+    if settings["clocking"] == "ready":
+        check_ready_clocked(searches)
     return settings, steps
+
+
+def check_ready_clocked(searches):
+    """A bench clocked from READY toggles every key bit each search and has no special CLK."""
+    first = searches[0][1]
+    complement = "".join("1" if c == "0" else "0" for c in first)
+    for index, (_, key, mode) in enumerate(searches):
+        if mode:
+            raise PatternError(f"search {index + 1}: '{mode}' needs a scheduled clock")
+        if key != (first if index % 2 == 0 else complement):
+            raise PatternError(f"search {index + 1}: a READY-clocked key must alternate {first} and {complement}")
 
 
 def schedule(path):
@@ -105,7 +126,12 @@ def schedule(path):
              + [f"wm{i}" for i in range(BITS)])
     waves = {name: Wave() for name in names}
     contents = {}
-    result = Schedule(stop_ns=0.0, waves=waves)
+    result = Schedule(stop_ns=0.0, waves=waves, clocking=settings["clocking"])
+    ready_clocked = settings["clocking"] == "ready"
+    if ready_clocked:
+        for name in ["clk"] + [f"key{i}" for i in range(BITS)]:
+            del waves[name]
+        waves["start"] = Wave()
     time = settings["start"]
     pm = lm = 0
 
@@ -137,9 +163,17 @@ def schedule(path):
             missing = [w for w in range(WORDS) if w not in contents]
             if missing:
                 raise PatternError(f"search {key} before words {missing} are set")
+            clock = time + SETUP_NS
+            if ready_clocked:
+                if not result.searches:
+                    result.first_key = key
+                    waves["start"].set(clock, 1)
+                expected = [int(word_matches(contents[w], key)) for w in range(WORDS)]
+                time += settings["period"]
+                result.searches.append(Search(key, clock, time + SETUP_NS, pm, lm, expected, mode))
+                continue
             for bit, char in enumerate(bits_lsb_first(key)):
                 waves[f"key{bit}"].set(time, int(char))
-            clock = time + SETUP_NS
             high = SHORT_HIGH_NS if mode == "short" else settings["period"] / 2
             waves["clk"].set(clock, 1)
             if mode == "early":
@@ -177,7 +211,14 @@ def render(path):
     for name, wave in plan.waves.items():
         lines.append(f"v{name} {name}_source 0 pwl({wave.pwl()})")
         lines.append(f"r{name} {name}_source {name} {SOURCE_OHMS}")
+    if plan.clocking == "ready":
+        lines.append("* keys from the bench's toggle, which starts low and flips at every search")
+        for bit, char in enumerate(bits_lsb_first(plan.first_key)):
+            lines.append(f"rkey{bit} toggle_{'qb' if char == '1' else 'q'} key{bit} {SOURCE_OHMS}")
     lines += initial_conditions(plan.presets)
+    for number, search in enumerate(plan.searches, 1):
+        lines.append(f".param clock{number}={search.clock_ns:.3f}n")
+    lines.append(f".param pattern_stop={plan.stop_ns:.3f}n")
     lines.append(f".tran 5p {plan.stop_ns:.3f}n")
     return "\n".join(lines) + "\n"
 

@@ -1,0 +1,167 @@
+import subprocess
+import sys
+import pathlib
+
+import pytest
+
+import macro_check
+import stimulus
+from conftest import write_raw
+
+SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "scripts" / "macro_check.py"
+VDD = 1.2
+
+
+def test_crossing_known_answer():
+    time = [0.0, 1.0, 2.0, 3.0]
+    ramp = [0.0, 0.0, 1.2, 1.2]
+    half = [0.6] * 4
+    assert macro_check.crossings(time, ramp, half, True) == pytest.approx([1.5])
+    assert macro_check.crossings(time, ramp, half, False) == []
+    assert macro_check.crossings(time, [1.2, 1.2, 0.0, 0.0], half, False) == pytest.approx([1.5])
+
+
+def square(time, edges, start_high=False):
+    """Logic level with instantaneous steps at the given times (ns)."""
+    values = []
+    for t in time:
+        level = start_high ^ (sum(1 for e in edges if t >= e) % 2 == 1)
+        values.append(VDD if level else 0.0)
+    return values
+
+
+def synthetic_run(tmp_path, plan, cycles, matches, extra_latch=False):
+    """One LATCH and one READY low pulse per search, READY back after the given cycle."""
+    time = [i * 0.01 for i in range(int(plan.stop_ns / 0.01) + 1)]
+    latch_edges, ready_edges = [], []
+    for search, cycle in zip(plan.searches, cycles):
+        latch_edges += [search.clock_ns + 0.8, search.clock_ns + 1.0]
+        ready_edges += [search.clock_ns + 0.1, search.clock_ns + cycle]
+    if extra_latch:
+        first = plan.searches[0].clock_ns
+        latch_edges += [first + 1.2, first + 1.3]
+    latch_edges.sort()
+    columns = {"time": [t * 1e-9 for t in time], "v(vdd)": [VDD] * len(time),
+               "v(ready)": square(time, ready_edges, start_high=True),
+               "v(xdut.latch)": square(time, latch_edges),
+               "v(xdut.xctl.expired)": [0.0] * len(time)}
+    for word in range(8):
+        edges = []
+        level = 0
+        for search, row in zip(plan.searches, matches):
+            if row[word] != level:
+                edges.append(search.clock_ns + 0.9)
+                level = row[word]
+        columns[f"v(match{word})"] = square(time, edges)
+    path = tmp_path / "macro.raw"
+    write_raw(path, columns)
+    return path
+
+
+@pytest.fixture
+def plan(tmp_path):
+    path = tmp_path / "two.pattern"
+    path.write_text("period 3.0\n" + "".join(f"preset {w} {'0' * 16}\n" for w in range(7))
+                    + f"preset 7 {'1' * 16}\nsearch {'0' * 16}\nsearch {'1' * 16}\n")
+    return stimulus.schedule(path)
+
+
+def test_clean_run_has_no_errors(tmp_path, plan):
+    expected = [s.expected for s in plan.searches]
+    raw = synthetic_run(tmp_path, plan, [2.0, 2.0], expected)
+    result = macro_check.judge(plan, macro_check.read_raw(raw), "xdut.xctl.expired")
+    assert result["errors"] == 0
+    assert result["search_cycle_ns"] == pytest.approx(2.0, abs=0.02)
+    assert result["access_ns"] == pytest.approx(1.0, abs=0.02)
+
+
+@pytest.mark.parametrize("cycles", [[1.5, 2.5], [2.5, 1.5]])
+def test_worst_cycle_in_either_order(tmp_path, plan, cycles):
+    expected = [s.expected for s in plan.searches]
+    raw = synthetic_run(tmp_path, plan, cycles, expected)
+    result = macro_check.judge(plan, macro_check.read_raw(raw), "xdut.xctl.expired")
+    assert result["search_cycle_ns"] == pytest.approx(2.5, abs=0.02)
+
+
+def test_wrong_match_bit_counts(tmp_path, plan):
+    expected = [list(s.expected) for s in plan.searches]
+    expected[1][7] = 1 - expected[1][7]
+    raw = synthetic_run(tmp_path, plan, [2.0, 2.0], expected)
+    result = macro_check.judge(plan, macro_check.read_raw(raw), "xdut.xctl.expired")
+    assert result["match_errors"] == 1
+
+
+def test_second_latch_counts(tmp_path, plan):
+    expected = [s.expected for s in plan.searches]
+    raw = synthetic_run(tmp_path, plan, [2.0, 2.0], expected, extra_latch=True)
+    result = macro_check.judge(plan, macro_check.read_raw(raw), "xdut.xctl.expired")
+    assert result["latch_errors"] == 1
+
+
+def run_script(pattern, raw):
+    return subprocess.run([sys.executable, str(SCRIPT), str(pattern), "--raw", str(raw)],
+                          capture_output=True, text=True)
+
+
+def test_missing_raw_fails(tmp_path, plan):
+    pattern = tmp_path / "two.pattern"
+    result = run_script(pattern, tmp_path / "none.raw")
+    assert result.returncode == 1 and "errors" not in result.stdout
+
+
+def test_truncated_raw_fails(tmp_path, plan):
+    expected = [s.expected for s in plan.searches]
+    raw = synthetic_run(tmp_path, plan, [2.0, 2.0], expected)
+    raw.write_bytes(raw.read_bytes()[:-100])
+    result = run_script(tmp_path / "two.pattern", raw)
+    assert result.returncode == 1 and "errors" not in result.stdout
+
+
+def test_raw_without_a_signal_fails(tmp_path, plan):
+    write_raw(tmp_path / "macro.raw", {"time": [0.0, 1e-9], "v(vdd)": [VDD, VDD]})
+    result = run_script(tmp_path / "two.pattern", tmp_path / "macro.raw")
+    assert result.returncode == 1 and "errors" not in result.stdout
+
+
+def test_text_raw_fails(tmp_path, plan):
+    (tmp_path / "macro.raw").write_text("Title: x\nValues:\n0 0\n")
+    result = run_script(tmp_path / "two.pattern", tmp_path / "macro.raw")
+    assert result.returncode == 1
+
+
+def test_phase_steps_known_answer():
+    time = [i * 0.01 for i in range(401)]
+    high = lambda edges, start_high=False: square(time, edges, start_high)
+    waves = {"clk": high([0.5]), "xdut.keyen": high([0.6], True), "xdut.mlrst": high([0.9, 3.0], True),
+             "xdut.pre_n": high([1.0, 1.8], True), "xdut.rmlout": high([1.6, 2.1], True),
+             "xdut.latch": high([2.3, 2.6]), "ready": high([0.7, 3.3], True)}
+    steps = macro_check.phase_steps([(None, 0.4, 4.0)], waves, time, [VDD / 2] * len(time))
+    assert steps["step_clk_to_keyen_ps"] == pytest.approx(100, abs=11)
+    assert steps["step_precharge_ps"] == pytest.approx(600, abs=11)
+    assert steps["step_detect_ps"] == pytest.approx(300, abs=11)
+    assert steps["step_latch_ps"] == pytest.approx(500, abs=11)
+    assert steps["step_ready_ps"] == pytest.approx(300, abs=11)
+
+
+@pytest.mark.parametrize("levels", [(0.05, 0.2), (0.2, 0.05)])
+def test_residue_in_either_order(levels):
+    time = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    waves = {"vdd": [1.0] * 6, "xdut.mlrst": [1.0, 0.0, 1.0, 1.0, 0.0, 0.0],
+             "a": [levels[0], levels[0], 0.0, levels[0], levels[0], 0.0],
+             "b": [0.3, 0.3, 0.0, levels[1], levels[1], 0.0]}
+    # the first release belongs to the first search and is not judged
+    result = macro_check.residue(waves, time, ["a", "b"])
+    assert result["releases"] == 1
+    assert result["residue_errors"] == 1
+    assert result["residue_pct"] == pytest.approx(20.0)
+
+
+def test_ready_clocked_windows_come_from_the_clock(tmp_path):
+    path = tmp_path / "ready.pattern"
+    path.write_text("clocking ready\nperiod 3.0\n" + "".join(f"preset {w} {'0' * 16}\n" for w in range(8))
+                    + f"search {'0' * 16}\nsearch {'1' * 16}\nsearch {'0' * 16}\n")
+    plan = stimulus.schedule(path)
+    time = [i * 0.01 for i in range(601)]
+    waves = {"clk": square(time, [1.0, 1.5, 3.2, 3.7])}
+    windows = macro_check.search_windows(plan, waves, time, [VDD / 2] * len(time))
+    assert [(a, b) for _, a, b in windows] == [pytest.approx((1.0, 3.2), abs=0.02), pytest.approx((3.2, 6.0), abs=0.02)]

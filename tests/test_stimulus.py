@@ -1,0 +1,92 @@
+import pytest
+
+import stimulus
+
+
+def write_pattern(tmp_path, text):
+    path = tmp_path / "case.pattern"
+    path.write_text(text)
+    return path
+
+
+def test_ternary_compare():
+    assert stimulus.word_matches("10X1", "1011")
+    assert stimulus.word_matches("10X1", "1001")
+    assert not stimulus.word_matches("10X1", "0011")
+    assert not stimulus.word_matches("I0X1", "1011")
+
+
+def test_schedule_expects_each_word(tmp_path):
+    path = write_pattern(tmp_path, "period 3.0\n"
+                         + "".join(f"preset {w} {'0' * 16}\n" for w in range(7))
+                         + "write 7 XXXXXXXXXXXXXXX1\n"
+                         + "search 0000000000000001\nsearch 0000000000000000\n")
+    plan = stimulus.schedule(path)
+    assert [s.expected for s in plan.searches] == [[0] * 7 + [1], [1] * 7 + [0]]
+    first, second = plan.searches
+    assert second.clock_ns - first.clock_ns == pytest.approx(3.0)
+    assert first.end_ns == pytest.approx(second.clock_ns)
+
+
+def test_write_encoding_drives_data_and_mask(tmp_path):
+    path = write_pattern(tmp_path, "".join(f"preset {w} {'0' * 16}\n" for w in range(7))
+                         + "write 7 XXXXXXXXXXXXIX10\nsearch 0000000000000000\n")
+    waves = stimulus.schedule(path).waves
+    levels = {name: wave.points[-1][1] for name, wave in waves.items()}
+    # bit 0 stores 0, bit 1 stores 1, bit 2 X, bit 3 invalid
+    assert (levels["wd0"], levels["wm0"]) == (0, 1)
+    assert (levels["wd1"], levels["wm1"]) == (1, 1)
+    assert (levels["wd2"], levels["wm2"]) == (0, 0)
+    assert (levels["wd3"], levels["wm3"]) == (1, 0)
+
+
+def test_presets_become_initial_conditions(tmp_path):
+    lines = stimulus.initial_conditions({3: "0" * 15 + "1"})
+    assert ".ic v(xdut.xarr.xrow3.xc0.q0)={vlogic*1} v(xdut.xarr.xrow3.xc0.q0b)={vlogic*0}" in lines[0]
+    assert "v(xdut.xarr.xrow3.xc1.q1)={vlogic*1}" in lines[1]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "search 0101\n",
+    "search 0000000000000000\n",
+    "preset 8 0000000000000000\nsearch 0000000000000000\n",
+    "codes 4 0\n",
+    "period\n",
+    "search 000000000000000X\n",
+])
+def test_garbled_pattern_fails(tmp_path, text):
+    with pytest.raises(stimulus.PatternError):
+        stimulus.schedule(write_pattern(tmp_path, text))
+
+
+def test_main_fails_on_missing_pattern(tmp_path):
+    import sys
+    argv = sys.argv
+    sys.argv = ["stimulus.py", str(tmp_path / "none.pattern"), str(tmp_path / "out.inc")]
+    try:
+        assert stimulus.main() == 1
+    finally:
+        sys.argv = argv
+    assert not (tmp_path / "out.inc").exists()
+
+
+READY_PRESETS = ("clocking ready\nperiod 3.0\n" + f"preset 0 0{'X' * 15}\n"
+                 + "".join(f"preset {w} {'0' * 16}\n" for w in range(1, 8)))
+
+
+def test_ready_clocked_keys_follow_the_toggle(tmp_path):
+    key = "1" + "0" * 15
+    complement = "0" + "1" * 15
+    path = write_pattern(tmp_path, READY_PRESETS + f"search {key}\nsearch {complement}\nsearch {key}\n")
+    text = stimulus.render(path)
+    assert "rkey15 toggle_qb key15" in text and "rkey0 toggle_q key0" in text
+    assert "vclk" not in text and "vkey0" not in text and "vstart" in text
+    plan = stimulus.schedule(path)
+    assert [s.expected[0] for s in plan.searches] == [0, 1, 0]
+
+
+def test_ready_clocked_keys_must_alternate(tmp_path):
+    path = write_pattern(tmp_path, READY_PRESETS + f"search {'0' * 16}\nsearch {'0' * 16}\n")
+    with pytest.raises(stimulus.PatternError):
+        stimulus.schedule(path)
