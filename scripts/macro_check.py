@@ -191,6 +191,23 @@ def residue_nodes():
     return [f"{row}.ml" for row in rows] + [f"{row}.xsa.sn" for row in rows]
 
 
+def stuck_verdict(result, stuck, ready_within):
+    """A search ended by the watchdog must still give one LATCH and READY within the bound.
+    MATCH is judged only when the reference never detects, since a reference that never
+    precharges leaves PRE_N low and every word reads as precharged."""
+    if ready_within is None:
+        raise RawError("--stuck needs --ready-within")
+    late = int(result["search_cycle_ns"] > ready_within)
+    errors = result["latch_errors"] + result["missing_searches"] + late
+    if stuck == "match":
+        errors += result["match_errors"]
+    verdict = {name: result[name] for name in ("latch_errors", "missing_searches", "match_errors",
+                                                "watchdog_latches", "search_cycle_ns", "searches")}
+    verdict["late_ready"] = late
+    verdict["watchdog_errors"] = errors
+    return verdict
+
+
 def main():
     parser = argparse.ArgumentParser(description="judge a whole-macro run against its search pattern")
     parser.add_argument("pattern")
@@ -198,6 +215,10 @@ def main():
     parser.add_argument("--watchdog", default="xdut.xctl.expired")
     parser.add_argument("--steps", action="store_true", help="print the worst duration of each search step")
     parser.add_argument("--residue", action="store_true", help="check every ML and SN at each MLRST release")
+    parser.add_argument("--stuck", choices=["miss", "match"],
+                        help="the reference never precharges (miss) or never detects (match), so the watchdog "
+                             "ends every search: print watchdog_errors instead of errors")
+    parser.add_argument("--ready-within", type=float, default=None, help="READY bound after CLK, ns (with --stuck)")
     args = parser.parse_args()
     raw = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "macro.raw")
     try:
@@ -210,6 +231,8 @@ def main():
             result.update(phase_steps(search_windows(plan, waves, time, half), waves, time, half))
         if args.residue:
             result.update(residue(waves, time, residue_nodes()))
+        if args.stuck:
+            result = stuck_verdict(result, args.stuck, args.ready_within)
     except (RawError, stimulus.PatternError, OSError, struct.error) as error:
         print(f"macro_check: {error}", file=sys.stderr)
         return 1

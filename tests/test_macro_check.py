@@ -165,3 +165,13 @@ def test_ready_clocked_windows_come_from_the_clock(tmp_path):
     waves = {"clk": square(time, [1.0, 1.5, 3.2, 3.7])}
     windows = macro_check.search_windows(plan, waves, time, [VDD / 2] * len(time))
     assert [(a, b) for _, a, b in windows] == [pytest.approx((1.0, 3.2), abs=0.02), pytest.approx((3.2, 6.0), abs=0.02)]
+
+
+@pytest.mark.parametrize("stuck, errors", [("miss", 1), ("match", 2)])
+def test_stuck_reference_verdict(stuck, errors):
+    result = {"latch_errors": 0, "missing_searches": 0, "match_errors": 1, "watchdog_latches": 2,
+              "search_cycle_ns": 5.5, "searches": 2}
+    verdict = macro_check.stuck_verdict(result, stuck, 5.0)
+    assert verdict["late_ready"] == 1 and verdict["watchdog_errors"] == errors
+    assert "errors" not in verdict
+    assert macro_check.stuck_verdict(result, stuck, 6.0)["late_ready"] == 0

@@ -1,0 +1,21 @@
+Wicketmatch Sense: reference row held as a match, so it never detects
+.param vlogic={vdd}
+vdd vdd 0 {vdd}
+.include macro_blocks.inc
+
+* STUCK REFERENCE
+* Every cell stores X, so no stack conducts.
+.subckt ref_row PRE_N MLRST RMLOUT VDD VSS
+xrow VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ VDD PRE_N MLRST RMLOUT VDD VSS ml_row
+.ends ref_row
+
+.include macro_instance.inc
+.include ../build/stimulus/watchdog_macro.inc
+.include macro_run.inc
+.end
