@@ -3,7 +3,9 @@ write: bitline and word-line drivers writing 1, 0, X and invalid words into the 
 .param tedge=40p
 
 * SUPPLY
-vdd vdd 0 {vdd}
+* The supply node is vpwr because ngspice reads a node from the hundredth on of an instance
+* line as the parameter of the same name, and xarr has 117 nodes.
+vdd vpwr 0 {vdd}
 vss vss 0 0
 
 .include ../spice/ml_row.spice
@@ -11,53 +13,53 @@ vss vss 0 0
 .include ../spice/tcam_array.spice
 
 * ARRAY
-* Search lines sit at key 0 and every row is idle (PRE_N and MLRST high), so each ML stays at VSS.
-xarr vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd vdd vdd vdd bl0_0 bl0_1 bl0_2 bl0_3 bl0_4 bl0_5 bl0_6 bl0_7 bl0_8 bl0_9 bl0_10
+* Search lines sit at key 0 and every row idles with PRE_N and MLRST high, so each ML stays at VSS.
+xarr vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
++ vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr bl0_0 bl0_1 bl0_2 bl0_3 bl0_4 bl0_5 bl0_6 bl0_7 bl0_8 bl0_9 bl0_10
 + bl0_11 bl0_12 bl0_13 bl0_14 bl0_15 bl0b_0 bl0b_1 bl0b_2 bl0b_3 bl0b_4 bl0b_5 bl0b_6 bl0b_7 bl0b_8
 + bl0b_9 bl0b_10 bl0b_11 bl0b_12 bl0b_13 bl0b_14 bl0b_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6
 + bl1_7 bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 bl1b_0 bl1b_1 bl1b_2 bl1b_3 bl1b_4
 + bl1b_5 bl1b_6 bl1b_7 bl1b_8 bl1b_9 bl1b_10 bl1b_11 bl1b_12 bl1b_13 bl1b_14 bl1b_15 wl0 wl1 wl2 wl3
-+ wl4 wl5 wl6 wl7 vdd vdd mlout0 mlout1 mlout2 mlout3 mlout4 mlout5 mlout6 mlout7 rmlout vdd vss
++ wl4 wl5 wl6 wl7 vpwr vpwr mlout0 mlout1 mlout2 mlout3 mlout4 mlout5 mlout6 mlout7 rmlout vpwr vss
 + tcam_array
 
 * BITLINE DRIVERS
-xbl0 wd0 wm0 we bl0_0 bl0b_0 bl1_0 bl1b_0 vdd vss bl_driver
-xbl1 wd1 wm1 we bl0_1 bl0b_1 bl1_1 bl1b_1 vdd vss bl_driver
-xbl2 wd2 wm2 we bl0_2 bl0b_2 bl1_2 bl1b_2 vdd vss bl_driver
-xbl3 wd3 wm3 we bl0_3 bl0b_3 bl1_3 bl1b_3 vdd vss bl_driver
-xbl4 wd4 wm4 we bl0_4 bl0b_4 bl1_4 bl1b_4 vdd vss bl_driver
-xbl5 wd5 wm5 we bl0_5 bl0b_5 bl1_5 bl1b_5 vdd vss bl_driver
-xbl6 wd6 wm6 we bl0_6 bl0b_6 bl1_6 bl1b_6 vdd vss bl_driver
-xbl7 wd7 wm7 we bl0_7 bl0b_7 bl1_7 bl1b_7 vdd vss bl_driver
-xbl8 wd8 wm8 we bl0_8 bl0b_8 bl1_8 bl1b_8 vdd vss bl_driver
-xbl9 wd9 wm9 we bl0_9 bl0b_9 bl1_9 bl1b_9 vdd vss bl_driver
-xbl10 wd10 wm10 we bl0_10 bl0b_10 bl1_10 bl1b_10 vdd vss bl_driver
-xbl11 wd11 wm11 we bl0_11 bl0b_11 bl1_11 bl1b_11 vdd vss bl_driver
-xbl12 wd12 wm12 we bl0_12 bl0b_12 bl1_12 bl1b_12 vdd vss bl_driver
-xbl13 wd13 wm13 we bl0_13 bl0b_13 bl1_13 bl1b_13 vdd vss bl_driver
-xbl14 wd14 wm14 we bl0_14 bl0b_14 bl1_14 bl1b_14 vdd vss bl_driver
-xbl15 wd15 wm15 we bl0_15 bl0b_15 bl1_15 bl1b_15 vdd vss bl_driver
+xbl0 wd0 wm0 we bl0_0 bl0b_0 bl1_0 bl1b_0 vpwr vss bl_driver
+xbl1 wd1 wm1 we bl0_1 bl0b_1 bl1_1 bl1b_1 vpwr vss bl_driver
+xbl2 wd2 wm2 we bl0_2 bl0b_2 bl1_2 bl1b_2 vpwr vss bl_driver
+xbl3 wd3 wm3 we bl0_3 bl0b_3 bl1_3 bl1b_3 vpwr vss bl_driver
+xbl4 wd4 wm4 we bl0_4 bl0b_4 bl1_4 bl1b_4 vpwr vss bl_driver
+xbl5 wd5 wm5 we bl0_5 bl0b_5 bl1_5 bl1b_5 vpwr vss bl_driver
+xbl6 wd6 wm6 we bl0_6 bl0b_6 bl1_6 bl1b_6 vpwr vss bl_driver
+xbl7 wd7 wm7 we bl0_7 bl0b_7 bl1_7 bl1b_7 vpwr vss bl_driver
+xbl8 wd8 wm8 we bl0_8 bl0b_8 bl1_8 bl1b_8 vpwr vss bl_driver
+xbl9 wd9 wm9 we bl0_9 bl0b_9 bl1_9 bl1b_9 vpwr vss bl_driver
+xbl10 wd10 wm10 we bl0_10 bl0b_10 bl1_10 bl1b_10 vpwr vss bl_driver
+xbl11 wd11 wm11 we bl0_11 bl0b_11 bl1_11 bl1b_11 vpwr vss bl_driver
+xbl12 wd12 wm12 we bl0_12 bl0b_12 bl1_12 bl1b_12 vpwr vss bl_driver
+xbl13 wd13 wm13 we bl0_13 bl0b_13 bl1_13 bl1b_13 vpwr vss bl_driver
+xbl14 wd14 wm14 we bl0_14 bl0b_14 bl1_14 bl1b_14 vpwr vss bl_driver
+xbl15 wd15 wm15 we bl0_15 bl0b_15 bl1_15 bl1b_15 vpwr vss bl_driver
 
 * WORD-LINE DRIVERS
-xwl0 wlin0 we wl0 vdd vss wl_driver
-xwl1 wlin1 we wl1 vdd vss wl_driver
-xwl2 wlin2 we wl2 vdd vss wl_driver
-xwl3 wlin3 we wl3 vdd vss wl_driver
-xwl4 wlin4 we wl4 vdd vss wl_driver
-xwl5 wlin5 we wl5 vdd vss wl_driver
-xwl6 wlin6 we wl6 vdd vss wl_driver
-xwl7 wlin7 we wl7 vdd vss wl_driver
+xwl0 wlin0 we wl0 vpwr vss wl_driver
+xwl1 wlin1 we wl1 vpwr vss wl_driver
+xwl2 wlin2 we wl2 vpwr vss wl_driver
+xwl3 wlin3 we wl3 vpwr vss wl_driver
+xwl4 wlin4 we wl4 vpwr vss wl_driver
+xwl5 wlin5 we wl5 vpwr vss wl_driver
+xwl6 wlin6 we wl6 vpwr vss wl_driver
+xwl7 wlin7 we wl7 vpwr vss wl_driver
 
 * MATCH LATCHES, CLOSED
-xml0 mlout0 vss match0 vdd vss match_latch
-xml1 mlout1 vss match1 vdd vss match_latch
-xml2 mlout2 vss match2 vdd vss match_latch
-xml3 mlout3 vss match3 vdd vss match_latch
-xml4 mlout4 vss match4 vdd vss match_latch
-xml5 mlout5 vss match5 vdd vss match_latch
-xml6 mlout6 vss match6 vdd vss match_latch
-xml7 mlout7 vss match7 vdd vss match_latch
+xml0 mlout0 vss match0 vpwr vss match_latch
+xml1 mlout1 vss match1 vpwr vss match_latch
+xml2 mlout2 vss match2 vpwr vss match_latch
+xml3 mlout3 vss match3 vpwr vss match_latch
+xml4 mlout4 vss match4 vpwr vss match_latch
+xml5 mlout5 vss match5 vpwr vss match_latch
+xml6 mlout6 vss match6 vpwr vss match_latch
+xml7 mlout7 vss match7 vpwr vss match_latch
 cmatch0 match0 0 10f
 cmatch1 match1 0 10f
 cmatch2 match2 0 10f
@@ -69,7 +71,7 @@ cmatch7 match7 0 10f
 
 * WRITE ENABLE
 * One 0.75 ns pulse per write, 0.2 ns after the word select and data settle.
-vwe wesrc 0 pwl( 0 0 0.50n 0 {0.50n+tedge} {vdd} 1.25n {vdd} {1.25n+tedge} 0
+vwe wesrc 0 pwl(0 0 0.50n 0 {0.50n+tedge} {vdd} 1.25n {vdd} {1.25n+tedge} 0
 + 1.75n 0 {1.75n+tedge} {vdd} 2.50n {vdd} {2.50n+tedge} 0
 + 3.00n 0 {3.00n+tedge} {vdd} 3.75n {vdd} {3.75n+tedge} 0
 + 4.25n 0 {4.25n+tedge} {vdd} 5.00n {vdd} {5.00n+tedge} 0)
@@ -331,17 +333,17 @@ rwm15 wmsrc15 wm15 1k
 
 .control
 set num_threads=1
-save v(vdd) v(we) v(wl1) v(wl3) v(wl4) v(wl6)
+save v(vpwr) v(we) v(wl1) v(wl3) v(wl4) v(wl6)
 foreach r 0 1 2 3 4 5 6 7
-  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    save v(xarr.xrow{$r}.xc{$c}.q0) v(xarr.xrow{$r}.xc{$c}.q0b) v(xarr.xrow{$r}.xc{$c}.q1) v(xarr.xrow{$r}.xc{$c}.q1b)
+  foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    save v(xarr.xrow{$r}.xc{$col}.q0) v(xarr.xrow{$r}.xc{$col}.q0b) v(xarr.xrow{$r}.xc{$col}.q1) v(xarr.xrow{$r}.xc{$col}.q1b)
   end
 end
 tran 1p 5.4n 0 2p
 
-let vh = 0.5*v(vdd)[0]
-let vhi = 0.9*v(vdd)[0]
-let vlo = 0.1*v(vdd)[0]
+let vh = 0.5*v(vpwr)[0]
+let vhi = 0.9*v(vpwr)[0]
+let vlo = 0.1*v(vpwr)[0]
 let last = length(time) - 1
 let write_errors = 0
 let write_ns = 0
@@ -360,9 +362,9 @@ foreach r 1 3 4 6
   let area = integ((v(wl{$r}) lt vh) * win)
   let wl_rise = start + area[last]
   let flip_last = wl_rise
-  let c = 0
+  let column = 0
   foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let s = c + k
+    let s = column + k
     while s ge 4
       let s = s - 4
     end
@@ -396,7 +398,7 @@ foreach r 1 3 4 6
     if flip gt flip_last
       let flip_last = flip
     end
-    let c = c + 1
+    let column = column + 1
   end
   let t_write = 1e9*(flip_last - wl_rise)
   echo "write_row{$r}_ns = $&t_write"
@@ -408,9 +410,9 @@ end
 
 * UNADDRESSED ROWS
 foreach r 0 2 5 7
-  let c = 0
+  let column = 0
   foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let s = c + $r
+    let s = column + $r
     while s ge 4
       let s = s - 4
     end
@@ -429,7 +431,7 @@ foreach r 0 2 5 7
       let q1_bad = (vecmax(q1) gt vh) or (vecmin(q1b) lt vh)
     end
     let write_errors = write_errors + q0_bad + q1_bad
-    let c = c + 1
+    let column = column + 1
   end
 end
 

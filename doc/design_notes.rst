@@ -9,3 +9,42 @@ Netlisting
 - The leaf netlists came out with every device marked missing. The shell had ``PDK`` set
   to another kit, and ``PDK ?=`` in the Makefile did not override it, so xschem loaded the
   wrong symbol libraries. The Makefile now forces ``PDK`` to ihp-sg13g2.
+
+Sense amplifier
+---------------
+
+- With P1 at 0.5/0.3 the reference settled with ML 335 mV below VM(I1) and SN at 0.39 V,
+  so it never self-referenced. P1 was too weak against the miss current, and it was widened.
+- Lengthening the I2 pull-down lowered VM(I2) instead of raising it, because a longer
+  sg13_lv NMOS has a lower threshold in this kit. I2 is skewed high with two stacked
+  minimum-length NMOS and a wide PMOS instead.
+- Uncompensated, the precharge loop had 36.6 degrees of phase margin at slow (crossover
+  616 MHz). A 2/0.5 NMOS capacitor on CS brings it to 59 degrees.
+- The settled reference ML sits 20 to 24 mV below VM(I1), not above it, because CS must
+  stay partly high for N1 to carry the miss current. The held-precharge criterion was
+  restated as N1 carrying twice the miss current with CS at VDD and ML at VM(I1), and SN
+  settling above VM(I2) with margin.
+- Keeping P1 under twice the miss current, so that a two-bit miss never pulls MLOUT low in a
+  held precharge, made the reference precharge 1.65 ns at slow against a 700 ps budget.
+  The ML ramp alone took about 0.9 ns, and CS was kicked above VDD through the gate of N1.
+
+Key path, write path and match latch
+------------------------------------
+
+- The first sl_driver had four stages from KEY to SL and took 366 ps at slow, which left
+  about 85 ps of the 450 ps launch budget for the control. SL is now driven by one inverter
+  from KB and SLB by one from K, and the worst output is 252 ps at slow. Each driver now
+  loads KEYEN with 1.9 um of gate.
+- The first match_latch was three stages from its storage node to MATCH and took 276 ps
+  from LATCH at slow. The inversion was moved ahead of the clocked inverter, so MATCH is
+  driven straight from the storage node, and it takes 172 ps.
+- In a bench's control block a vector named ``c`` reads as the speed of light. Loop
+  indices use whole words.
+
+Simulator
+---------
+
+- Every ml_row instance came out unpowered. ngspice replaces an instance node after the
+  100th by the parameter of the same name, and signoff defines ``.param vdd``, so the
+  row's 101st node (VDD) became a separate floating net. Ports of a ``.subckt`` line are not
+  affected. ref_row and tcam_array pass the supply under the local name VPWR.

@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 920 200 0 0 {name=l16 lab=VSS}
 
 T {WORD-LINE DRIVER} 0 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPW w=2.4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {32 access gates and 12 fF of wire, WL up in about 50 ps at slow} 0 660 0 0 0.2 0.2 {}
+T {32 access gates and 12 fF of wire} 0 660 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l18 lab=WLB}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l19 lab=WL}
