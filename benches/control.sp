@@ -34,34 +34,32 @@ rlm1 lm1src lm1 1k
 xdut clk rmlout pm0 pm1 lm0 lm1 keyen mlrst pre_n latch ready vdd vss search_control
 
 * REFERENCE REPLICA
-* Five steps cleared in parallel by PRE_N stand in for the reference precharge, and
-* two skewed stages for its detect after PRE_N rises. stuck_high and stuck_low
-* override the replica.
-xrep0 pre_n rep_start vdd vss ctl_inv
-xrep1 rep_start rep_d1 vdd vss ctl_delay
-xrep2 rep_d1 pre_n rep_t1 vdd vss ctl_nor2
-xrep3 rep_t1 rep_d2 vdd vss ctl_delay
-xrep4 rep_d2 pre_n rep_t2 vdd vss ctl_nor2
-xrep5 rep_t2 rep_d3 vdd vss ctl_delay
-xrep6 rep_d3 pre_n rep_t3 vdd vss ctl_nor2
-xrep7 rep_t3 rep_d4 vdd vss ctl_delay
-xrep8 rep_d4 pre_n rep_t4 vdd vss ctl_nor2
-xrep9 rep_t4 rep_d5 vdd vss ctl_delay
-xrep10 rep_d5 pre_n rep_charged vdd vss ctl_nor2
-xrep11 rep_charged rep_charged_n vdd vss ctl_inv
-xrep12 rep_charged_n rep_s1 vdd vss ctl_delay
-xrep13 rep_s1 rep_s1_n vdd vss ctl_inv
-xrep14 rep_s1_n rep_s2 vdd vss ctl_delay
-xrep15 rep_s2 rep_out vdd vss ctl_inv
+* rep_ml charges while PRE_N is low and is cleared at once when it rises. The
+* output stage copies I2 of the amplifier, a 1 um PMOS over two stacked minimum
+* NMOS. The two capacitors are picked per corner (by vdd) so that PRE_N to RMLOUT
+* comes out as the reference row gives it: precharge 0.49, 0.32 and 0.23 ns and
+* detect 0.26, 0.13 and 0.11 ns at slow, typ and fast. stuck_high holds rep_ml low
+* (a reference that never precharges) and stuck_low holds rep_cs low (one that
+* never detects).
+.param rep_cml={vdd < 1.14 ? 1.5e-15 : (vdd < 1.26 ? 3e-15 : 4e-15)}
+.param rep_csn={vdd < 1.14 ? 2e-15 : (vdd < 1.26 ? 0 : 2e-15)}
+xrepch rep_ml pre_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xrepcl rep_ml pre_n vss vss sg13_lv_nmos w=1u l=0.13u
+xrepsh rep_ml stuck_high vss vss sg13_lv_nmos w=1u l=0.13u
+crepml rep_ml vss {rep_cml}
+xrepcsp rep_cs rep_ml vdd vdd sg13_lv_pmos w=0.9u l=0.13u
+xrepcsn rep_cs rep_ml vss vss sg13_lv_nmos w=1.2u l=0.13u
+xrepsl rep_cs stuck_low vss vss sg13_lv_nmos w=1u l=0.13u
+xrepsnp rep_sn rep_cs vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xrepsnn rep_sn rep_cs vss vss sg13_lv_nmos w=0.9u l=0.13u
+crepsn rep_sn vss {rep_csn}
+xrepop rmlout rep_sn vdd vdd sg13_lv_pmos w=1u l=0.13u
+xrepon1 rmlout rep_sn rep_stack vss sg13_lv_nmos w=0.15u l=0.13u
+xrepon2 rep_stack rep_sn vss vss sg13_lv_nmos w=0.15u l=0.13u
 vstuckhi stuckhisrc 0 0
 vstucklo stucklosrc 0 0
 rstuckhi stuckhisrc stuck_high 1k
 rstucklo stucklosrc stuck_low 1k
-xrep16 rep_out stuck_high rep_gate_n vdd vss ctl_nor2
-xrep17 rep_gate_n stuck_low rep_gate vdd vss ctl_nor2
-xrep18 rep_gate rep_drive_n vdd vss ctl_inv
-xrep19 rep_drive_n rep_drive vdd vss ctl_drv
-rrml rep_drive rmlout 1k
 
 * LOADS
 * KEYEN: sixteen key latches and 16 x 4.8 um of wire at 0.15 fF/um
@@ -86,14 +84,29 @@ ckeyen keyen 0 11.5f
 cpren pre_n 0 45f
 * MLRST: nine reset NMOS gates of about 2 um at 1.7 fF/um, plus the same wire
 cmlrst mlrst 0 36f
-* LATCH: eight match latches of about 2.4 fF each, plus 8 x 4.0 um of wire
-clatch latch 0 24f
+* LATCH: eight match latches and 8 x 4.0 um of wire. Half of them see a match in
+* the first search and a miss in the second, the other half the reverse, so every
+* latch must flip in each strobe.
+vmla mlasrc 0 pwl(0 0 13.5n 0 13.55n {vdd})
+vmlb mlbsrc 0 pwl(0 {vdd} 13.5n {vdd} 13.55n 0)
+rmla mlasrc mlout_a 1k
+rmlb mlbsrc mlout_b 1k
+xml0 mlout_a latch match0 vdd vss match_latch
+xml1 mlout_a latch match1 vdd vss match_latch
+xml2 mlout_a latch match2 vdd vss match_latch
+xml3 mlout_a latch match3 vdd vss match_latch
+xml4 mlout_b latch match4 vdd vss match_latch
+xml5 mlout_b latch match5 vdd vss match_latch
+xml6 mlout_b latch match6 vdd vss match_latch
+xml7 mlout_b latch match7 vdd vss match_latch
+clatch latch 0 4.8f
 * READY: synchroniser input and wire
 cready ready 0 5f
 
 .control
 set num_threads=1
 save v(vdd) v(clk) v(keyen) v(mlrst) v(pre_n) v(latch) v(ready) v(rmlout) v(xdut.dummy_sl)
++ v(xdut.dummy_slb) v(match0) v(match4)
 
 foreach run 0 1 2
   if $run = 0
@@ -137,6 +150,16 @@ foreach run 0 1 2
   meas tran w_dsl integ dsl_hi from=$&tstart to=$&tsplit
   meas tran m_dsl integ dsl_hit from=$&tstart to=$&tsplit
   let t_arrival = m_dsl/(w_dsl + 1e-15) - w_dsl/2
+
+  * The line has arrived once both rails have switched.
+  let dslb_lo = v(xdut.dummy_slb) lt vh
+  let dslb_lot = dslb_lo*time
+  meas tran w_dslb integ dslb_lo from=$&tstart to=$&tsplit
+  meas tran m_dslb integ dslb_lot from=$&tstart to=$&tsplit
+  let t_arrival_b = m_dslb/(w_dslb + 1e-15) - w_dslb/2
+  if t_arrival_b gt t_arrival
+    let t_arrival = t_arrival_b
+  end
 
   let mlrst_lo = v(mlrst) lt vh
   let mlrst_lot = mlrst_lo*time
@@ -195,6 +218,15 @@ foreach run 0 1 2
   let early_clk_errors = (ready_at_early gt vh) + abs(ready_falls_a - 1) + abs(latch_count_a - 1)
   let early_clk_errors = early_clk_errors + abs(ready_falls_b - 1) + abs(latch_count_b - 1)
 
+  * LATCH CAPTURE
+  * The first search stores a match in latches 0 to 3 and a miss in 4 to 7, the
+  * second the reverse.
+  meas tran match_a1 find v(match0) at=$&tsplit
+  meas tran match_b1 find v(match4) at=$&tsplit
+  meas tran match_a2 find v(match0) at=22.9n
+  meas tran match_b2 find v(match4) at=22.9n
+  let capture_errors = (match_a1 lt vh) + (match_b1 gt vh) + (match_a2 gt vh) + (match_b2 lt vh)
+
   * FIGURES
   let clk_to_keyen = 1e12*(t_keyen_f - t_clk)
   let clk_to_arrival = 1e12*(t_arrival - t_clk)
@@ -209,6 +241,8 @@ foreach run 0 1 2
   let mlrst_to_ready = 1e12*(t_ready_r - t_mlrst_r)
   let clk_to_ready = 1e9*(t_ready_r - t_clk)
   let prechg_width = 1e12*w_pren
+  let rep_precharge = 1e12*(t_rml_f - t_pren_f)
+  let rep_detect = 1e12*(t_rml_r - t_pren_r)
 
   echo "latch_count_c$pm$lm = $&latch_count_a"
   echo "latch_count_next_c$pm$lm = $&latch_count_b"
@@ -222,6 +256,9 @@ foreach run 0 1 2
   echo "mlrst_to_ready_ps_c$pm$lm = $&mlrst_to_ready"
   echo "clk_to_ready_ns_c$pm$lm = $&clk_to_ready"
   echo "early_clk_errors_c$pm$lm = $&early_clk_errors"
+  echo "capture_errors_c$pm$lm = $&capture_errors"
+  echo "replica_precharge_ps_c$pm$lm = $&rep_precharge"
+  echo "replica_detect_ps_c$pm$lm = $&rep_detect"
   echo "powerup_errors_c$pm$lm = $&powerup_errors"
 end
 .endc

@@ -36,31 +36,25 @@ xdut clk rmlout pm0 pm1 lm0 lm1 keyen mlrst pre_n latch ready vdd vss search_con
 * Same replica as the control bench. stuck_high holds RMLOUT high (a reference that
 * never precharges) and stuck_low holds it low (one that never detects), until
 * trelease.
-xrep0 pre_n rep_start vdd vss ctl_inv
-xrep1 rep_start rep_d1 vdd vss ctl_delay
-xrep2 rep_d1 pre_n rep_t1 vdd vss ctl_nor2
-xrep3 rep_t1 rep_d2 vdd vss ctl_delay
-xrep4 rep_d2 pre_n rep_t2 vdd vss ctl_nor2
-xrep5 rep_t2 rep_d3 vdd vss ctl_delay
-xrep6 rep_d3 pre_n rep_t3 vdd vss ctl_nor2
-xrep7 rep_t3 rep_d4 vdd vss ctl_delay
-xrep8 rep_d4 pre_n rep_t4 vdd vss ctl_nor2
-xrep9 rep_t4 rep_d5 vdd vss ctl_delay
-xrep10 rep_d5 pre_n rep_charged vdd vss ctl_nor2
-xrep11 rep_charged rep_charged_n vdd vss ctl_inv
-xrep12 rep_charged_n rep_s1 vdd vss ctl_delay
-xrep13 rep_s1 rep_s1_n vdd vss ctl_inv
-xrep14 rep_s1_n rep_s2 vdd vss ctl_delay
-xrep15 rep_s2 rep_out vdd vss ctl_inv
+.param rep_cml={vdd < 1.14 ? 1.5e-15 : (vdd < 1.26 ? 3e-15 : 4e-15)}
+.param rep_csn={vdd < 1.14 ? 2e-15 : (vdd < 1.26 ? 0 : 2e-15)}
+xrepch rep_ml pre_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xrepcl rep_ml pre_n vss vss sg13_lv_nmos w=1u l=0.13u
+xrepsh rep_ml stuck_high vss vss sg13_lv_nmos w=1u l=0.13u
+crepml rep_ml vss {rep_cml}
+xrepcsp rep_cs rep_ml vdd vdd sg13_lv_pmos w=0.9u l=0.13u
+xrepcsn rep_cs rep_ml vss vss sg13_lv_nmos w=1.2u l=0.13u
+xrepsl rep_cs stuck_low vss vss sg13_lv_nmos w=1u l=0.13u
+xrepsnp rep_sn rep_cs vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xrepsnn rep_sn rep_cs vss vss sg13_lv_nmos w=0.9u l=0.13u
+crepsn rep_sn vss {rep_csn}
+xrepop rmlout rep_sn vdd vdd sg13_lv_pmos w=1u l=0.13u
+xrepon1 rmlout rep_sn rep_stack vss sg13_lv_nmos w=0.15u l=0.13u
+xrepon2 rep_stack rep_sn vss vss sg13_lv_nmos w=0.15u l=0.13u
 vstuckhi stuckhisrc 0 pwl(0 {stuckhigh*vdd} {trelease} {stuckhigh*vdd} {trelease+tedge} 0)
 vstucklo stucklosrc 0 pwl(0 {stucklow*vdd} {trelease} {stucklow*vdd} {trelease+tedge} 0)
 rstuckhi stuckhisrc stuck_high 1k
 rstucklo stucklosrc stuck_low 1k
-xrep16 rep_out stuck_high rep_gate_n vdd vss ctl_nor2
-xrep17 rep_gate_n stuck_low rep_gate vdd vss ctl_nor2
-xrep18 rep_gate rep_drive_n vdd vss ctl_inv
-xrep19 rep_drive_n rep_drive vdd vss ctl_drv
-rrml rep_drive rmlout 1k
 
 * LOADS
 * Same values as the control bench: sixteen key latches and wire on KEYEN, nine

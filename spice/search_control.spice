@@ -10,10 +10,17 @@ xarm2 READY accept accept_n VDD VSS ctl_nand2
 xset CLK accept go_set_n VDD VSS ctl_nand2
 
 * SEARCH LATCH
-xgo go_set_n go_n go VDD VSS ctl_nand2
-xgon go_reset_n go go_n VDD VSS ctl_nand2
-xgob go_n go_buf VDD VSS ctl_inv
-xkeyen go KEYEN VDD VSS ctl_drv
+* Both sides are repeated in parallel because go drives KEYEN, MLRST and the dummy
+* key without a buffer of its own.
+xgo0 go_set_n go_n go VDD VSS ctl_nand2
+xgo1 go_set_n go_n go VDD VSS ctl_nand2
+xgo2 go_set_n go_n go VDD VSS ctl_nand2
+xgon0 go_reset_n go go_n VDD VSS ctl_nand2
+xgon1 go_reset_n go go_n VDD VSS ctl_nand2
+
+* KEY ENABLE
+xkeyen0 go KEYEN VDD VSS ctl_drv
+xkeyen1 go KEYEN VDD VSS ctl_drv
 
 * DUMMY SEARCH LINE
 * The dummy key is the search latch itself and its key latch stays open, so the line
@@ -49,38 +56,50 @@ cdslb5 dummy_slb VSS 0.6f
 cdslb6 dummy_slb VSS 0.6f
 cdslb7 dummy_slb VSS 0.6f
 
+* LINE ARRIVAL
+* dummy_slb is sensed rather than dummy_sl because it switches one stage later.
+xarrive dummy_slb arrived VDD VSS ctl_inv
+
 * MATCH-LINE RESET
-xidle go_buf dummy_sl idle VDD VSS ctl_nand2
-xactive idle active VDD VSS ctl_inv
-xmlrst active MLRST VDD VSS ctl_drv
+xmlrst go arrived MLRST VDD VSS ctl_drv_nand2
+
+* MARGIN DECODE
+xpmzero PM0 PM1 pm_zero VDD VSS ctl_nor2
+xlmzero LM0 LM1 lm_zero VDD VSS ctl_nor2
+xlmany lm_zero lm_any VDD VSS ctl_inv
 
 * PRECHARGE MARGIN
-* Every tap is cleared in parallel by pm_clear, so the line is empty within two gate
-* delays of RMLOUT rising, whatever the code.
-xpmin RMLOUT expired_n pm_in VDD VSS ctl_nand2
-xpmclr pm_in pm_clear VDD VSS ctl_inv
+* Code 0 ends precharge through pre_fast_n alone. Codes 1 to 3 go through the
+* selector, whose first two inputs are both the undelayed pm_in: the selector path
+* itself makes the first step.
+xrmln RMLOUT rmlout_n VDD VSS ctl_inv
+xpmfast0 rmlout_n pm_zero pre_fast_n VDD VSS ctl_nand2
+xpmfast1 rmlout_n pm_zero pre_fast_n VDD VSS ctl_nand2
+xprefast pre_fast_n pre_fast VDD VSS ctl_inv
+xpmclr rmlout_n expired pm_clear VDD VSS ctl_nor2
+xpmin pm_clear pm_in VDD VSS ctl_inv
 xpmd1 pm_in pm_delay1 VDD VSS ctl_delay
 xpmt1 pm_delay1 pm_clear pm_tap1 VDD VSS ctl_nor2
 xpmd2 pm_tap1 pm_delay2 VDD VSS ctl_delay
 xpmt2 pm_delay2 pm_clear pm_tap2 VDD VSS ctl_nor2
-xpmd3 pm_tap2 pm_delay3 VDD VSS ctl_delay
-xpmt3 pm_delay3 pm_clear pm_tap3 VDD VSS ctl_nor2
-xpmsel pm_in pm_tap1 pm_tap2 pm_tap3 PM0 PM1 pm_done VDD VSS ctl_mux4
+xpmsel pm_in pm_in pm_tap1 pm_tap2 PM0 PM1 pm_done VDD VSS ctl_mux4
 
 * PRECHARGE END LATCH
-* NOR latch held clear while go_n is high, so a stuck pm_done or expired between
-* searches can't arm it.
-xp2 go_n precharged_n precharged VDD VSS ctl_nor2
-xp2n pm_done precharged precharged_n VDD VSS ctl_nor2
+* Cleared by the dummy line rather than by go, so PRE_N stays high until the line
+* is back down. pre_fast sets it as well, so at code 0 it does not wait for the
+* selector, which must be done before the reference detects.
+xp2 dummy_slb precharged_n precharged VDD VSS ctl_nor2
+xp2n pm_done precharged pre_fast precharged_n VDD VSS ctl_nor3
 
 * PRECHARGE
-* pm_done lifts PRE_N directly and the latch only holds it, to keep the latch off the
-* critical path.
-xpre pm_done precharged idle pre_drive VDD VSS ctl_nor3
-xpren pre_drive PRE_N VDD VSS ctl_drv
+xprehold0 pm_done precharged dummy_slb pre_hold VDD VSS ctl_nor3
+xprehold1 pm_done precharged dummy_slb pre_hold VDD VSS ctl_nor3
+xpren0 pre_fast_n pre_hold PRE_N VDD VSS ctl_drv_nand2
+xpren1 pre_fast_n pre_hold PRE_N VDD VSS ctl_drv_nand2
 
 * LATCH ENABLE
 xenable precharged latched_n enable_n VDD VSS ctl_nand2
+xfasten precharged_n lm_any latch_fast_en VDD VSS ctl_nor2
 
 * LATCH MARGIN
 * RMLOUT is gated by the enable before the line as well as after it. Without the first
@@ -92,43 +111,40 @@ xlmd1 lm_in lm_delay1 VDD VSS ctl_delay
 xlmt1 lm_delay1 lm_clear lm_tap1 VDD VSS ctl_nor2
 xlmd2 lm_tap1 lm_delay2 VDD VSS ctl_delay
 xlmt2 lm_delay2 lm_clear lm_tap2 VDD VSS ctl_nor2
-xlmd3 lm_tap2 lm_delay3 VDD VSS ctl_delay
-xlmt3 lm_delay3 lm_clear lm_tap3 VDD VSS ctl_nor2
-xlmsel lm_in lm_tap1 lm_tap2 lm_tap3 LM0 LM1 lm_done VDD VSS ctl_mux4
+xlmsel lm_in lm_in lm_tap1 lm_tap2 LM0 LM1 lm_done VDD VSS ctl_mux4
 
 * LATCH STROBE
-xlat precharged latched_n lm_done latch_n VDD VSS ctl_nand3
-xlatch latch_n LATCH VDD VSS ctl_drv
+* Code 0 fires from RMLOUT through one gate. The selector path also fires at code 0,
+* later, and only matters there for the watchdog.
+xlatfast RMLOUT latch_fast_en latched_n latch_fast_n VDD VSS ctl_nand3
+xlatslow0 lm_done precharged latched_n latch_slow_n VDD VSS ctl_nand3
+xlatslow1 lm_done precharged latched_n latch_slow_n VDD VSS ctl_nand3
+xlatch latch_fast_n latch_slow_n LATCH VDD VSS ctl_drv_nand2
 
 * ONE LATCH PER SEARCH
 * NOR latch set by the LATCH net itself. latched_n falls one gate after LATCH rises
-* and ends the strobe, which makes a self-resetting pulse of about three gate delays
-* that stretches with the match-latch load.
-xp3n LATCH latched latched_n VDD VSS ctl_nor2
-xp3 go_n latched_n latched VDD VSS ctl_nor2
+* and ends the strobe. It is cleared by ready_int, one gate after precharged, so
+* the enable is already off when latched_n rises again.
+xp3n0 LATCH latched latched_n VDD VSS ctl_nor2
+xp3n1 LATCH latched latched_n VDD VSS ctl_nor2
+xp3 ready_int latched_n latched VDD VSS ctl_nor2
 
 * SEARCH END
-* latched can only be high after LATCH was, so the reset waits for the falling edge.
-xlatlo LATCH latch_low VDD VSS ctl_inv
-xgor latched latch_low go_reset_n VDD VSS ctl_nand2
+* The reset starts as the strobe inputs let go, in parallel with LATCH falling.
+* MLRST and KEYEN follow three gates later.
+xgor latched latch_fast_n latch_slow_n go_reset_n VDD VSS ctl_nand3
 
 * READY
-* READY waits for the reset delay and for the dummy line to fall, which tracks a new
-* key settling through the reopened key latches.
-xrd1 go_n ready_delay1 VDD VSS ctl_delay
-xri1 ready_delay1 ready_inv1 VDD VSS ctl_inv
-xrd2 ready_inv1 ready_delay2 VDD VSS ctl_delay
-xri2 ready_delay2 ready_inv2 VDD VSS ctl_inv
-xrd3 ready_inv2 ready_delay3 VDD VSS ctl_delay
-xrdy go_buf ready_delay3 dummy_sl ready_int VDD VSS ctl_nor3
-xrdyn ready_int ready_n VDD VSS ctl_inv
+* READY waits for the dummy line to fall, which tracks a new key settling through
+* the reopened key latches.
+xrdyn go_n dummy_slb ready_n VDD VSS ctl_nand2
 xready ready_n READY VDD VSS ctl_drv
+xrdyint ready_n ready_int VDD VSS ctl_inv
 
 * WATCHDOG
 * Each stage is cleared by ready_int directly, so the line empties in two gate delays
 * and a search that starts right after READY finds it empty.
-xwn ready_int watch_start VDD VSS ctl_inv
-xwd1 watch_start watch_delay1 VDD VSS ctl_slow
+xwd1 ready_n watch_delay1 VDD VSS ctl_slow
 xwt1 watch_delay1 ready_int watch_tap1 VDD VSS ctl_nor2
 xwd2 watch_tap1 watch_delay2 VDD VSS ctl_slow
 xwt2 watch_delay2 ready_int watch_tap2 VDD VSS ctl_nor2
