@@ -15,3 +15,8 @@ cmatch5 match5 0 10f
 cmatch6 match6 0 10f
 cmatch7 match7 0 10f
 cready ready 0 10f
+
+* CONTROL IN IDLE
+* The run starts from initial conditions, so the control's latches start in idle.
+.ic v(xdut.xctl.go)=0 v(xdut.xctl.go_n)={vlogic} v(xdut.xctl.precharged)=0 v(xdut.xctl.precharged_n)={vlogic}
++ v(xdut.xctl.latched)=0 v(xdut.xctl.latched_n)={vlogic} v(xdut.xctl.accept)={vlogic} v(xdut.xctl.accept_n)=0

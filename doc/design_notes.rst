@@ -28,6 +28,17 @@ Sense amplifier
   held precharge, made the reference precharge 1.65 ns at slow against a 700 ps budget.
   The ML ramp alone took about 0.9 ns, and CS was kicked above VDD through the gate of N1.
 
+- P1 was then made 1.2/0.13, and precharge at slow fell to 0.49 ns. A multi-bit miss may
+  now pull MLOUT low for a while in precharge. Its ML is already low when PRE_N rises, so it
+  detects before any one-bit miss (0.14 against 0.26 ns at slow), and detect checks that.
+  This departs from the plan, which kept every multi-bit miss low through precharge.
+- A stronger P1 alone slowed detect from 0.26 to 0.32 ns at slow. SN settled near VDD and
+  had further to fall through N1, and CS barely rose because N1's gate coupling beat the
+  weak I1 pull-up. A smaller N1 (2.2/0.3) and a slightly wider I1 recovered it.
+- A stronger I1 took the phase margin below 49.5 degrees at slow, and a larger compensation
+  capacitor gave the detect time back. I1 at 0.6/0.5 and 2.4/0.5 with the 2/0.5 capacitor is
+  the compromise.
+
 Key path, write path and match latch
 ------------------------------------
 
@@ -40,6 +51,22 @@ Key path, write path and match latch
   driven straight from the storage node, and it takes 172 ps.
 - In a bench's control block a vector named ``c`` reads as the speed of light. Loop
   indices use whole words.
+
+Search control
+--------------
+
+- LATCH set from latch_n let go_reset_n glitch low before LATCH had risen, so the reset
+  could start without a strobe. The one-LATCH latch is now set from the LATCH net itself.
+- A delayed-CLK accept window still started a search on an edge that came up to 200 ps
+  before READY rose. READY is now sampled while CLK is low and held while it is high.
+- Four slow watchdog stages (about 4 ns) expired inside a normal search at slow in the
+  first, slow control. The stage count follows the code-3 search at slow.
+- A control state that powers up with the search and LATCH-done latches both set returns to
+  idle with no LATCH, because its strobe has already happened. The power-up cases expect
+  that.
+- The transient operating point at slow failed to converge with the reference loop closed,
+  although a plain operating point converged. The control benches ramp VDD from 0 and let
+  the block come up into idle by itself.
 
 Simulator
 ---------

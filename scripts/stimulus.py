@@ -82,6 +82,11 @@ def parse(path):
         word = line[0]
         if word == "clocking" and len(line) == 2 and line[1] in ("schedule", "ready"):
             settings[word] = line[1]
+        elif word == "period" and len(line) == 2 and any(step[0] == "search" for step in steps):
+            try:
+                steps.append(("period", float(line[1])))
+            except ValueError:
+                raise PatternError(f"line {number}: '{line[1]}' is not a number") from None
         elif word in settings and word != "clocking" and len(line) == 2:
             try:
                 settings[word] = float(line[1])
@@ -133,11 +138,14 @@ def schedule(path):
             del waves[name]
         waves["start"] = Wave()
     time = settings["start"]
+    period = settings["period"]
     pm = lm = 0
 
     for step in steps:
         kind = step[0]
-        if kind == "codes":
+        if kind == "period":
+            period = step[1]
+        elif kind == "codes":
             pm, lm = step[1], step[2]
             for bit in range(2):
                 waves[f"pm{bit}"].set(time, (pm >> bit) & 1)
@@ -169,12 +177,12 @@ def schedule(path):
                     result.first_key = key
                     waves["start"].set(clock, 1)
                 expected = [int(word_matches(contents[w], key)) for w in range(WORDS)]
-                time += settings["period"]
+                time += period
                 result.searches.append(Search(key, clock, time + SETUP_NS, pm, lm, expected, mode))
                 continue
             for bit, char in enumerate(bits_lsb_first(key)):
                 waves[f"key{bit}"].set(time, int(char))
-            high = SHORT_HIGH_NS if mode == "short" else settings["period"] / 2
+            high = SHORT_HIGH_NS if mode == "short" else period / 2
             waves["clk"].set(clock, 1)
             if mode == "early":
                 waves["clk"].set(clock + 0.25, 0)
@@ -186,7 +194,7 @@ def schedule(path):
                 for bit, char in enumerate(bits_lsb_first(key)):
                     waves[f"key{bit}"].set(clock + high + 0.05, 1 - int(char))
             expected = [int(word_matches(contents[w], key)) for w in range(WORDS)]
-            time += settings["period"]
+            time += period
             result.searches.append(Search(key, clock, time + SETUP_NS, pm, lm, expected, mode))
     result.stop_ns = time + settings["tail"]
     result.searches[-1].end_ns = result.stop_ns
@@ -219,7 +227,10 @@ def render(path):
     for number, search in enumerate(plan.searches, 1):
         lines.append(f".param clock{number}={search.clock_ns:.3f}n")
     lines.append(f".param pattern_stop={plan.stop_ns:.3f}n")
-    lines.append(f".tran 5p {plan.stop_ns:.3f}n")
+    # The operating point of the whole macro takes minutes at slow and may not converge with
+    # the latches forced, so the run starts from the initial conditions and settles before
+    # the first event.
+    lines.append(f".tran 5p {plan.stop_ns:.3f}n uic")
     return "\n".join(lines) + "\n"
 
 

@@ -90,3 +90,11 @@ def test_ready_clocked_keys_must_alternate(tmp_path):
     path = write_pattern(tmp_path, READY_PRESETS + f"search {'0' * 16}\nsearch {'0' * 16}\n")
     with pytest.raises(stimulus.PatternError):
         stimulus.schedule(path)
+
+
+def test_period_can_change_between_searches(tmp_path):
+    path = write_pattern(tmp_path, "period 2.0\n" + "".join(f"preset {w} {'0' * 16}\n" for w in range(8))
+                         + f"search {'0' * 16}\nperiod 5.0\nsearch {'1' * 16}\nsearch {'0' * 16}\n")
+    clocks = [s.clock_ns for s in stimulus.schedule(path).searches]
+    assert clocks[1] - clocks[0] == pytest.approx(2.0)
+    assert clocks[2] - clocks[1] == pytest.approx(5.0)
