@@ -108,6 +108,7 @@ set num_threads=1
 save v(vdd) v(clk) v(keyen) v(mlrst) v(pre_n) v(latch) v(ready) v(rmlout) v(xdut.dummy_sl)
 + v(xdut.dummy_slb) v(match0) v(match4)
 
+let control_errors = 0
 foreach run 0 1 2
   if $run = 0
     set pm = 0
@@ -227,6 +228,9 @@ foreach run 0 1 2
   meas tran match_b2 find v(match4) at=22.9n
   let capture_errors = (match_a1 lt vh) + (match_b1 gt vh) + (match_a2 gt vh) + (match_b2 lt vh)
 
+  * early_clk_errors already holds both latch counts
+  let control_errors = control_errors + early_clk_errors + powerup_errors + capture_errors
+
   * FIGURES
   let clk_to_keyen = 1e12*(t_keyen_f - t_clk)
   let clk_to_arrival = 1e12*(t_arrival - t_clk)
@@ -261,5 +265,7 @@ foreach run 0 1 2
   echo "replica_detect_ps_c$pm$lm = $&rep_detect"
   echo "powerup_errors_c$pm$lm = $&powerup_errors"
 end
+
+echo "control_errors = $&control_errors"
 .endc
 .end

@@ -7,16 +7,14 @@ xclkn CLK clk_n VDD VSS ctl_inv
 xarms clk_n READY arm_set_n VDD VSS ctl_nand2
 xarm1 arm_set_n accept_n accept VDD VSS ctl_nand2
 xarm2 READY accept accept_n VDD VSS ctl_nand2
-xset CLK accept go_set_n VDD VSS ctl_nand2
+xset CLK accept go_set_n VDD VSS ctl_nand2_x4
 
 * SEARCH LATCH
-* Both sides are repeated in parallel because go drives KEYEN, MLRST and the dummy
-* key without a buffer of its own.
-xgo0 go_set_n go_n go VDD VSS ctl_nand2
-xgo1 go_set_n go_n go VDD VSS ctl_nand2
-xgo2 go_set_n go_n go VDD VSS ctl_nand2
-xgon0 go_reset_n go go_n VDD VSS ctl_nand2
-xgon1 go_reset_n go go_n VDD VSS ctl_nand2
+* go drives KEYEN, MLRST and the dummy key without a buffer of its own, so its side
+* is two wide gates in parallel.
+xgo0 go_set_n go_n go VDD VSS ctl_nand2_x4
+xgo1 go_set_n go_n go VDD VSS ctl_nand2_x4
+xgon go_reset_n go go_n VDD VSS ctl_nand2_x4
 
 * KEY ENABLE
 xkeyen0 go KEYEN VDD VSS ctl_drv
@@ -58,7 +56,7 @@ cdslb7 dummy_slb VSS 0.6f
 
 * LINE ARRIVAL
 * dummy_slb is sensed rather than dummy_sl because it switches one stage later.
-xarrive dummy_slb arrived VDD VSS ctl_inv
+xarrive dummy_slb arrived VDD VSS ctl_drv
 
 * MATCH-LINE RESET
 xmlrst go arrived MLRST VDD VSS ctl_drv_nand2
@@ -67,35 +65,37 @@ xmlrst go arrived MLRST VDD VSS ctl_drv_nand2
 xpmzero PM0 PM1 pm_zero VDD VSS ctl_nor2
 xlmzero LM0 LM1 lm_zero VDD VSS ctl_nor2
 xlmany lm_zero lm_any VDD VSS ctl_inv
+xexpn expired expired_n VDD VSS ctl_inv
 
 * PRECHARGE MARGIN
-* Code 0 ends precharge through pre_fast_n alone. Codes 1 to 3 go through the
-* selector, whose first two inputs are both the undelayed pm_in: the selector path
-* itself makes the first step.
-xrmln RMLOUT rmlout_n VDD VSS ctl_inv
-xpmfast0 rmlout_n pm_zero pre_fast_n VDD VSS ctl_nand2
-xpmfast1 rmlout_n pm_zero pre_fast_n VDD VSS ctl_nand2
+* pm_in senses RMLOUT itself, skewed high, because the reference output falls
+* slowly through its stacked pull-down. Code 0 ends precharge through pre_fast_n
+* alone. Codes 1 to 3 go through the selector, where D1 is the undelayed pm_in and
+* the selector path itself makes the first step. D0 takes tap 1 rather than pm_in,
+* so at code 0 the selector does not hang pm_done onto pm_in.
+xpmin RMLOUT expired_n pm_in VDD VSS ctl_sense
+xpmfast pm_in pm_zero pre_fast_n VDD VSS ctl_nand2_x4
 xprefast pre_fast_n pre_fast VDD VSS ctl_inv
-xpmclr rmlout_n expired pm_clear VDD VSS ctl_nor2
-xpmin pm_clear pm_in VDD VSS ctl_inv
+
+* pm_delay1 doubles as the clear. It rises one stage after pm_in falls.
 xpmd1 pm_in pm_delay1 VDD VSS ctl_delay
-xpmt1 pm_delay1 pm_clear pm_tap1 VDD VSS ctl_nor2
+xpmt1 pm_delay1 pm_tap1 VDD VSS ctl_inv
 xpmd2 pm_tap1 pm_delay2 VDD VSS ctl_delay
-xpmt2 pm_delay2 pm_clear pm_tap2 VDD VSS ctl_nor2
-xpmsel pm_in pm_in pm_tap1 pm_tap2 PM0 PM1 pm_done VDD VSS ctl_mux4
+xpmt2 pm_delay2 pm_delay1 pm_tap2 VDD VSS ctl_nor2
+xpmsel pm_tap1 pm_in pm_tap1 pm_tap2 PM0 PM1 pm_done VDD VSS ctl_mux4
 
 * PRECHARGE END LATCH
 * Cleared by the dummy line rather than by go, so PRE_N stays high until the line
 * is back down. pre_fast sets it as well, so at code 0 it does not wait for the
 * selector, which must be done before the reference detects.
 xp2 dummy_slb precharged_n precharged VDD VSS ctl_nor2
-xp2n pm_done precharged pre_fast precharged_n VDD VSS ctl_nor3
+xp2n0 pm_done precharged pre_fast precharged_n VDD VSS ctl_nor3
+xp2n1 pm_done precharged pre_fast precharged_n VDD VSS ctl_nor3
 
 * PRECHARGE
-xprehold0 pm_done precharged dummy_slb pre_hold VDD VSS ctl_nor3
-xprehold1 pm_done precharged dummy_slb pre_hold VDD VSS ctl_nor3
-xpren0 pre_fast_n pre_hold PRE_N VDD VSS ctl_drv_nand2
-xpren1 pre_fast_n pre_hold PRE_N VDD VSS ctl_drv_nand2
+* arrived is the last input to rise and sits at the top of the stack.
+xpren0 arrived precharged_n pre_fast_n PRE_N VDD VSS ctl_drv_nand3
+xpren1 arrived precharged_n pre_fast_n PRE_N VDD VSS ctl_drv_nand3
 
 * LATCH ENABLE
 xenable precharged latched_n enable_n VDD VSS ctl_nand2
@@ -106,19 +106,19 @@ xfasten precharged_n lm_any latch_fast_en VDD VSS ctl_nor2
 * gate, the idle-high RMLOUT would already be inside a long line when the enable arms.
 xrml RMLOUT expired rml_low VDD VSS ctl_nor2
 xlmin rml_low enable_n lm_in VDD VSS ctl_nor2
-xlmclr lm_in lm_clear VDD VSS ctl_inv
+
+* lm_delay1 doubles as the clear
 xlmd1 lm_in lm_delay1 VDD VSS ctl_delay
-xlmt1 lm_delay1 lm_clear lm_tap1 VDD VSS ctl_nor2
+xlmt1 lm_delay1 lm_tap1 VDD VSS ctl_inv
 xlmd2 lm_tap1 lm_delay2 VDD VSS ctl_delay
-xlmt2 lm_delay2 lm_clear lm_tap2 VDD VSS ctl_nor2
-xlmsel lm_in lm_in lm_tap1 lm_tap2 LM0 LM1 lm_done VDD VSS ctl_mux4
+xlmt2 lm_delay2 lm_delay1 lm_tap2 VDD VSS ctl_nor2
+xlmsel lm_tap1 lm_in lm_tap1 lm_tap2 LM0 LM1 lm_done VDD VSS ctl_mux4
 
 * LATCH STROBE
 * Code 0 fires from RMLOUT through one gate. The selector path also fires at code 0,
 * later, and only matters there for the watchdog.
 xlatfast RMLOUT latch_fast_en latched_n latch_fast_n VDD VSS ctl_nand3
-xlatslow0 lm_done precharged latched_n latch_slow_n VDD VSS ctl_nand3
-xlatslow1 lm_done precharged latched_n latch_slow_n VDD VSS ctl_nand3
+xlatslow lm_done precharged latched_n latch_slow_n VDD VSS ctl_nand3
 xlatch latch_fast_n latch_slow_n LATCH VDD VSS ctl_drv_nand2
 
 * ONE LATCH PER SEARCH
@@ -127,7 +127,9 @@ xlatch latch_fast_n latch_slow_n LATCH VDD VSS ctl_drv_nand2
 * the enable is already off when latched_n rises again.
 xp3n0 LATCH latched latched_n VDD VSS ctl_nor2
 xp3n1 LATCH latched latched_n VDD VSS ctl_nor2
-xp3 ready_int latched_n latched VDD VSS ctl_nor2
+xp3n2 LATCH latched latched_n VDD VSS ctl_nor2
+xp30 ready_int latched_n latched VDD VSS ctl_nor2
+xp31 ready_int latched_n latched VDD VSS ctl_nor2
 
 * SEARCH END
 * The reset starts as the strobe inputs let go, in parallel with LATCH falling.
@@ -137,7 +139,8 @@ xgor latched latch_fast_n latch_slow_n go_reset_n VDD VSS ctl_nand3
 * READY
 * READY waits for the dummy line to fall, which tracks a new key settling through
 * the reopened key latches.
-xrdyn go_n dummy_slb ready_n VDD VSS ctl_nand2
+xrdyn0 dummy_slb go_n ready_n VDD VSS ctl_nand2
+xrdyn1 dummy_slb go_n ready_n VDD VSS ctl_nand2
 xready ready_n READY VDD VSS ctl_drv
 xrdyint ready_n ready_int VDD VSS ctl_inv
 
@@ -158,5 +161,4 @@ xwd6 watch_tap5 watch_delay6 VDD VSS ctl_slow
 xwt6 watch_delay6 ready_int watch_tap6 VDD VSS ctl_nor2
 xwd7 watch_tap6 watch_delay7 VDD VSS ctl_slow
 xwt7 watch_delay7 ready_int expired VDD VSS ctl_nor2
-xexpn expired expired_n VDD VSS ctl_inv
 .ends

@@ -33,20 +33,20 @@ C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=Y}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=VDD}
 
 T {PULL-DOWN} 0 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNA w=0.45u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {one and a half times the ctl_inv NMOS, the falling edge ends precharge} 0 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNA w=0.9u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {three times the ctl_inv NMOS, the falling edge ends precharge at codes 1 to 3} 0 460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l13 lab=Y}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l14 lab=A}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MNB w=0.45u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {one and a half times the ctl_inv NMOS, the falling edge ends precharge} 300 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MNB w=0.9u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {three times the ctl_inv NMOS, the falling edge ends precharge at codes 1 to 3} 300 460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 370 0 0 {name=l17 lab=Y}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l18 lab=B}
 C {devices/lab_pin.sym} 320 430 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 320 400 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MNC w=0.45u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {one and a half times the ctl_inv NMOS, the falling edge ends precharge} 600 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MNC w=0.9u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {three times the ctl_inv NMOS, the falling edge ends precharge at codes 1 to 3} 600 460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 370 0 0 {name=l21 lab=Y}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l22 lab=C}
 C {devices/lab_pin.sym} 620 430 0 0 {name=l23 lab=VSS}
