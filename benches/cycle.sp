@@ -30,11 +30,11 @@ xclkgate ready start clkn vdd 0 bench_nand2
 xclkbuf clkn clk vdd 0 bench_inv
 
 * KEY TOGGLE
-* A flip-flop toggles on READY falling, and eight slow stages hold the old key past the
+* A flip-flop toggles on READY falling, and six slow stages hold the old key past the
 * accepted edge. Its two outputs drive the key pins through the stimulus resistors.
 xck ready ckb vdd 0 bench_inv
 xck2 ckb ck vdd 0 bench_inv
-xt1 toggle_s m ck ckb vdd 0 bench_tgate
+xt1 s m ck ckb vdd 0 bench_tgate
 xm1 m mb vdd 0 bench_inv
 xm2 mb mf vdd 0 bench_slow_inv
 xt2 mf m ckb ck vdd 0 bench_tgate
@@ -42,7 +42,6 @@ xt3 mb s ckb ck vdd 0 bench_tgate
 xs1 s sb vdd 0 bench_inv
 xs2 sb sf vdd 0 bench_slow_inv
 xt4 sf s ck ckb vdd 0 bench_tgate
-xs3 s toggle_s vdd 0 bench_inv
 xd1 sb d1 vdd 0 bench_slow_inv
 xd2 d1 d2 vdd 0 bench_slow_inv
 xd3 d2 d3 vdd 0 bench_slow_inv
@@ -51,11 +50,13 @@ xd5 d4 d5 vdd 0 bench_slow_inv
 xd6 d5 d6 vdd 0 bench_slow_inv
 xd7 d6 toggle_qb vdd 0 bench_inv
 xd8 toggle_qb toggle_q vdd 0 bench_inv
-.ic v(s)={vlogic} v(sb)=0 v(m)={vlogic} v(mb)=0 v(toggle_s)=0
+.ic v(s)={vlogic} v(sb)=0 v(m)={vlogic} v(mb)=0 v(mf)={vlogic} v(sf)={vlogic} v(ck)={vlogic} v(ckb)=0
++ v(d1)={vlogic} v(d2)=0 v(d3)={vlogic} v(d4)=0 v(d5)={vlogic} v(d6)=0 v(toggle_qb)={vlogic} v(toggle_q)=0
++ v(clkn)={vlogic} v(clk)=0
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(ready) v(xdut.latch) v(xdut.xctl.expired) v(xdut.keyen) v(xdut.mlrst) v(xdut.pre_n) v(xdut.rmlout)
+save v(vdd) v(clk) v(key0) v(key15) v(ready) v(xdut.latch) v(xdut.xctl.expired) v(xdut.keyen) v(xdut.mlrst) v(xdut.pre_n) v(xdut.rmlout)
 + v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
 + v(xdut.xarr.xrow0.ml) v(xdut.xarr.xrow1.ml) v(xdut.xarr.xrow2.ml) v(xdut.xarr.xrow3.ml)
 + v(xdut.xarr.xrow4.ml) v(xdut.xarr.xrow5.ml) v(xdut.xarr.xrow6.ml) v(xdut.xarr.xrow7.ml) v(xdut.xarr.xref.xrow.ml)

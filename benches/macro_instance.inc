@@ -20,3 +20,4 @@ cready ready 0 10f
 * The run starts from initial conditions, so the control's latches start in idle.
 .ic v(xdut.xctl.go)=0 v(xdut.xctl.go_n)={vlogic} v(xdut.xctl.precharged)=0 v(xdut.xctl.precharged_n)={vlogic}
 + v(xdut.xctl.latched)=0 v(xdut.xctl.latched_n)={vlogic} v(xdut.xctl.accept)={vlogic} v(xdut.xctl.accept_n)=0
++ v(ready)={vlogic}

@@ -1,6 +1,8 @@
 Wicketmatch Sense: supply ripple edges in the evaluate phase
 .param vlogic={vripple}
-.param ripple_offset=0
+* The middle of the evaluate phase after the accepted CLK edge, from the cycle bench at each
+* corner, which the ripple centre vripple tells apart.
+.param ripple_offset={vripple < 1.16 ? 1.9n : (vripple > 1.24 ? 0.9n : 1.2n)}
 .include macro_dut.inc
 .include ../build/stimulus/ripple.inc
 .include ripple_supply.inc

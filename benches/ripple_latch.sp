@@ -1,6 +1,8 @@
 Wicketmatch Sense: supply ripple edges in the latch phase
 .param vlogic={vripple}
-.param ripple_offset=0
+* The middle of the latch phase after the accepted CLK edge, from the cycle bench at each
+* corner, which the ripple centre vripple tells apart.
+.param ripple_offset={vripple < 1.16 ? 2.4n : (vripple > 1.24 ? 1.13n : 1.5n)}
 .include macro_dut.inc
 .include ../build/stimulus/ripple.inc
 .include ripple_supply.inc

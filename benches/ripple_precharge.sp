@@ -1,6 +1,8 @@
 Wicketmatch Sense: supply ripple edges in the precharge phase
 .param vlogic={vripple}
-.param ripple_offset=0
+* The middle of the precharge phase after the accepted CLK edge, from the cycle bench at each
+* corner, which the ripple centre vripple tells apart.
+.param ripple_offset={vripple < 1.16 ? 1.16n : (vripple > 1.24 ? 0.55n : 0.73n)}
 .include macro_dut.inc
 .include ../build/stimulus/ripple.inc
 .include ripple_supply.inc

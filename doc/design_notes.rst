@@ -68,9 +68,28 @@ Search control
   although a plain operating point converged. The control benches ramp VDD from 0 and let
   the block come up into idle by itself.
 
+- The first control took 6.2 ns from CLK to READY at slow at code 0. Every path ran
+  through small gates at fan-outs of 6 to 18, about 150 ps a stage, and code 0 went
+  through the selector and the PM line. Bypass paths for code 0, wider gates on the
+  search latch and a PRE_N driver built as a NAND brought it to 3.76 ns, and tapered
+  gates with a skewed RMLOUT sense to 3.33 ns (control alone, with a replica reference).
+  The search cycle at slow is still over its limit (see the pending list).
+- A CLK raised 150 ps after READY rose was ignored at slow, and the cycle bench stalled.
+  READY drove the pin and armed the accept latch at the same time, and arming took two
+  more gates. The accept latch is now armed from the idle condition directly and READY
+  is taken from the armed latch, so READY high means the next edge is accepted.
+- The energy of the costliest search came to 22 fJ per bit at typical, against 12. P1 was
+  widened for the precharge time, so it feeds eight multi-bit misses about four times
+  the budgeted current, and the control's wide gates and slow watchdog edges draw far
+  more than the 250 fJ budget.
+
 Simulator
 ---------
 
+- The operating point of the whole macro took 5 minutes at slow by gmin stepping, and
+  with the cell latches forced by initial conditions it did not converge in 15 minutes.
+  Whole-macro runs start from initial conditions (``uic``) with the control latches
+  set to idle, and the first event comes 1 ns later.
 - Every ml_row instance came out unpowered. ngspice replaces an instance node after the
   100th by the parameter of the same name, and signoff defines ``.param vdd``, so the
   row's 101st node (VDD) became a separate floating net. Ports of a ``.subckt`` line are not

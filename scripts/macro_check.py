@@ -136,38 +136,49 @@ def judge(plan, waves, watchdog_node):
     return result
 
 
+EVENTS = [
+    # name, net, rising, the event it follows
+    ("keyen_closed", "xdut.keyen", False, "clock"),
+    ("release", "xdut.mlrst", False, "clock"),
+    ("precharge", "xdut.pre_n", False, "clock"),
+    ("reference_precharged", "xdut.rmlout", False, "clock"),
+    ("evaluate", "xdut.pre_n", True, "precharge"),
+    ("reference_detected", "xdut.rmlout", True, "reference_precharged"),
+    ("latch_closed", "xdut.latch", False, "clock"),
+    ("reset", "xdut.mlrst", True, "release"),
+    ("ready_low", "ready", False, "clock"),
+    ("ready", "ready", True, "ready_low"),
+]
 STEPS = [
-    ("clk_to_keyen", "clk", True, "xdut.keyen", False),
-    ("clk_to_release", "clk", True, "xdut.mlrst", False),
-    ("release_to_precharge", "xdut.mlrst", False, "xdut.pre_n", False),
-    ("precharge", "xdut.pre_n", False, "xdut.rmlout", False),
-    ("precharge_end", "xdut.rmlout", False, "xdut.pre_n", True),
-    ("detect", "xdut.pre_n", True, "xdut.rmlout", True),
-    ("latch", "xdut.rmlout", True, "xdut.latch", False),
-    ("reset", "xdut.latch", False, "xdut.mlrst", True),
-    ("ready", "xdut.mlrst", True, "ready", True),
+    ("clk_to_keyen", "clock", "keyen_closed"),
+    ("clk_to_release", "clock", "release"),
+    ("release_to_precharge", "release", "precharge"),
+    ("precharge", "precharge", "reference_precharged"),
+    ("precharge_end", "reference_precharged", "evaluate"),
+    ("detect", "evaluate", "reference_detected"),
+    ("latch", "reference_detected", "latch_closed"),
+    ("reset", "latch_closed", "reset"),
+    ("ready", "reset", "ready"),
 ]
 RESIDUE_FRACTION = 0.1
 
 
 def phase_steps(windows, waves, time, half):
-    """Worst duration of each step of the search sequence over the searches, in ps."""
+    """Worst duration of each step of the search sequence over the searches, in ps.
+    A step may be negative where two events overlap, and an event that never comes is
+    taken at the end of its window."""
     edges = {}
-    for _, source, source_rising, target, target_rising in STEPS:
-        for name, rising in ((source, source_rising), (target, target_rising)):
-            if (name, rising) not in edges:
-                edges[(name, rising)] = crossings(time, signal(waves, name), half, rising)
-    worst = {}
-    for label, source, source_rising, target, target_rising in STEPS:
-        worst[label] = 0.0
-        for _, start, end in windows:
-            begin = next((t for t in edges[(source, source_rising)] if start <= t < end), None)
-            finish = None
-            if begin is not None:
-                finish = next((t for t in edges[(target, target_rising)] if begin <= t < end), None)
-            duration = (finish - begin) if finish is not None else end - start
-            worst[label] = max(worst[label], duration)
-    return {f"step_{label}_ps": 1000 * value for label, value in worst.items()}
+    for _, net, rising, _ in EVENTS + [("clock", "clk", True, None)]:
+        edges.setdefault((net, rising), crossings(time, signal(waves, net), half, rising))
+    worst = {label: None for label, _, _ in STEPS}
+    for _, start, end in windows:
+        moments = {"clock": next((t for t in edges[("clk", True)] if start - 0.1 <= t < end), end)}
+        for name, net, rising, after in EVENTS:
+            moments[name] = next((t for t in edges[(net, rising)] if moments[after] <= t < end), end)
+        for label, first, second in STEPS:
+            duration = moments[second] - moments[first]
+            worst[label] = duration if worst[label] is None else max(worst[label], duration)
+    return {f"step_{label}_ps": 1000 * (value or 0.0) for label, value in worst.items()}
 
 
 def residue(waves, time, nodes):

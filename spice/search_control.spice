@@ -1,12 +1,14 @@
 .subckt search_control CLK RMLOUT PM0 PM1 LM0 LM1 KEYEN MLRST PRE_N LATCH READY VDD VSS
 
 * CLOCK ACCEPT
-* READY is sampled while CLK is low and held while it is high, so an edge that comes
-* while READY is low stays ignored even if READY rises before CLK falls.
+* Idle is sampled while CLK is low and held while it is high, so an edge that comes
+* while READY is low stays ignored even if READY rises before CLK falls. READY is
+* taken from the armed latch itself, because a CLK raised as READY rises must find the
+* latch already armed.
 xclkn CLK clk_n VDD VSS ctl_inv
-xarms clk_n READY arm_set_n VDD VSS ctl_nand2
+xarms clk_n go_n dummy_slb arm_set_n VDD VSS ctl_nand3
 xarm1 arm_set_n accept_n accept VDD VSS ctl_nand2
-xarm2 READY accept accept_n VDD VSS ctl_nand2
+xarm2 ready_int accept accept_n VDD VSS ctl_nand2_x4
 xset CLK accept go_set_n VDD VSS ctl_nand2_x4
 
 * SEARCH LATCH
@@ -141,8 +143,8 @@ xgor latched latch_fast_n latch_slow_n go_reset_n VDD VSS ctl_nand3
 * the reopened key latches.
 xrdyn0 dummy_slb go_n ready_n VDD VSS ctl_nand2
 xrdyn1 dummy_slb go_n ready_n VDD VSS ctl_nand2
-xready ready_n READY VDD VSS ctl_drv
-xrdyint ready_n ready_int VDD VSS ctl_inv
+xready accept_n READY VDD VSS ctl_drv
+xrdyint ready_n ready_int VDD VSS ctl_drv
 
 * WATCHDOG
 * Each stage is cleared by ready_int directly, so the line empties in two gate delays

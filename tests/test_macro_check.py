@@ -175,3 +175,20 @@ def test_stuck_reference_verdict(stuck, errors):
     assert verdict["late_ready"] == 1 and verdict["watchdog_errors"] == errors
     assert "errors" not in verdict
     assert macro_check.stuck_verdict(result, stuck, 6.0)["late_ready"] == 0
+
+
+@pytest.mark.parametrize("order", [(0.4, 0.7), (0.7, 0.4)])
+def test_phase_steps_worst_and_overlap(order):
+    time = [i * 0.01 for i in range(1001)]
+    high = lambda edges, start_high=False: square(time, edges, start_high)
+    pre_falls = [1.0, 6.0]
+    reference_falls = [t + d for t, d in zip(pre_falls, order)]
+    waves = {"clk": high([0.5, 1.5, 5.5, 6.5]), "xdut.keyen": high([0.6, 3.0, 5.6, 8.0], True),
+             "xdut.mlrst": high([1.02, 3.0, 6.02, 8.0], True),
+             "xdut.pre_n": high([1.0, 2.0, 6.0, 7.0], True),
+             "xdut.rmlout": high([reference_falls[0], 2.3, reference_falls[1], 7.3], True),
+             "xdut.latch": high([2.4, 2.6, 7.4, 7.6]), "ready": high([0.7, 3.3, 5.7, 8.3], True)}
+    windows = [(None, 0.5, 5.5), (None, 5.5, 10.0)]
+    steps = macro_check.phase_steps(windows, waves, time, [VDD / 2] * len(time))
+    assert steps["step_precharge_ps"] == pytest.approx(700, abs=11)
+    assert steps["step_release_to_precharge_ps"] == pytest.approx(-20, abs=11)

@@ -33,7 +33,7 @@ RESULTS_TABLE
 | PM[1:0], LM[1:0] | in | precharge and latch margin codes, 0 is the tightest, held while READY is low |
 | WE, WL[7:0], WD[15:0], WM[15:0] | in | write enable, one-hot word select, data and care mask, written while READY is high and CLK is low |
 | MATCH[7:0] | out | 1 for a matching word, valid from LATCH until the next accepted search |
-| READY | out | high when the macro can accept a search |
+| READY | out | high when the macro can accept a search. It rises only while CLK is low, so a CLK edge raised as READY rises is always accepted |
 
 A word stores Q0 = WD and Q1 = WD xor WM in each cell. WM = 1 stores WD, WM = 0 with
 WD = 0 stores X (never misses), and WM = 0 with WD = 1 stores the invalid state, which
