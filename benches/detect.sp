@@ -153,8 +153,8 @@ cmatch_two match_two 0 10f
 
 .control
 set num_threads=1
-save v(vdd) v(pre_n) v(rmlout) v(mlout) v(mlout_two) v(mlout_match) v(latch) v(match)
+save v(vdd) v(clk) v(pre_n) v(rmlout) v(mlout) v(mlout_two) v(mlout_match) v(latch) v(match)
 tran 2p 5000p 0 5p uic
-write detect.raw v(vdd) v(pre_n) v(rmlout) v(mlout) v(mlout_two) v(mlout_match) v(latch) v(match)
+write detect.raw v(vdd) v(clk) v(pre_n) v(rmlout) v(mlout) v(mlout_two) v(mlout_match) v(latch) v(match)
 .endc
 .end

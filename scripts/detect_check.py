@@ -14,7 +14,8 @@ def first(edges, after):
 
 def detect_figures(waves):
     """One search of the detect bench: precharge, detect and the LATCH slack of the word.
-    A step that never happens is clipped to the end of the run and counted as an error."""
+    Edges before the CLK edge belong to power-up and are passed over. A step that never
+    happens is clipped to the end of the run and counted as an error."""
     time = [t * 1e9 for t in waves["time"]]
     half = [v / 2 for v in signal(waves, "vdd")]
     end = time[-1]
@@ -23,7 +24,10 @@ def detect_figures(waves):
         return crossings(time, signal(waves, name), half, rising)
 
     errors = 0
-    pre_fall = first(edges("pre_n", False), time[0])
+    clock = first(edges("clk", True), time[0])
+    if clock is None:
+        clock, errors = end, errors + 1
+    pre_fall = first(edges("pre_n", False), clock)
     if pre_fall is None:
         pre_fall, errors = end, errors + 1
     pre_rise = first(edges("pre_n", True), pre_fall)

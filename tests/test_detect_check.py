@@ -22,7 +22,7 @@ def search(match_peak_at=None, word_rise=2.3, two_rise=2.1, match_out=0.0):
         "pre_n": level(time, [0.8, 2.0], True), "rmlout": level(time, [1.3, 2.25], True),
         "mlout": level(time, [1.35, word_rise], True), "mlout_two": level(time, [1.0, two_rise], True),
         "mlout_match": level(time, [1.2], True), "latch": level(time, [2.5, 2.8], False),
-        "match": [match_out] * len(time)}
+        "match": [match_out] * len(time), "clk": level(time, [0.5, 1.5], False)}
     if match_peak_at is not None:
         waves["mlout_match"] = [0.5 if abs(t - match_peak_at) < 0.01 else v
                                 for t, v in zip(time, waves["mlout_match"])]
@@ -36,6 +36,13 @@ def test_known_answer():
     assert result["precharge_ns"] == pytest.approx(0.5, abs=0.006)
     assert result["latch_slack_ns"] == pytest.approx(0.5, abs=0.006)
     assert result["detect_errors"] == 0
+
+
+def test_power_up_glitch_before_the_clock_is_passed_over():
+    waves = search()
+    time = [t * 1e9 for t in waves["time"]]
+    waves["pre_n"] = level(time, [0.1, 0.2, 0.8, 2.0], True)
+    assert detect_check.detect_figures(waves)["precharge_ns"] == pytest.approx(0.5, abs=0.006)
 
 
 def test_late_two_bit_miss_counts():
