@@ -94,3 +94,17 @@ Simulator
   100th by the parameter of the same name, and signoff defines ``.param vdd``, so the
   row's 101st node (VDD) became a separate floating net. Ports of a ``.subckt`` line are not
   affected. ref_row and tcam_array pass the supply under the local name VPWR.
+
+Benches
+-------
+
+- The first READY-clocked cycle run gave MATCH one search late. The bench's toggle fed the
+  master latch from the inverted slave, so the flip-flop copied itself and never toggled
+  on READY falling. The master now samples the slave node, and its nodes start from
+  initial conditions.
+- The detect run at slow reported a 2.1 ns precharge. The run starts from initial
+  conditions, and PRE_N glitched low at power-up, which the script took as the start of
+  precharge. The script now takes the first PRE_N fall after the CLK edge.
+- The stuck-reference runs at slow end their first search through the watchdog, but READY
+  then waits for the next CLK to fall, and LATCH ramps slowly to about 0.75 V twice with
+  no search running. The cause is not found yet, so both rows are listed misses.
