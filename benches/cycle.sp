@@ -30,9 +30,11 @@ xclkgate ready start clkn vdd 0 bench_nand2
 xclkbuf clkn clk vdd 0 bench_inv
 
 * KEY TOGGLE
-* A flip-flop toggles on READY falling, and six slow stages hold the old key past the
-* accepted edge. Its two outputs drive the key pins through the stimulus resistors.
-xck ready ckb vdd 0 bench_inv
+* A flip-flop toggles on CLK falling, which follows READY once the run has started, and
+* six slow stages hold the old key past the accepted edge. Its two outputs drive the key
+* pins through the stimulus resistors. Clocking it from CLK rather than READY keeps a
+* power-up glitch on READY from toggling it before the first search.
+xck clk ckb vdd 0 bench_inv
 xck2 ckb ck vdd 0 bench_inv
 xt1 s m ck ckb vdd 0 bench_tgate
 xm1 m mb vdd 0 bench_inv
@@ -50,7 +52,7 @@ xd5 d4 d5 vdd 0 bench_slow_inv
 xd6 d5 d6 vdd 0 bench_slow_inv
 xd7 d6 toggle_qb vdd 0 bench_inv
 xd8 toggle_qb toggle_q vdd 0 bench_inv
-.ic v(s)={vlogic} v(sb)=0 v(m)={vlogic} v(mb)=0 v(mf)={vlogic} v(sf)={vlogic} v(ck)={vlogic} v(ckb)=0
+.ic v(s)={vlogic} v(sb)=0 v(m)=0 v(mb)={vlogic} v(mf)=0 v(sf)={vlogic} v(ck)=0 v(ckb)={vlogic}
 + v(d1)={vlogic} v(d2)=0 v(d3)={vlogic} v(d4)=0 v(d5)={vlogic} v(d6)=0 v(toggle_qb)={vlogic} v(toggle_q)=0
 + v(clkn)={vlogic} v(clk)=0
 
