@@ -1,7 +1,11 @@
 Design notes
 ============
 
-Each entry is a failure met while building the macro, with its cause and the fix.
+Each entry is a failure met while building the macro, with its cause and the fix. Every
+figure here is from the schematic view, run with ``signoff sim`` at one corner while
+designing, on the bench that each entry names or on the block's own bench (sa_loop and
+detect for the amplifier, sl_path and write for the drivers, control and watchdog for
+search_control). The sign-off figures are in the README.
 
 Netlisting
 ----------
@@ -27,7 +31,6 @@ Sense amplifier
 - Keeping P1 under twice the miss current, so that a two-bit miss never pulls MLOUT low in a
   held precharge, made the reference precharge 1.65 ns at slow against a 700 ps budget.
   The ML ramp alone took about 0.9 ns, and CS was kicked above VDD through the gate of N1.
-
 - P1 was then made 1.2/0.13, and precharge at slow fell to 0.49 ns. A multi-bit miss may
   now pull MLOUT low for a while in precharge. Its ML is already low when PRE_N rises, so it
   detects before any one-bit miss (0.14 against 0.26 ns at slow), and detect checks that.
@@ -72,13 +75,15 @@ Search control
   through small gates at fan-outs of 6 to 18, about 150 ps a stage, and code 0 went
   through the selector and the PM line. Bypass paths for code 0, wider gates on the
   search latch and a PRE_N driver built as a NAND brought it to 3.76 ns, and tapered
-  gates with a skewed RMLOUT sense to 3.33 ns (control alone, with a replica reference).
-  The search cycle at slow is still over its limit (see the pending list).
+  gates with a skewed RMLOUT sense to 3.33 ns (control bench, with a replica reference).
+  In the whole macro the third gives 3.71 ns (cycle bench at slow), still over the
+  3.0 ns limit, because the control gates remain about 130 ps a stage at slow.
 - A CLK raised 150 ps after READY rose was ignored at slow, and the cycle bench stalled.
   READY drove the pin and armed the accept latch at the same time, and arming took two
   more gates. The accept latch is now armed from the idle condition directly and READY
   is taken from the armed latch, so READY high means the next edge is accepted.
-- The energy of the costliest search came to 22 fJ per bit at typical, against 12. P1 was
+- The energy of the costliest search came to 22 fJ per bit at typical with the second
+  control and 24.3 fJ with the third (energy bench), against 12. P1 was
   widened for the precharge time, so it feeds eight multi-bit misses about four times
   the budgeted current, and the control's wide gates and slow watchdog edges draw far
   more than the 250 fJ budget.
@@ -102,6 +107,9 @@ Benches
   master latch from the inverted slave, so the flip-flop copied itself and never toggled
   on READY falling. The master now samples the slave node, and its nodes start from
   initial conditions.
+- The same bench then gave 11 errors at fast in the sign-off run. READY glitched low at
+  power-up, which toggled the keys once before the first search. The toggle is now
+  clocked from CLK, which stays low until the run starts.
 - The detect run at slow reported a 2.1 ns precharge. The run starts from initial
   conditions, and PRE_N glitched low at power-up, which the script took as the start of
   precharge. The script now takes the first PRE_N fall after the CLK edge.

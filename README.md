@@ -21,7 +21,41 @@ LATCH strobe, so the macro is self-timed from one CLK edge.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic view (xschem leaves with estimated wire loads,
+no layout is drawn yet) and from one `signoff run` of commit 22f4d0a, made by `.ci/run` on a
+clean clone. Rows that the specification holds on extracted layout are judged on the
+schematic until ml_row is drawn.
+
+| Row | Limit | Figure | Corner | Status |
+|---|---|---|---|---|
+| function_typical (function_full.errors) | 0 | 0 | typical | met |
+| function_corners (function.errors) | 0 | 0 | every corner | met |
+| leakage (leakage.errors) | 0 | 0 | fast, 1.32 V, 125 C | met |
+| search_cycle (cycle.search_cycle_ns) | at most 3.0 ns | 3.71 ns | slow, 1.08 V, -40 C | missed, pending |
+| search_cycle_stretch | at most 2.0 ns | 3.71 ns | slow | stretch, missed |
+| detect_spread (sigma over mean, 30 samples) | at most 0.10 | 0.070 to 0.102 | every corner, worst at typical | missed, pending |
+| energy (energy_fj_per_bit) | at most 12 fJ | 24.3 fJ | typical | missed, pending |
+| ripple_precharge, ripple_evaluate, ripple_latch (errors) | 0 | 0 | every corner | met |
+| margin_tightest (margin.errors) | 0 | 0 | every corner | met |
+| sa_loop_stability (phase_margin_deg) | at least 45 deg | 56.9 / 68.0 / 57.7 deg | typical / slow / fast | met |
+| model_agreement and the sequencer rows | | not built | | pending |
+
+Rows of our own:
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| back_to_back (searches launched as READY rises) | 0 errors | 0 | met |
+| reset_residue (ML and SN at the next MLRST release) | 0 errors | 0, worst 7.2 % of VDD at fast | met |
+| detect_sequence | 0 errors | 0 | met |
+| latch_slack (MLOUT to LATCH falling at code 0, every sample) | at least 0 | 0.47 ns worst at typical | met |
+| latch_slack_sigma | at most 0.25 | 0.033 at typical | met |
+| control_sequence | 0 errors | 0 | met |
+| write_path | 0 errors | 0 | met |
+| watchdog_recovery (search_control alone) | 0 errors | 0 | met |
+| watchdog_stuck_miss, watchdog_stuck_match (whole macro) | 0 errors | 2 and 4 at slow, 0 and 6 at fast | missed, listed |
+
+The search cycle from the same run is 2.35 ns at typical and 1.87 ns at fast. The one-bit
+miss detect time is 0.18, 0.23 and 0.27 ns at typical, slow and fast, without mismatch.
 
 ## Ports
 
@@ -57,6 +91,17 @@ Run the tests of our own scripts alone:
 `make check` netlists the xschem leaves into build/, writes the bench stimuli from
 tests/cases/, runs the tests and then `signoff run` on each configuration in signoff/.
 It needs ngspice, xschem, Python 3 with pytest and the IHP SG13G2 kit under `PDK_ROOT`.
+
+## Design departures
+
+- P1 is sized for a short precharge, so a multi-bit miss may pull MLOUT low for a while
+  during precharge. Its ML is already low when PRE_N rises, so it detects before any
+  one-bit miss, and the detect bench checks that.
+- READY rises only while CLK is low. It is taken from the armed accept latch, so a CLK
+  edge raised as READY rises is always accepted.
+- benches/sl_path.sp (the key driver on a loaded column) was used to size sl_driver and is
+  run by hand with `signoff sim`. It is not part of the sign-off, because the whole-macro
+  benches cover the key path.
 
 ## Layout of the repository
 
