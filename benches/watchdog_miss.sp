@@ -4,15 +4,17 @@ vdd vdd 0 {vdd}
 .include macro_blocks.inc
 
 * STUCK REFERENCE
+* The supply is VPWR because ngspice reads an instance node from the hundredth on as the
+* parameter of the same name, and the supply is the 101st node of ml_row.
 * Cells 0 and 1 store 0, so two SL stacks conduct.
-.subckt ref_row PRE_N MLRST RMLOUT VDD VSS
-xrow VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
+.subckt ref_row PRE_N MLRST RMLOUT VPWR VSS
+xrow VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
-+ VDD VDD VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ VSS VSS VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
-+ VDD PRE_N MLRST RMLOUT VDD VSS ml_row
++ VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR
++ VPWR VPWR VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR
++ VPWR PRE_N MLRST RMLOUT VPWR VSS ml_row
 .ends ref_row
 
 .include macro_instance.inc

@@ -113,6 +113,10 @@ Benches
 - The detect run at slow reported a 2.1 ns precharge. The run starts from initial
   conditions, and PRE_N glitched low at power-up, which the script took as the start of
   precharge. The script now takes the first PRE_N fall after the CLK edge.
-- The stuck-reference runs at slow end their first search through the watchdog, but READY
-  then waits for the next CLK to fall, and LATCH ramps slowly to about 0.75 V twice with
-  no search running. The cause is not found yet, so both rows are listed misses.
+- The stuck-reference runs first showed READY late and LATCH ramping to about 0.75 V with no
+  search running. The benches' own copy of ref_row passed VDD as the 101st node of
+  ml_row, the same ngspice trap as above, so the reference row was unpowered and RMLOUT
+  sat near 0.6 V. The copies now use VPWR. With that fixed, the two-bit-miss reference
+  still precharges, slowly, because P1 carries more than twice the miss current, so that
+  run no longer reaches the watchdog. The matching reference does reach it, and that run
+  still misses (see the pending list).
