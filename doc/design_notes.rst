@@ -76,7 +76,7 @@ Search control
   through the selector and the PM line. Bypass paths for code 0, wider gates on the
   search latch and a PRE_N driver built as a NAND brought it to 3.76 ns, and tapered
   gates with a skewed RMLOUT sense to 3.33 ns (control bench, with a replica reference).
-  In the whole macro the third gives 3.71 ns (cycle bench at slow), still over the
+  In the whole macro the third gives 3.72 ns (cycle bench at slow, sign-off run of commit 12884ad), still over the
   3.0 ns limit, because the control gates remain about 130 ps a stage at slow.
 - A CLK raised 150 ps after READY rose was ignored at slow, and the cycle bench stalled.
   READY drove the pin and armed the accept latch at the same time, and arming took two

@@ -32,8 +32,11 @@ First review
        exit, so READY never rises.
      - A stateless watchdog from READY low forces PRE_N high, makes the one LATCH and
        raises MLRST.
-     - watchdog benches (own rows), with the reference stuck as a two-bit miss and as a
-       match and from every control state at power-up.
+     - watchdog (own row, search_control alone) from a reference that never precharges,
+       one that never detects and every control state at power-up, met at every corner.
+       watchdog_match holds the whole macro with a reference that never detects and is
+       still a listed miss. watchdog_miss holds it with a two-bit-miss reference, which
+       still precharges with the strong P1, so it does not reach the watchdog.
    * - 3
      - serious
      - A backstop LATCH is followed by a second LATCH that lands in the next search.

@@ -22,7 +22,7 @@ LATCH strobe, so the macro is self-timed from one CLK edge.
 ## Results
 
 Every figure below comes from the schematic view (xschem leaves with estimated wire loads,
-no layout is drawn yet) and from one `signoff run` of commit 22f4d0a, made by `.ci/run` on a
+no layout is drawn yet) and from one `signoff run` of commit 12884ad, made by `.ci/run` on a
 clean clone. Rows that the specification holds on extracted layout are judged on the
 schematic until ml_row is drawn.
 
@@ -31,8 +31,8 @@ schematic until ml_row is drawn.
 | function_typical (function_full.errors) | 0 | 0 | typical | met |
 | function_corners (function.errors) | 0 | 0 | every corner | met |
 | leakage (leakage.errors) | 0 | 0 | fast, 1.32 V, 125 C | met |
-| search_cycle (cycle.search_cycle_ns) | at most 3.0 ns | 3.71 ns | slow, 1.08 V, -40 C | missed, pending |
-| search_cycle_stretch | at most 2.0 ns | 3.71 ns | slow | stretch, missed |
+| search_cycle (cycle.search_cycle_ns) | at most 3.0 ns | 3.72 ns | slow, 1.08 V, -40 C | missed, pending |
+| search_cycle_stretch | at most 2.0 ns | 3.72 ns | slow | stretch, missed |
 | detect_spread (sigma over mean, 30 samples) | at most 0.10 | 0.070 to 0.102 | every corner, worst at typical | missed, pending |
 | energy (energy_fj_per_bit) | at most 12 fJ | 24.3 fJ | typical | missed, pending |
 | ripple_precharge, ripple_evaluate, ripple_latch (errors) | 0 | 0 | every corner | met |
@@ -47,15 +47,18 @@ Rows of our own:
 | back_to_back (searches launched as READY rises) | 0 errors | 0 | met |
 | reset_residue (ML and SN at the next MLRST release) | 0 errors | 0, worst 7.2 % of VDD at fast | met |
 | detect_sequence | 0 errors | 0 | met |
-| latch_slack (MLOUT to LATCH falling at code 0, every sample) | at least 0 | 0.47 ns worst at typical | met |
-| latch_slack_sigma | at most 0.25 | 0.033 at typical | met |
+| latch_slack (MLOUT to LATCH falling at code 0, every sample) | at least 0 | 0.34 ns worst, at fast | met |
+| latch_slack_sigma | at most 0.25 | 0.046 worst, at fast | met |
 | control_sequence | 0 errors | 0 | met |
 | write_path | 0 errors | 0 | met |
 | watchdog_recovery (search_control alone) | 0 errors | 0 | met |
-| watchdog_stuck_miss, watchdog_stuck_match (whole macro) | 0 errors | 2 and 4 at slow, 0 and 6 at fast | missed, listed |
+| watchdog_stuck_miss (whole macro, two-bit-miss reference) | 0 errors | 0 | met |
+| watchdog_stuck_match (whole macro, reference that never detects) | 0 errors | 3 at slow, 6 at fast | missed, listed |
 
 The search cycle from the same run is 2.35 ns at typical and 1.87 ns at fast. The one-bit
 miss detect time is 0.18, 0.23 and 0.27 ns at typical, slow and fast, without mismatch.
+The run took 36.5 minutes on 8 cores (238 CPU minutes), and `.ci/run` prints the time of
+every bench run.
 
 ## Ports
 
