@@ -1,7 +1,8 @@
 Wicketmatch Sense: supply ripple edges in the evaluate phase
 .param vlogic={vripple}
-* The middle of the evaluate phase after the accepted CLK edge, from the cycle bench at each
-* corner, which the ripple centre vripple tells apart.
+* The middle of the evaluate phase after the accepted CLK edge at each corner, which the
+* ripple centre vripple tells apart. The times were estimated by hand from the control
+* and detect bench timings while designing, not measured on the cycle bench.
 .param ripple_offset={vripple < 1.16 ? 1.9n : (vripple > 1.24 ? 0.9n : 1.2n)}
 .include macro_dut.inc
 .include ../build/stimulus/ripple.inc
