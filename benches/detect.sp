@@ -11,10 +11,6 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* ml_row takes its supply from a second source, because ngspice reads a node
-* named vdd at the 101st place of an instance line as the parameter vdd.
-vrow vrow 0 {vdd}
-
 * CLOCK AND CODES
 vclk clk_src 0 pwl(0 0 {tclock} 0 {tclock+tedge} {vdd} {tclock+1n} {vdd} {tclock+1n+tedge} 0)
 rclk clk_src clk 1k
@@ -53,37 +49,34 @@ cslb_lo slb_lo 0 5f
 * Even columns see key 1 and odd columns key 0. Every cell stores its key bit
 * except cell 0, the farthest from the amplifier, which stores 0 and misses
 * through its SL stack as the reference does.
-xword sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo
-+ slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vss pre_n mlrst mlout vrow vss ml_row
+xword vdd vss pre_n mlrst vss mlout sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo
++ sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo
++ slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd ml_row
 
 * REFERENCE ROW
-xref pre_n mlrst rmlout vdd vss ref_row
+xref vdd vss pre_n mlrst rmlout ref_row
 
 * MATCHING ROW, WORST LEAKAGE
 * Every cell stores its key bit, so each of the 32 stacks has exactly one device off.
-xmatch sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo
-+ slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vss pre_n mlrst mlout_match vrow vss ml_row
+xmatch vdd vss pre_n mlrst vss mlout_match sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi
++ sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo
++ slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd ml_row
 
 * TWO-BIT MISS ROW
 * Cells 0 and 1 miss. With P1 above twice the miss current this word may pull
 * MLOUT low during precharge, so it must come back high no later than the one-bit miss.
-xtwo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo
-+ slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vss pre_n mlrst mlout_two vrow vss ml_row
+xtwo vdd vss pre_n mlrst vss mlout_two sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo
++ sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo
++ slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd ml_row
 
 * MATCH LATCHES
 * The word's latch is judged. The others load LATCH as the other seven words do.

@@ -7,10 +7,6 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* ml_row takes its supply from a second source, because ngspice reads a node
-* named vdd at the 101st place of an instance line as the parameter vdd.
-vrow vrow 0 {vdd}
-
 * HELD PRECHARGE CONTROLS
 vpre pre_src 0 0
 rpre pre_src pre_n 1k
@@ -18,30 +14,26 @@ vrst rst_src 0 0
 rrst rst_src mlrst 1k
 
 * REFERENCE ROW, ONE MISS
-xref pre_n mlrst rmlout vdd vss ref_row
+xref vdd vss pre_n mlrst rmlout ref_row
 crmlout rmlout 0 4f
 
 * MATCHING ROW, WORST LEAKAGE
 * Every cell stores 1 under key 1, so each SLB stack has its upper device off
 * over a conducting data device and each SL stack has its data device off.
-xml0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd pre_n mlrst mlout0 vrow vss ml_row
+xml0 vdd vss pre_n mlrst vdd mlout0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd ml_row
 cmlout0 mlout0 0 4f
 
 * TWO-BIT MISS ROW
 * Cells 0 and 1 store 0 under key 1, the rest store 1.
-xml2 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vdd vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd pre_n mlrst mlout2 vrow vss ml_row
+xml2 vdd vss pre_n mlrst vdd mlout2 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vss vss vss vss vss vss vss vss vss
++ vss vdd vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd ml_row
 cmlout2 mlout2 0 4f
 
 * I1 AND I2 TRANSFER
@@ -61,18 +53,16 @@ vn1cs xn1.cs 0 {vdd}
 
 * REFERENCE MISS CURRENT
 * The reference ML is held with CS high, so only the compare stacks draw current.
-xrefm vdd vss rmlout_m vdd vss ref_row
+xrefm vdd vss vdd vss rmlout_m ref_row
 vmiss xrefm.xrow.ml 0 0.4
 vmisscs xrefm.xrow.xsa.cs 0 {vdd}
 
 * ML0 LEAKAGE
-xleak vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vss mlout_leak vrow vss ml_row
+xleak vdd vss vdd vss vdd mlout_leak vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd ml_row
 vleak xleak.ml 0 0.4
 vleakcs xleak.xsa.cs 0 {vdd}
 

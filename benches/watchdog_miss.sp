@@ -4,17 +4,13 @@ vdd vdd 0 {vdd}
 .include macro_blocks.inc
 
 * STUCK REFERENCE
-* The supply is VPWR because ngspice reads an instance node from the hundredth on as the
-* parameter of the same name, and the supply is the 101st node of ml_row.
 * Cells 0 and 1 store 0, so two SL stacks conduct.
-.subckt ref_row PRE_N MLRST RMLOUT VPWR VSS
-xrow VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR
-+ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR
-+ VPWR VPWR VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ VSS VSS VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR
-+ VPWR PRE_N MLRST RMLOUT VPWR VSS ml_row
+.subckt ref_row VPWR VSS PRE_N MLRST RMLOUT
+xrow VPWR VSS PRE_N MLRST VPWR RMLOUT VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR
++ VPWR VPWR VPWR VPWR VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR
++ VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR VPWR ml_row
 .ends ref_row
 
 .include macro_instance.inc

@@ -3,8 +3,6 @@ write: bitline and word-line drivers writing 1, 0, X and invalid words into the 
 .param tedge=40p
 
 * SUPPLY
-* The supply node is vpwr because ngspice reads a node from the hundredth on of an instance
-* line as the parameter of the same name, and xarr has 117 nodes.
 vdd vpwr 0 {vdd}
 vss vss 0 0
 
@@ -14,14 +12,14 @@ vss vss 0 0
 
 * ARRAY
 * Search lines sit at key 0 and every row idles with PRE_N and MLRST high, so each ML stays at VSS.
-xarr vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
-+ vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr bl0_0 bl0_1 bl0_2 bl0_3 bl0_4 bl0_5 bl0_6 bl0_7 bl0_8 bl0_9 bl0_10
-+ bl0_11 bl0_12 bl0_13 bl0_14 bl0_15 bl0b_0 bl0b_1 bl0b_2 bl0b_3 bl0b_4 bl0b_5 bl0b_6 bl0b_7 bl0b_8
-+ bl0b_9 bl0b_10 bl0b_11 bl0b_12 bl0b_13 bl0b_14 bl0b_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6
-+ bl1_7 bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 bl1b_0 bl1b_1 bl1b_2 bl1b_3 bl1b_4
-+ bl1b_5 bl1b_6 bl1b_7 bl1b_8 bl1b_9 bl1b_10 bl1b_11 bl1b_12 bl1b_13 bl1b_14 bl1b_15 wl0 wl1 wl2 wl3
-+ wl4 wl5 wl6 wl7 vpwr vpwr mlout0 mlout1 mlout2 mlout3 mlout4 mlout5 mlout6 mlout7 rmlout vpwr vss
-+ tcam_array
+xarr vpwr vss vpwr vpwr rmlout mlout0 mlout1 mlout2 mlout3 mlout4 mlout5 mlout6 mlout7 wl0 wl1 wl2
++ wl3 wl4 wl5 wl6 wl7 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vpwr vpwr
++ vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr bl0_0 bl0_1 bl0_2 bl0_3
++ bl0_4 bl0_5 bl0_6 bl0_7 bl0_8 bl0_9 bl0_10 bl0_11 bl0_12 bl0_13 bl0_14 bl0_15 bl0b_0 bl0b_1
++ bl0b_2 bl0b_3 bl0b_4 bl0b_5 bl0b_6 bl0b_7 bl0b_8 bl0b_9 bl0b_10 bl0b_11 bl0b_12 bl0b_13 bl0b_14
++ bl0b_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7 bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13
++ bl1_14 bl1_15 bl1b_0 bl1b_1 bl1b_2 bl1b_3 bl1b_4 bl1b_5 bl1b_6 bl1b_7 bl1b_8 bl1b_9 bl1b_10
++ bl1b_11 bl1b_12 bl1b_13 bl1b_14 bl1b_15 tcam_array
 
 * BITLINE DRIVERS
 xbl0 wd0 wm0 we bl0_0 bl0b_0 bl1_0 bl1b_0 vpwr vss bl_driver

@@ -61,14 +61,15 @@ xwl6 WL6 WE wordline6 vdd_array VSS wl_driver
 xwl7 WL7 WE wordline7 vdd_array VSS wl_driver
 
 * ARRAY
-xarr sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
-+ slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ bl0_0 bl0_1 bl0_2 bl0_3 bl0_4 bl0_5 bl0_6 bl0_7 bl0_8 bl0_9 bl0_10 bl0_11 bl0_12 bl0_13 bl0_14 bl0_15
-+ bl0b_0 bl0b_1 bl0b_2 bl0b_3 bl0b_4 bl0b_5 bl0b_6 bl0b_7 bl0b_8 bl0b_9 bl0b_10 bl0b_11 bl0b_12 bl0b_13 bl0b_14 bl0b_15
-+ bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7 bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15
-+ bl1b_0 bl1b_1 bl1b_2 bl1b_3 bl1b_4 bl1b_5 bl1b_6 bl1b_7 bl1b_8 bl1b_9 bl1b_10 bl1b_11 bl1b_12 bl1b_13 bl1b_14 bl1b_15
-+ wordline0 wordline1 wordline2 wordline3 wordline4 wordline5 wordline6 wordline7
-+ pre_n mlrst mlout0 mlout1 mlout2 mlout3 mlout4 mlout5 mlout6 mlout7 rmlout vdd_array VSS tcam_array
+xarr vdd_array VSS pre_n mlrst rmlout mlout0 mlout1 mlout2 mlout3 mlout4 mlout5 mlout6 mlout7
++ wordline0 wordline1 wordline2 wordline3 wordline4 wordline5 wordline6 wordline7 sl0 sl1 sl2 sl3
++ sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7
++ slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 bl0_0 bl0_1 bl0_2 bl0_3 bl0_4 bl0_5 bl0_6 bl0_7
++ bl0_8 bl0_9 bl0_10 bl0_11 bl0_12 bl0_13 bl0_14 bl0_15 bl0b_0 bl0b_1 bl0b_2 bl0b_3 bl0b_4 bl0b_5
++ bl0b_6 bl0b_7 bl0b_8 bl0b_9 bl0b_10 bl0b_11 bl0b_12 bl0b_13 bl0b_14 bl0b_15 bl1_0 bl1_1 bl1_2
++ bl1_3 bl1_4 bl1_5 bl1_6 bl1_7 bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 bl1b_0 bl1b_1
++ bl1b_2 bl1b_3 bl1b_4 bl1b_5 bl1b_6 bl1b_7 bl1b_8 bl1b_9 bl1b_10 bl1b_11 bl1b_12 bl1b_13 bl1b_14
++ bl1b_15 tcam_array
 
 * MATCH LATCHES
 xml0 mlout0 latch MATCH0 vdd_ctl VSS match_latch
