@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 PATTERNS := $(basename $(notdir $(wildcard tests/cases/*.pattern)))
 STIMULI := $(PATTERNS:%=build/stimulus/%.inc)
 
-.PHONY: all netlist stimulus test signoff check clean
+.PHONY: all netlist stimulus test signoff check crossings clean
 
 all: netlist stimulus
 
@@ -30,8 +30,14 @@ build/stimulus/%.inc: tests/cases/%.pattern scripts/stimulus.py
 	python3 scripts/stimulus.py $< $@
 
 # TESTS AND SIGN-OFF
-test:
-	python3 -m pytest -q tests
+VENV := build/venv
+
+$(VENV)/bin/pytest:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check "pytest==8.3.4"
+
+test: $(VENV)/bin/pytest
+	$(VENV)/bin/python -m pytest -q tests
 
 signoff: all
 	@for config in $(SIGNOFF_CONFIGS); do \
@@ -40,6 +46,24 @@ signoff: all
 	done
 
 check: test signoff
+
+# CROSSINGS, OUTSIDE CI
+# Each block's shortest bench once at every crossing corner. A failing run is recorded,
+# not stopped on, so its status goes into the report.
+CROSSING_CONFIG := crossings/wicketmatch_crossings.toml
+CROSSING_BENCHES := sa_loop detect control watchdog write sl_path
+CROSSING_CORNERS := $(shell awk -F'"' '/^\[\[corner\]\]/ {c = 1} c && /^name/ {print $$2; c = 0}' $(CROSSING_CONFIG))
+
+crossings: all
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do \
+	  signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+	  echo $$? > build/crossings/$$corner.status; \
+	  echo "$$corner: exit $$(cat build/crossings/$$corner.status)"; \
+	done
+	python3 scripts/crossings_report.py $(CROSSING_CONFIG) build/crossings doc/crossings.rst \
+	  --command "signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner CORNER --samples 0"
 
 clean:
 	rm -rf build

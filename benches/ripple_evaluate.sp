@@ -7,5 +7,5 @@ Wicketmatch Sense: supply ripple edges in the evaluate phase
 .include macro_dut.inc
 .include ../build/stimulus/ripple.inc
 .include ripple_supply.inc
-.include macro_run.inc
+.include ripple_run.inc
 .end

@@ -9,6 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import stimulus  # noqa: E402
 
 SAMPLE_BEFORE_NS = 0.05
+RUNT_FRACTION = 0.1
 
 
 class RawError(ValueError):
@@ -102,12 +103,14 @@ def judge(plan, waves, watchdog_node):
     matches = [signal(waves, f"match{w}") for w in range(stimulus.WORDS)]
     latch_rises = crossings(time, latch, half, True)
     latch_falls = crossings(time, latch, half, False)
+    tenth = [RUNT_FRACTION * v for v in signal(waves, "vdd")]
+    latch_starts = crossings(time, latch, tenth, True)
     ready_rises = crossings(time, ready, half, True)
     ready_falls = crossings(time, ready, half, False)
     watchdog_rises = crossings(time, watchdog, half, True)
     windows = search_windows(plan, waves, time, half)
 
-    result = {"match_errors": 0, "latch_errors": 0, "watchdog_latches": 0,
+    result = {"match_errors": 0, "latch_errors": 0, "latch_runts": 0, "watchdog_latches": 0,
               "missing_searches": len(plan.searches) - len(windows),
               "search_cycle_ns": 0.0, "access_ns": 0.0, "searches": len(windows)}
     if result["missing_searches"]:
@@ -117,6 +120,9 @@ def judge(plan, waves, watchdog_node):
         strobes = [t for t in latch_rises if start <= t < end]
         if len(strobes) != 1:
             result["latch_errors"] += 1
+        # every rise of LATCH past 10 % of VDD but the strobe's own is a runt
+        starts = sum(1 for t in latch_starts if start <= t < end)
+        result["latch_runts"] += max(0, starts - 1)
         result["watchdog_latches"] += sum(1 for t in watchdog_rises if start <= t < end)
         falls = [t for t in latch_falls if start <= t < end]
         access = falls[0] - start if falls else window
@@ -131,8 +137,8 @@ def judge(plan, waves, watchdog_node):
             got = int(value_at(time, matches[word], sample) > level)
             if got != expected:
                 result["match_errors"] += 1
-    result["errors"] = (result["match_errors"] + result["latch_errors"] + result["watchdog_latches"]
-                        + result["missing_searches"])
+    result["errors"] = (result["match_errors"] + result["latch_errors"] + result["latch_runts"]
+                        + result["watchdog_latches"] + result["missing_searches"])
     return result
 
 
@@ -141,40 +147,55 @@ EVENTS = [
     ("keyen_closed", "xdut.keyen", False, "clock"),
     ("release", "xdut.mlrst", False, "clock"),
     ("precharge", "xdut.pre_n", False, "clock"),
-    ("reference_precharged", "xdut.rmlout", False, "clock"),
+    ("reference_precharged", "xdut.rmlout", False, "precharge"),
     ("evaluate", "xdut.pre_n", True, "precharge"),
-    ("reference_detected", "xdut.rmlout", True, "reference_precharged"),
+    ("reference_detected", "xdut.rmlout", True, "evaluate"),
     ("latch_closed", "xdut.latch", False, "clock"),
     ("reset", "xdut.mlrst", True, "release"),
     ("ready_low", "ready", False, "clock"),
-    ("ready", "ready", True, "ready_low"),
 ]
+# The first seven steps follow one another and add up to the search cycle.
 STEPS = [
+    ("launch", "clock", "precharge"),
+    ("reference_precharge", "precharge", "reference_precharged"),
+    ("precharge_end", "reference_precharged", "evaluate"),
+    ("reference_detect", "evaluate", "reference_detected"),
+    ("latch", "reference_detected", "latch_closed"),
+    ("reset", "latch_closed", "reset_done"),
+    ("ready", "reset_done", "ready"),
     ("clk_to_keyen", "clock", "keyen_closed"),
     ("clk_to_release", "clock", "release"),
-    ("release_to_precharge", "release", "precharge"),
-    ("precharge", "precharge", "reference_precharged"),
-    ("precharge_end", "reference_precharged", "evaluate"),
-    ("detect", "evaluate", "reference_detected"),
-    ("latch", "reference_detected", "latch_closed"),
-    ("reset", "latch_closed", "reset"),
-    ("ready", "reset", "ready"),
+    ("latch_to_mlrst", "latch_closed", "reset"),
 ]
 RESIDUE_FRACTION = 0.1
 
 
-def phase_steps(windows, waves, time, half):
+def phase_steps(windows, waves, time, half, nodes):
     """Worst duration of each step of the search sequence over the searches, in ps.
-    A step may be negative where two events overlap, and an event that never comes is
-    taken at the end of its window."""
+    reset_done is the first moment after LATCH falls at which every node in nodes is
+    below 10 % of VDD. A step may be negative where two events overlap, and an event
+    that never comes is taken at the end of its window."""
+    if not nodes:
+        raise RawError("the reset step needs the ML and SN nodes")
     edges = {}
-    for _, net, rising, _ in EVENTS + [("clock", "clk", True, None)]:
+    for _, net, rising, _ in EVENTS + [("clock", "clk", True, None), ("ready", "ready", True, None)]:
         edges.setdefault((net, rising), crossings(time, signal(waves, net), half, rising))
+    supply = signal(waves, "vdd")
+    levels = [signal(waves, node) for node in nodes]
+    highest = [max(column[i] for column in levels) for i in range(len(time))]
+    limit = [RESIDUE_FRACTION * v for v in supply]
+    cleared = crossings(time, highest, limit, False)
     worst = {label: None for label, _, _ in STEPS}
     for _, start, end in windows:
         moments = {"clock": next((t for t in edges[("clk", True)] if start - 0.1 <= t < end), end)}
         for name, net, rising, after in EVENTS:
             moments[name] = next((t for t in edges[(net, rising)] if moments[after] <= t < end), end)
+        closed = moments["latch_closed"]
+        if value_at(time, highest, closed) < value_at(time, limit, closed):
+            moments["reset_done"] = closed
+        else:
+            moments["reset_done"] = next((t for t in cleared if closed <= t < end), end)
+        moments["ready"] = next((t for t in edges[("ready", True)] if moments["ready_low"] < t < end), end)
         for label, first, second in STEPS:
             duration = moments[second] - moments[first]
             worst[label] = duration if worst[label] is None else max(worst[label], duration)
@@ -195,6 +216,94 @@ def residue(waves, time, nodes):
             worst = max(worst, level / value_at(time, supply, instant))
             errors += level > limit
     return {"residue_errors": errors, "residue_pct": 100 * worst, "releases": len(releases)}
+
+
+BITS_PER_SEARCH = 128
+BRANCHES = [("key", "@r.xdut.rsl[i]"), ("array", "@r.xdut.rarray[i]"), ("control", "@r.xdut.rctl[i]")]
+
+
+def integral(time, values, start, end):
+    """Trapezoidal integral of values over time from start to end (same units as time)."""
+    total = 0.0
+    for i in range(1, len(time)):
+        t0, t1 = time[i - 1], time[i]
+        left, right = max(t0, start), min(t1, end)
+        if right <= left:
+            continue
+        slope = (values[i] - values[i - 1]) / (t1 - t0)
+        a = values[i - 1] + slope * (left - t0)
+        b = values[i - 1] + slope * (right - t0)
+        total += 0.5 * (a + b) * (right - left)
+    return total
+
+
+def current(waves, name):
+    """A branch current as ngspice writes it: i(NAME) for a source or a device parameter."""
+    for key in (f"i({name})", name):
+        if key in waves:
+            return waves[key]
+    raise RawError(f"the raw file has no current {name}")
+
+
+def energy(waves, time):
+    """Energy drawn from VDD per search, in fJ, over whole searches: from the first LATCH
+    fall after the first CLK edge to the last, divided by the LATCH falls between them. A search that the macro
+    drops adds no LATCH and so leaves the figure per search unchanged, and the pattern
+    check counts it as an error. With fewer than two LATCHes the whole run counts as one
+    search, which fails any sensible bound."""
+    supply = signal(waves, "vdd")
+    half = [v / 2 for v in supply]
+    clocks = crossings(time, signal(waves, "clk"), half, True)
+    first = clocks[0] if clocks else time[-1]
+    falls = [t for t in crossings(time, signal(waves, "xdut.latch"), half, False) if t > first]
+    if len(falls) >= 2:
+        start, end, searches = falls[0], falls[-1], len(falls) - 1
+    else:
+        start, end, searches = time[0], time[-1], 1
+    seconds = [t * 1e-9 for t in time]
+    drawn = [-v * i for v, i in zip(supply, current(waves, "vdd"))]
+    result = {"energy_searches": searches}
+    total = integral(seconds, drawn, start * 1e-9, end * 1e-9) * 1e15 / searches
+    for part, name in BRANCHES:
+        power = [v * i for v, i in zip(supply, current(waves, name))]
+        result[f"{part}_fj_per_search"] = integral(seconds, power, start * 1e-9, end * 1e-9) * 1e15 / searches
+    result["total_fj_per_search"] = total
+    result["energy_fj_per_bit"] = total / BITS_PER_SEARCH
+    return result
+
+
+PHASES = {
+    # phase: (net and edge that opens it, net and edge that closes it)
+    "precharge": (("xdut.pre_n", False), ("xdut.pre_n", True)),
+    "evaluate": (("xdut.pre_n", True), ("xdut.latch", True)),
+    "latch": (("xdut.latch", True), ("xdut.mlrst", True)),
+}
+
+
+def ripple_phases(windows, waves, time, half, phase):
+    """Each supply edge's midpoint (VDD crossing halfway between its lowest and highest
+    level) must lie inside the named phase of the search whose window holds it. Phases open
+    and close on the first edges after the window's CLK edge. An edge outside every window,
+    or a run with no supply edge, counts as an error."""
+    opening, closing = PHASES[phase]
+    supply = signal(waves, "vdd")
+    middle = (min(supply) + max(supply)) / 2
+    if max(supply) - min(supply) < 0.02:
+        return {"ripple_edges": 0, "ripple_phase_errors": 1}
+    level = [middle] * len(time)
+    edges = sorted(crossings(time, supply, level, True) + crossings(time, supply, level, False))
+    opens = crossings(time, signal(waves, opening[0]), half, opening[1])
+    closes = crossings(time, signal(waves, closing[0]), half, closing[1])
+    errors = 0
+    for edge in edges:
+        window = next(((start, end) for _, start, end in windows if start <= edge < end), None)
+        if window is None:
+            errors += 1
+            continue
+        begin = next((t for t in opens if window[0] <= t < window[1]), None)
+        finish = next((t for t in closes if begin is not None and begin < t < window[1]), None)
+        errors += begin is None or finish is None or not begin <= edge <= finish
+    return {"ripple_edges": len(edges), "ripple_phase_errors": errors + (not edges)}
 
 
 def residue_nodes():
@@ -226,6 +335,10 @@ def main():
     parser.add_argument("--watchdog", default="xdut.xctl.expired")
     parser.add_argument("--steps", action="store_true", help="print the worst duration of each search step")
     parser.add_argument("--residue", action="store_true", help="check every ML and SN at each MLRST release")
+    parser.add_argument("--ripple", choices=sorted(PHASES),
+                        help="every supply edge's midpoint must lie in this phase of its search")
+    parser.add_argument("--energy", action="store_true",
+                        help="energy per search between the first and the last LATCH, by supply branch")
     parser.add_argument("--stuck", choices=["miss", "match"],
                         help="the reference never precharges (miss) or never detects (match), so the watchdog "
                              "ends every search: print watchdog_errors instead of errors")
@@ -239,7 +352,14 @@ def main():
         time = [t * 1e9 for t in waves["time"]]
         half = [v / 2 for v in signal(waves, "vdd")]
         if args.steps:
-            result.update(phase_steps(search_windows(plan, waves, time, half), waves, time, half))
+            result.update(phase_steps(search_windows(plan, waves, time, half), waves, time, half,
+                                      residue_nodes()))
+        if args.ripple:
+            phases = ripple_phases(search_windows(plan, waves, time, half), waves, time, half, args.ripple)
+            result.update(phases)
+            result["errors"] += phases["ripple_phase_errors"]
+        if args.energy:
+            result.update(energy(waves, time))
         if args.residue:
             result.update(residue(waves, time, residue_nodes()))
         if args.stuck:

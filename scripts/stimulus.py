@@ -230,7 +230,9 @@ def render(path):
     # The operating point of the whole macro takes minutes at slow and may not converge with
     # the latches forced, so the run starts from the initial conditions and settles before
     # the first event.
-    lines.append(f".tran 5p {plan.stop_ns:.3f}n uic")
+    # ngspice caps the time step at the print step, and 10 ps moves edges by about 3 ps
+    # against 5 ps while the whole macro runs 1.5 times faster.
+    lines.append(f".tran 10p {plan.stop_ns:.3f}n uic")
     return "\n".join(lines) + "\n"
 
 

@@ -129,18 +129,38 @@ def test_text_raw_fails(tmp_path, plan):
     assert result.returncode == 1
 
 
+def decay(time, start_ns, tau_ns, level=VDD):
+    """A node held at level that decays exponentially from start_ns."""
+    import math
+    return [level if t < start_ns else level * math.exp(-(t - start_ns) / tau_ns) for t in time]
+
+
 def test_phase_steps_known_answer():
     time = [i * 0.01 for i in range(401)]
     high = lambda edges, start_high=False: square(time, edges, start_high)
-    waves = {"clk": high([0.5]), "xdut.keyen": high([0.6], True), "xdut.mlrst": high([0.9, 3.0], True),
-             "xdut.pre_n": high([1.0, 1.8], True), "xdut.rmlout": high([1.6, 2.1], True),
-             "xdut.latch": high([2.3, 2.6]), "ready": high([0.7, 3.3], True)}
-    steps = macro_check.phase_steps([(None, 0.4, 4.0)], waves, time, [VDD / 2] * len(time))
-    assert steps["step_clk_to_keyen_ps"] == pytest.approx(100, abs=11)
-    assert steps["step_precharge_ps"] == pytest.approx(600, abs=11)
-    assert steps["step_detect_ps"] == pytest.approx(300, abs=11)
+    waves = {"vdd": [VDD] * len(time), "clk": high([0.5]), "xdut.keyen": high([0.6], True),
+             "xdut.mlrst": high([0.9, 2.7], True), "xdut.pre_n": high([1.0, 1.8], True),
+             "xdut.rmlout": high([1.6, 2.1], True), "xdut.latch": high([2.3, 2.6]),
+             "ready": high([0.7, 3.3], True),
+             # 10 % of VDD is reached ln(10) time constants after the decay starts
+             "ml": decay(time, 2.7, 0.1), "sn": decay(time, 2.7, 0.05)}
+    steps = macro_check.phase_steps([(None, 0.4, 4.0)], waves, time, [VDD / 2] * len(time), ["ml", "sn"])
+    assert steps["step_launch_ps"] == pytest.approx(500, abs=11)
+    assert steps["step_reference_precharge_ps"] == pytest.approx(600, abs=11)
+    assert steps["step_precharge_end_ps"] == pytest.approx(200, abs=11)
+    assert steps["step_reference_detect_ps"] == pytest.approx(300, abs=11)
     assert steps["step_latch_ps"] == pytest.approx(500, abs=11)
-    assert steps["step_ready_ps"] == pytest.approx(300, abs=11)
+    assert steps["step_reset_ps"] == pytest.approx(100 + 230.3, abs=11)
+    assert steps["step_ready_ps"] == pytest.approx(3300 - 2600 - 330.3, abs=11)
+    assert steps["step_clk_to_keyen_ps"] == pytest.approx(100, abs=11)
+    chain = ["launch", "reference_precharge", "precharge_end", "reference_detect", "latch", "reset", "ready"]
+    assert sum(steps[f"step_{name}_ps"] for name in chain) == pytest.approx(2800, abs=11)
+
+
+def test_phase_steps_need_nodes():
+    time = [0.0, 1.0]
+    with pytest.raises(macro_check.RawError):
+        macro_check.phase_steps([(None, 0.0, 1.0)], {}, time, [VDD / 2] * 2, [])
 
 
 @pytest.mark.parametrize("levels", [(0.05, 0.2), (0.2, 0.05)])
@@ -183,12 +203,127 @@ def test_phase_steps_worst_and_overlap(order):
     high = lambda edges, start_high=False: square(time, edges, start_high)
     pre_falls = [1.0, 6.0]
     reference_falls = [t + d for t, d in zip(pre_falls, order)]
-    waves = {"clk": high([0.5, 1.5, 5.5, 6.5]), "xdut.keyen": high([0.6, 3.0, 5.6, 8.0], True),
+    waves = {"vdd": [VDD] * len(time), "clk": high([0.5, 1.5, 5.5, 6.5]),
+             "xdut.keyen": high([0.6, 3.0, 5.6, 8.0], True),
              "xdut.mlrst": high([1.02, 3.0, 6.02, 8.0], True),
              "xdut.pre_n": high([1.0, 2.0, 6.0, 7.0], True),
              "xdut.rmlout": high([reference_falls[0], 2.3, reference_falls[1], 7.3], True),
-             "xdut.latch": high([2.4, 2.6, 7.4, 7.6]), "ready": high([0.7, 3.3, 5.7, 8.3], True)}
+             "xdut.latch": high([2.4, 2.6, 7.4, 7.6]), "ready": high([0.7, 3.3, 5.7, 8.3], True),
+             "ml": high([1.2, 3.1, 6.2, 8.3])}
     windows = [(None, 0.5, 5.5), (None, 5.5, 10.0)]
-    steps = macro_check.phase_steps(windows, waves, time, [VDD / 2] * len(time))
-    assert steps["step_precharge_ps"] == pytest.approx(700, abs=11)
-    assert steps["step_release_to_precharge_ps"] == pytest.approx(-20, abs=11)
+    steps = macro_check.phase_steps(windows, waves, time, [VDD / 2] * len(time), ["ml"])
+    assert steps["step_reference_precharge_ps"] == pytest.approx(700, abs=11)
+    assert steps["step_clk_to_release_ps"] == pytest.approx(520, abs=11)
+    assert steps["step_reset_ps"] == pytest.approx(700, abs=11)
+
+
+def latch_run(tmp_path, plan, runt_volts):
+    """A clean run with a runt of the given height on LATCH 0.5 ns after each strobe."""
+    expected = [s.expected for s in plan.searches]
+    raw = synthetic_run(tmp_path, plan, [2.0, 2.0], expected)
+    waves = macro_check.read_raw(raw)
+    time = [t * 1e9 for t in waves["time"]]
+    latch = waves["v(xdut.latch)"]
+    for search in plan.searches:
+        for i, t in enumerate(time):
+            if search.clock_ns + 1.5 <= t < search.clock_ns + 1.6:
+                latch[i] = runt_volts
+    return waves
+
+
+@pytest.mark.parametrize("runt, count", [(0.2, 2), (0.1, 0)])
+def test_latch_runts_count(tmp_path, plan, runt, count):
+    # 0.2 V is above 10 % of 1.2 V, 0.1 V is below it
+    result = macro_check.judge(plan, latch_run(tmp_path, plan, runt), "xdut.xctl.expired")
+    assert result["latch_runts"] == count
+    assert result["latch_errors"] == 0
+    assert result["errors"] == count
+
+
+def energy_waves(currents, latch_edges, stop=10.0):
+    """Constant branch currents (A) drawn from a 1.2 V supply, LATCH pulses at the given edges."""
+    time = [i * 0.01 for i in range(int(stop / 0.01) + 1)]
+    # a power-up LATCH pulse before the first CLK edge at 1 ns lies outside the window
+    waves = {"time": time, "vdd": [VDD] * len(time), "clk": square(time, [1.0]),
+             "xdut.latch": square(time, [0.2, 0.4] + latch_edges)}
+    total = sum(currents.values())
+    waves["i(vdd)"] = [-total] * len(time)
+    for part, name in macro_check.BRANCHES:
+        waves[f"i({name})"] = [currents[part]] * len(time)
+    return time, waves
+
+
+@pytest.mark.parametrize("key, array", [(100e-6, 300e-6), (300e-6, 100e-6)])
+def test_energy_known_answer(key, array):
+    # LATCH falls at 2, 4.5 and 7 ns: two searches of 2.5 ns
+    time, waves = energy_waves({"key": key, "array": array, "control": 50e-6}, [1.8, 2.0, 4.3, 4.5, 6.8, 7.0])
+    result = macro_check.energy(waves, time)
+    assert result["energy_searches"] == 2
+    assert result["key_fj_per_search"] == pytest.approx(VDD * key * 2.5e-9 * 1e15, rel=1e-3)
+    assert result["array_fj_per_search"] == pytest.approx(VDD * array * 2.5e-9 * 1e15, rel=1e-3)
+    total = VDD * (key + array + 50e-6) * 2.5e-9 * 1e15
+    assert result["total_fj_per_search"] == pytest.approx(total, rel=1e-3)
+    assert result["energy_fj_per_bit"] == pytest.approx(total / 128, rel=1e-3)
+
+
+def test_energy_dropped_search_keeps_the_figure():
+    # the third search is dropped: its LATCH never comes, and the figure stays per search
+    full_time, full = energy_waves({"key": 1e-4, "array": 1e-4, "control": 1e-4}, [1.8, 2.0, 4.3, 4.5, 6.8, 7.0])
+    time, dropped = energy_waves({"key": 1e-4, "array": 1e-4, "control": 1e-4}, [1.8, 2.0, 4.3, 4.5])
+    assert macro_check.energy(dropped, time)["energy_searches"] == 1
+    assert (macro_check.energy(dropped, time)["total_fj_per_search"]
+            == pytest.approx(macro_check.energy(full, full_time)["total_fj_per_search"], rel=1e-3))
+
+
+def test_energy_without_latch_fails_high():
+    time, waves = energy_waves({"key": 1e-4, "array": 1e-4, "control": 1e-4}, [])
+    result = macro_check.energy(waves, time)
+    assert result["energy_searches"] == 1
+    assert result["energy_fj_per_bit"] == pytest.approx(VDD * 3e-4 * 10e-9 * 1e15 / 128, rel=1e-3)
+
+
+def test_energy_without_a_branch_fails():
+    time, waves = energy_waves({"key": 1e-4, "array": 1e-4, "control": 1e-4}, [1.8, 2.0, 4.3, 4.5])
+    del waves["i(@r.xdut.rctl[i])"]
+    with pytest.raises(macro_check.RawError):
+        macro_check.energy(waves, time)
+
+
+def ripple_waves(edge_times):
+    """One search from CLK at 0.5 ns: precharge 1.0 to 1.8 ns, evaluate to 2.3 ns, latch to 2.7 ns,
+    with 1 ns supply edges centred at the given times."""
+    time = [i * 0.01 for i in range(601)]
+    high = lambda edges, start_high=False: square(time, edges, start_high)
+    supply = []
+    for t in time:
+        level = 1.15
+        for number, centre in enumerate(edge_times):
+            step = min(max((t - centre + 0.5) / 1.0, 0.0), 1.0) * 0.1
+            level += step if number % 2 == 0 else -step
+        supply.append(level)
+    waves = {"vdd": supply, "clk": high([0.5]), "xdut.pre_n": high([1.0, 1.8], True),
+             "xdut.latch": high([2.3, 2.5]), "xdut.mlrst": high([1.0, 2.7], True)}
+    return time, waves
+
+
+@pytest.mark.parametrize("phase, centre, errors", [
+    ("precharge", 1.4, 0), ("precharge", 2.0, 1), ("evaluate", 2.0, 0), ("evaluate", 1.4, 1),
+    ("latch", 2.5, 0), ("latch", 2.0, 1)])
+def test_ripple_edge_in_phase(phase, centre, errors):
+    time, waves = ripple_waves([centre])
+    half = [0.6] * len(time)
+    result = macro_check.ripple_phases([(None, 0.4, 6.0)], waves, time, half, phase)
+    assert result["ripple_edges"] == 1
+    assert result["ripple_phase_errors"] == errors
+
+
+def test_ripple_without_edges_fails():
+    time, waves = ripple_waves([])
+    result = macro_check.ripple_phases([(None, 0.4, 6.0)], waves, time, [0.6] * len(time), "precharge")
+    assert result["ripple_phase_errors"] == 1
+
+
+def test_ripple_edge_outside_every_window_fails():
+    time, waves = ripple_waves([1.4])
+    result = macro_check.ripple_phases([(None, 3.0, 6.0)], waves, time, [0.6] * len(time), "precharge")
+    assert result["ripple_phase_errors"] == 1
