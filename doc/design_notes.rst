@@ -120,3 +120,17 @@ Benches
   still precharges, slowly, because P1 carries more than twice the miss current, so that
   run no longer reaches the watchdog. The matching reference does reach it, and that run
   still misses (see the pending list).
+- The energy bench took its window from CLK edges of the stimulus and divided by three. A
+  search dropped because the cycle outgrew the period would still have been divided in,
+  and the window also missed the key change of its first search, which comes before its
+  CLK edge. The window now runs from the first LATCH fall after the first CLK edge to the
+  last, divided by the LATCH falls between them, and the searches are checked against the
+  pattern (energy_sequence). Re-reading the first circuit's run with the new window gives
+  677 fJ for the key path instead of 478, and 25.8 fJ per bit (energy bench at typical,
+  schematic, commit 6c26929).
+- Whole-macro runs printed every 5 ps, and ngspice caps its time step at the print step.
+  A 10 ps print step runs the macro 1.5 times faster and moves a LATCH edge by 3 ps
+  (3.5 ns of the energy run at typical). A 25 ps step moved it by 10 ps. The stimulus
+  writer now uses 10 ps.
+- KLU ran the same 3.5 ns of the whole macro in 2.0 minutes against 1.7 for the default
+  sparse solver, so the default stays.

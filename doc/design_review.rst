@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed before design work by working concrete cases through it by hand.
 Thirteen faults were found, and the plan was changed for each. A second reading of the
-corrected plan against the specification found six more cases. No simulator was used in
+corrected plan against the specification found six more cases. After the first circuit
+the plan was revised in the control and the precharge, and that revision was reviewed the
+same way (second round, cases 14 to 19). The first circuit's netlists, benches and scripts
+were then read against their own claims, which found seven more faults (repairs). No simulator was used in
 either review. The table gives each case, its severity, what we changed and the bench or
 run that covers it now.
 
@@ -156,3 +159,60 @@ Second reading
        inverted CS. No fallback was needed.
      - sa_loop prints n1_current_ratio, sn_above_vm_i2_mv and the settled levels at
        every corner.
+
+Second round, after the first circuit
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 30 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 14
+     - serious
+     - A two-level precharge whose weak hold device leaves 11 to 17 uA at slow to lift
+       the last 0.165 V of the reference ML takes 0.8 to 1.2 ns, and with an 11 % current
+       spread every search ends on the watchdog.
+     - The two-level precharge was dropped. One P1 is sized for the slow precharge step
+       with the reference's miss at +3 sigma, and no larger.
+     - cycle at slow (step_reference_precharge_ps), detect with 30 samples at every
+       corner, and the crossing runs (doc/crossings.rst).
+   * - 15
+     - serious
+     - The boost's end, two gates after the trip, decides every crossing and costs about
+       330 fJ over eight multi-bit misses at typical.
+     - Dropped with the two-level precharge. PRE_N rises one control gate after RMLOUT
+       falls at code 0.
+     - energy prints the key path, array and control energy per search at every corner,
+       and cycle prints the precharge-end step.
+   * - 16
+     - serious
+     - BOOST_N had no level outside the crossing, fought the resets in idle and came back
+       in evaluate at slow, so a one-bit miss could be latched as a match.
+     - Dropped. Any state added to search_control has a defined level in every phase and
+       on the watchdog path.
+     - control_sequence from every power-up state, watchdog_recovery, function_corners.
+   * - 17
+     - serious
+     - Launch, detect and LATCH were budgeted below the stages that they need at slow,
+       which puts the extracted cycle near 3.45 ns.
+     - Each step is budgeted at its stage count, 2.58 ns in all on the schematic.
+     - cycle prints each step of the timing table at every corner, and the README shows
+       them beside the budget.
+   * - 18
+     - moderate
+     - A reference I2 of 4 to 8 times a data row's area adds 50 to 120 ps to detect at
+       slow.
+     - The reference I2 is sized by the spread that it removes against the delay that it
+       adds, and detect carries 50 ps for it.
+     - detect_spread and cycle at every corner.
+   * - 19
+     - moderate
+     - With READY from reset-done, the dummy line's arrival falls only about 60 ps before
+       READY, so a CLK raised as READY rises rests on timing alone.
+     - READY waits for the dummy line to be back down.
+     - back_to_back at every corner, and the cycle bench at the fast crossing.
