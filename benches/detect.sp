@@ -5,7 +5,7 @@
 .include ../spice/search_control.spice
 
 .param tedge=40p
-.param tclock=1200p
+.param tclock=700p
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -146,8 +146,12 @@ cmatch_two match_two 0 10f
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(pre_n) v(rmlout) v(mlout) v(mlout_two) v(mlout_match) v(latch) v(match)
-tran 2p 5000p 0 5p uic
-write detect.raw v(vdd) v(clk) v(pre_n) v(rmlout) v(mlout) v(mlout_two) v(mlout_match) v(latch) v(match)
+save v(vdd) v(clk) v(pre_n) v(mlrst) v(rmlout) v(latch) v(ready)
++ v(mlout) v(mlout_two) v(mlout_match) v(match) v(match_two) v(match_match)
++ v(xlatch_word.q) v(xlatch_word.mlb)
++ v(xword.ml) v(xword.xsa.sn) v(xtwo.ml) v(xtwo.xsa.sn) v(xmatch.ml) v(xmatch.xsa.sn)
++ v(xref.ml) v(xref.xsa.sn)
+tran 5p 4500p 0 20p uic
+write detect.raw
 .endc
 .end

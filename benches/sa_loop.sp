@@ -1,4 +1,4 @@
-* sa_loop: srss_sa on the reference ML, held precharge, device sweeps and precharge loop gain
+* sa_loop: reference amplifier on its ML beside data rows, held precharge, device sweeps and precharge loop gain
 
 .include ../spice/ml_row.spice
 .include ../spice/ref_row.spice
@@ -42,6 +42,9 @@ vsweep sweep 0 0
 xtf sweep vdd vss mlout_tf vdd vss srss_sa
 vtfsn xtf.sn sweep 0
 cmlout_tf mlout_tf 0 4f
+xtfref sweep vdd vss rmlout_tf vdd vss srss_ref
+vtfrefsn xtfref.sn sweep 0
+crmlout_tf rmlout_tf 0 4f
 
 * N1 AND KEEPER
 * ML, SN and CS are held by sources, so N1 drain current flows only from vn1sn
@@ -54,8 +57,8 @@ vn1cs xn1.cs 0 {vdd}
 * REFERENCE MISS CURRENT
 * The reference ML is held with CS high, so only the compare stacks draw current.
 xrefm vdd vss vdd vss rmlout_m ref_row
-vmiss xrefm.xrow.ml 0 0.4
-vmisscs xrefm.xrow.xsa.cs 0 {vdd}
+vmiss xrefm.ml 0 0.4
+vmisscs xrefm.xsa.cs 0 {vdd}
 
 * ML0 LEAKAGE
 xleak vdd vss vdd vss vdd mlout_leak vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
@@ -72,9 +75,9 @@ vleakcs xleak.xsa.cs 0 {vdd}
 * ground while the DC bias of the held precharge stays. The loop gain is minus
 * the product of the two transfers, with the keeper inside the CS-to-ML half.
 vaccs accs 0 dc 0 ac 1
-cbrkcs accs xref.xrow.xsa.cs 1e-18
+cbrkcs accs xref.xsa.cs 1e-18
 vacml acml 0 dc 0 ac 1
-cbrkml acml xref.xrow.ml 1e-18
+cbrkml acml xref.ml 1e-18
 
 .control
 set num_threads=1
@@ -83,11 +86,11 @@ set num_threads=1
 op
 let vsupply = v(vdd)
 set vsupply = "$&vsupply"
-let x = v(xref.xrow.ml)
+let x = v(xref.ml)
 set settled_ml = "$&x"
-let x = v(xref.xrow.xsa.cs)
+let x = v(xref.xsa.cs)
 set settled_cs = "$&x"
-let x = v(xref.xrow.xsa.sn)
+let x = v(xref.xsa.sn)
 set settled_sn = "$&x"
 let x = v(rmlout)
 set settled_rmlout = "$&x"
@@ -105,26 +108,42 @@ let x = v(mlout2)
 set ml2_mlout = "$&x"
 
 * INVERTER THRESHOLDS
-dc vsweep 0 $vsupply 1m
+dc vsweep 0 $vsupply 5m
 let i1_gap = v(xtf.cs) - v(sweep)
 let i2_gap = v(mlout_tf) - v(sweep)
+let ref_i2_gap = v(xtfref.snb) - v(sweep)
 meas dc vm_i1 when i1_gap=0
 meas dc vm_i2 when i2_gap=0
+meas dc vm_ref_i2 when ref_i2_gap=0
 set vm_i1 = "$&vm_i1"
 set vm_i2 = "$&vm_i2"
+set vm_ref_i2 = "$&vm_ref_i2"
 
 * N1, KEEPER AND STACK CURRENTS AT VM(I1)
 alter vn1ml dc = $vm_i1
 alter vmiss dc = $vm_i1
 alter vleak dc = $vm_i1
-dc vn1cs 0 $vsupply 1m
+* CS is swept well above the supply for the N1 threshold below. The currents
+* are read at CS = VDD (N1) and CS = 0 (keeper).
+let cs_top = $vsupply + 1.0
+set cs_top = "$&cs_top"
+dc vn1cs 0 $cs_top 10m
+let sweep_cs = v(xn1.cs)
 let id_n1 = -i(vn1sn)
 let i_keeper = i(vn1ml)
 let i_miss = -i(vmiss)
 let i_leak = -i(vleak)
 let last = length(id_n1) - 1
-let n1_on = id_n1[last]
-let miss = i_miss[last]
+let kvdd = 0
+let k = 0
+while k le last
+  if sweep_cs[k] le $vsupply + 1e-6
+    let kvdd = k
+  end
+  let k = k + 1
+end
+let n1_on = id_n1[kvdd]
+let miss = i_miss[kvdd]
 let leak = i_leak[0]
 let keeper = i_keeper[0]
 let n1_ratio = n1_on/miss
@@ -132,7 +151,9 @@ let keeper_leak_ratio = keeper/abs(leak)
 let keeper_miss_ratio = miss/keeper
 
 * N1 threshold by extrapolating the square root of the saturated drain current
-* from its steepest point.
+* from its steepest point. The sweep runs past VDD, because an N1 whose
+* threshold lies above VDD - VM(I1) would otherwise be extrapolated from the end
+* of the sweep and always show positive headroom.
 let root = sqrt(abs(id_n1))
 let slope = deriv(root)
 let smax = vecmax(slope)
@@ -144,7 +165,6 @@ while k le last
   end
   let k = k + 1
 end
-let sweep_cs = v(xn1.cs)
 let vt_n1 = sweep_cs[kmax] - root[kmax]/slope[kmax] - $vm_i1
 let headroom = 1e3*($vsupply - $vm_i1 - vt_n1)
 set vt_n1 = "$&vt_n1"
@@ -164,23 +184,23 @@ set keeper_miss_ratio = "$&keeper_miss_ratio"
 * LOOP GAIN
 alter cbrkcs = 1
 ac dec 40 1e6 1e12
-let fwd = v(xref.xrow.ml)/v(xref.xrow.xsa.cs)
+let fwd = v(xref.ml)/v(xref.xsa.cs)
 set fwdplot = "$curplot"
 alter cbrkcs = 1e-18
 alter cbrkml = 1
 ac dec 40 1e6 1e12
-let back = v(xref.xrow.xsa.cs)/v(xref.xrow.ml)
+let back = v(xref.xsa.cs)/v(xref.ml)
 let loop = -1*back*{$fwdplot}.fwd
 let gain = mag(loop)
 let phase = 180/pi*cph(loop)
 let freq = real(frequency)
 let dc_gain_db = 20*log10(gain[0])
 
-* Crossover by interpolation over the sweep; a loop that never reaches unity
-* gain prints 180 degrees.
+* Crossover by interpolation over the sweep. A loop whose gain never reaches
+* unity has no phase margin to speak of, so it prints 0 degrees and fails.
 let npts = length(gain)
-let crossover = freq[npts-1]
-let pm = 180
+let crossover = 0
+let pm = 0
 let found = 0
 let k = 1
 while k lt npts
@@ -196,18 +216,18 @@ while k lt npts
   end
   let k = k + 1
 end
-if gain[0] le 1
-  let crossover = freq[0]
-end
 
 * FIGURES
 let i2_above_i1_mv = 1e3*($vm_i2 - $vm_i1)
 let ml_above_vm_mv = 1e3*($settled_ml - $vm_i1)
-let sn_above_vm_i2_mv = 1e3*($settled_sn - $vm_i2)
+let ref_i2_above_i1_mv = 1e3*($vm_ref_i2 - $vm_i1)
+let sn_above_vm_i2_mv = 1e3*($settled_sn - $vm_ref_i2)
 echo "headroom_mv = $headroom"
 echo "vm_i1_v = $vm_i1"
 echo "vm_i2_v = $vm_i2"
+echo "vm_ref_i2_v = $vm_ref_i2"
 echo "i2_above_i1_mv = $&i2_above_i1_mv"
+echo "ref_i2_above_i1_mv = $&ref_i2_above_i1_mv"
 echo "vt_n1_v = $vt_n1"
 echo "n1_current_ratio = $n1_ratio"
 echo "n1_current_ua = $n1_ua"

@@ -7,59 +7,117 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from macro_check import RawError, crossings, read_raw, signal, value_at  # noqa: E402
 
+RESET_NODES = ("xword.ml", "xword.xsa.sn", "xtwo.ml", "xtwo.xsa.sn", "xmatch.ml", "xmatch.xsa.sn",
+               "xref.ml", "xref.xsa.sn")
+
+# A step that never happens gives this slack, so the slack row fails as well as the error count.
+MISSING_SLACK_NS = -10.0
+
 
 def first(edges, after):
     return next((t for t in edges if t >= after), None)
 
 
+def last_before(edges, start, stop):
+    inside = [t for t in edges if start <= t <= stop]
+    return inside[-1] if inside else None
+
+
+def excursions(time, values, level, start):
+    """(begin, end) of every interval after start where values stay above level."""
+    found, begin = [], None
+    for t, v in zip(time, values):
+        if t < start:
+            continue
+        if v > level and begin is None:
+            begin = t
+        elif v <= level and begin is not None:
+            found.append((begin, t))
+            begin = None
+    if begin is not None:
+        found.append((begin, time[-1]))
+    return found
+
+
 def detect_figures(waves):
-    """One search of the detect bench: precharge, detect and the LATCH slack of the word.
-    Edges before the CLK edge belong to power-up and are passed over. A step that never
-    happens is clipped to the end of the run and counted as an error."""
+    """One search of the detect bench. Edges before the CLK edge belong to power-up and
+    are passed over. A step that never happens is clipped to the end of the run and
+    counted as an error."""
     time = [t * 1e9 for t in waves["time"]]
-    half = [v / 2 for v in signal(waves, "vdd")]
+    supply = signal(waves, "vdd")
+    half = [v / 2 for v in supply]
     end = time[-1]
+    errors = 0
 
     def edges(name, rising):
         return crossings(time, signal(waves, name), half, rising)
 
-    errors = 0
-    clock = first(edges("clk", True), time[0])
-    if clock is None:
-        clock, errors = end, errors + 1
-    pre_fall = first(edges("pre_n", False), clock)
-    if pre_fall is None:
-        pre_fall, errors = end, errors + 1
-    pre_rise = first(edges("pre_n", True), pre_fall)
-    if pre_rise is None:
-        pre_rise, errors = end, errors + 1
-
     def step(name, rising, after):
         nonlocal errors
-        found = first(edges(name, rising), after)
+        found = first(edges(name, rising), after) if after is not None else None
         if found is None:
             errors += 1
             return end
         return found
 
+    clock = step("clk", True, time[0])
+    pre_fall = step("pre_n", False, clock)
+    pre_rise = step("pre_n", True, pre_fall)
     reference_fall = step("rmlout", False, pre_fall)
     word_rise = step("mlout", True, pre_rise)
     reference_rise = step("rmlout", True, pre_rise)
     two_rise = step("mlout_two", True, pre_rise)
-    latch_fall = step("latch", False, pre_rise)
+    latch_rise = step("latch", True, pre_rise)
+    latch_fall = step("latch", False, latch_rise)
+    reset_rise = step("mlrst", True, latch_rise)
     errors += two_rise > word_rise
     errors += step("mlout_match", False, pre_fall) >= pre_rise
 
-    # the leaky match keeps MLOUT low and the one-bit miss is stored as a miss
+    # leaky match holds MLOUT low through evaluate and the strobe
     match_level = signal(waves, "mlout_match")
     held = [v for t, v in zip(time, match_level) if pre_rise <= t <= latch_fall]
     peak = max(held) if held else value_at(time, match_level, pre_rise)
-    errors += peak > 0.1 * value_at(time, signal(waves, "vdd"), pre_rise)
-    errors += value_at(time, signal(waves, "match"), end) > value_at(time, half, end)
+    errors += peak > 0.1 * value_at(time, supply, pre_rise)
+
+    # stored results, one-bit and two-bit misses as misses, the leaky word as a match
+    for name, expect_match in (("match", False), ("match_two", False), ("match_match", True)):
+        stored_high = value_at(time, signal(waves, name), end) > value_at(time, half, end)
+        errors += stored_high != expect_match
+
+    # slack at the word's latch: the later of its input node and its storage node
+    # reaching the miss level, against LATCH falling
+    ready = [last_before(crossings(time, signal(waves, "xlatch_word.mlb"), half, False), pre_rise, latch_fall),
+             last_before(crossings(time, signal(waves, "xlatch_word.q"), half, True), pre_rise, latch_fall)]
+    ready = [t for t in ready if t is not None]
+    stored_miss = value_at(time, signal(waves, "xlatch_word.q"), end) > value_at(time, half, end)
+    if latch_fall < end and ready and stored_miss:
+        slack = latch_fall - max(ready)
+    else:
+        slack = MISSING_SLACK_NS
+        errors += not ready
+
+    # LATCH above 10 % of VDD anywhere after CLK except in the strobe itself
+    tenth = 0.1 * max(supply)
+    strays = [span for span in excursions(time, signal(waves, "latch"), tenth, clock)
+              if not (span[0] <= latch_fall and span[1] >= latch_rise)]
+    latch_strays = len(strays)
+    errors += latch_strays
+
+    # every ML and SN below 10 % of VDD after MLRST rises
+    settle = reset_rise
+    for name in RESET_NODES:
+        values = signal(waves, name)
+        if values[-1] >= tenth:
+            errors += 1
+            settle = end
+            continue
+        falls = [t for t in crossings(time, values, [tenth] * len(time), False) if t >= reset_rise]
+        settle = max([settle] + falls[-1:])
 
     return {"detect_ns": word_rise - pre_rise, "ref_detect_ns": reference_rise - pre_rise,
             "precharge_ns": reference_fall - pre_fall, "two_miss_detect_ns": two_rise - pre_rise,
-            "latch_slack_ns": latch_fall - word_rise, "match_mlout_peak_v": peak, "detect_errors": errors}
+            "latch_slack_ns": slack, "reset_ns": settle - reset_rise, "match_mlout_peak_v": peak,
+            "latch_strays": latch_strays, "detect_errors": errors}
 
 
 def main():

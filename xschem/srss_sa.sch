@@ -14,7 +14,7 @@ C {devices/iopin.sym} -400 -50 0 0 {name=p6 lab=VSS}
 
 T {PRECHARGE PATH} 0 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {short, ramps ML in about 0.5 ns at slow; a multi-bit miss may fall low until evaluate} 0 60 0 0 0.2 0.2 {}
+T {smallest P1 that precharges the reference at slow with its miss at +3 sigma} 0 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=PRE_N}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=SN}
@@ -27,13 +27,13 @@ C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=ML}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
 
 T {I1, SKEWED LOW} 0 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPI1 w=0.6u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {long, sets VM(I1) low with MNI1 and lifts CS fast enough for detect} 0 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPI1 w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long, sets VM(I1) low with MNI1; half the first circuit's gate on ML} 0 460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l10 lab=ML}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l11 lab=CS}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MNI1 w=2.4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MNI1 w=1.2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {long channel, low threshold} 300 460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 370 0 0 {name=l13 lab=CS}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l14 lab=ML}
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 320 430 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 320 400 0 0 {name=l16 lab=VSS}
 
 T {I2, SKEWED HIGH} 0 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MPI2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MPI2 w=1.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {raises VM(I2) above I1 with little gate on SN} 0 860 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l18 lab=SN}
@@ -67,16 +67,22 @@ C {devices/lab_pin.sym} -20 1200 0 0 {name=l30 lab=CS}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l31 lab=ML}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l32 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=MNR w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clears ML and SN within the reset step} 300 1260 0 0 0.2 0.2 {}
+T {clears ML within the reset step} 300 1260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 1170 0 0 {name=l33 lab=ML}
 C {devices/lab_pin.sym} 280 1200 0 0 {name=l34 lab=MLRST}
 C {devices/lab_pin.sym} 320 1230 0 0 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 320 1200 0 0 {name=l36 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=MNRS w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clears SN in the reset step without waiting for N1 and the ML reset} 600 1260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 1170 0 0 {name=l37 lab=SN}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=l38 lab=MLRST}
+C {devices/lab_pin.sym} 620 1230 0 0 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} 620 1200 0 0 {name=l40 lab=VSS}
 
 T {LOOP COMPENSATION} 0 1400 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MNC w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MOS capacitor on CS, about 57 degrees of phase margin at typ and fast} 0 1660 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 1570 0 0 {name=l37 lab=VSS}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l38 lab=CS}
-C {devices/lab_pin.sym} 20 1630 0 0 {name=l39 lab=VSS}
-C {devices/lab_pin.sym} 20 1600 0 0 {name=l40 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MNC w=1.0u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MOS capacitor on CS, halved with I1} 0 1660 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 1570 0 0 {name=l41 lab=VSS}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l42 lab=CS}
+C {devices/lab_pin.sym} 20 1630 0 0 {name=l43 lab=VSS}
+C {devices/lab_pin.sym} 20 1600 0 0 {name=l44 lab=VSS}
