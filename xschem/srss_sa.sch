@@ -14,13 +14,13 @@ C {devices/iopin.sym} -400 -50 0 0 {name=p6 lab=VSS}
 
 T {PRECHARGE PATH} 0 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {smallest P1 that precharges the reference at slow with its miss at +3 sigma} 0 60 0 0 0.2 0.2 {}
+T {precharges the reference ML at slow in about 0.68 ns, and every 0.2 um less adds about 0.1 ns} 0 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=PRE_N}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=SN}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MN1 w=2.2u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {L of 0.3 um gives the most current per gate area at slow; twice the slow miss current} 300 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MN1 w=2.6u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L of 0.3 um gives the most current per gate area at slow, and 2.6 um carries twice the slow miss current} 300 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=SN}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=CS}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=ML}
@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
 
 T {I1, SKEWED LOW} 0 200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPI1 w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {long, sets VM(I1) low with MNI1; half the first circuit's gate on ML} 0 460 0 0 0.2 0.2 {}
+T {long, sets VM(I1) low with MNI1 and keeps the gate on ML small} 0 460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l10 lab=ML}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l11 lab=CS}
@@ -66,14 +66,14 @@ C {devices/lab_pin.sym} 20 1170 0 0 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l30 lab=CS}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l31 lab=ML}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l32 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=MNR w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clears ML within the reset step} 300 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=MNR w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clears a keeper-held ML0 within the reset step at slow} 300 1260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 1170 0 0 {name=l33 lab=ML}
 C {devices/lab_pin.sym} 280 1200 0 0 {name=l34 lab=MLRST}
 C {devices/lab_pin.sym} 320 1230 0 0 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 320 1200 0 0 {name=l36 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=MNRS w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clears SN in the reset step without waiting for N1 and the ML reset} 600 1260 0 0 0.2 0.2 {}
+T {clears SN at once, so a matching row's SN does not wait for N1 and the ML reset} 600 1260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 1170 0 0 {name=l37 lab=SN}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l38 lab=MLRST}
 C {devices/lab_pin.sym} 620 1230 0 0 {name=l39 lab=VSS}
