@@ -1,10 +1,10 @@
-* control: search_control alone, reference replica on RMLOUT, margin codes 0/0, 3/3 and 0/3
+* control: search_control alone, reference replica on RMLOUT, margin codes 0/0, 3/3 and 0/3, and a reference that never detects
 
 .include ../spice/search_control.spice
 
 .param tedge=40p
-.param pmcode=0 lmcode=0
-.param tclka=6.5n tearly=7.3n tlate=13.0n tclkb=15.0n
+.param pmcode=0 lmcode=0 detects=1
+.param tclka=6.5n tearly=7.3n tlate=13.0n tclkb=14.0n tsplit=13.9n tstop=21.0n
 
 * SUPPLY
 * VDD ramps up from 0, because the operating point at slow does not converge with
@@ -13,8 +13,9 @@ vdd vdd 0 pwl(0 0 0.5n {vdd})
 vss vss 0 0
 
 * CLOCK
-* The second edge comes while READY is low and CLK stays high until after READY
-* has risen, so neither the edge nor the held level may start a search.
+* The second edge comes while READY is low and CLK stays high until after the first
+* search has ended, so neither the edge nor the held level may start a search, and
+* READY must wait for CLK to fall. The third edge starts the timed search.
 vclk clksrc 0 pwl(0 0 {tclka} 0 {tclka+tedge} {vdd} {tclka+0.5n} {vdd} {tclka+0.5n+tedge} 0
 + {tearly} 0 {tearly+tedge} {vdd} {tlate} {vdd} {tlate+tedge} 0
 + {tclkb} 0 {tclkb+tedge} {vdd} {tclkb+0.5n} {vdd} {tclkb+0.5n+tedge} 0)
@@ -34,35 +35,32 @@ rlm1 lm1src lm1 1k
 xdut clk rmlout pm0 pm1 lm0 lm1 keyen mlrst pre_n latch ready vdd vss search_control
 
 * REFERENCE REPLICA
-* rep_ml charges while PRE_N is low and is cleared at once when it rises. The
-* output stage copies I2 of the amplifier, a 1 um PMOS over two stacked minimum
-* NMOS. The two capacitors are picked per corner (by vdd) so that PRE_N to RMLOUT
-* comes out as the reference row gives it: precharge 0.49, 0.32 and 0.23 ns and
-* detect 0.26, 0.13 and 0.11 ns at slow, typ and fast. stuck_high holds rep_ml low
-* (a reference that never precharges) and stuck_low holds rep_cs low (one that
-* never detects).
-.param rep_cml={vdd < 1.14 ? 1.5e-15 : (vdd < 1.26 ? 3e-15 : 4e-15)}
-.param rep_csn={vdd < 1.14 ? 2e-15 : (vdd < 1.26 ? 0 : 2e-15)}
+* rep_ml charges through a weak PMOS while PRE_N is low. The miss NMOS pulls it down
+* once PRE_N rises, and the reset NMOS holds it low while MLRST is high, as on the
+* reference row. Three inverters give the buffered RMLOUT edge. The capacitor and
+* the miss width are picked per corner (by vdd) so that the replica's precharge and
+* detect come out near the reference row's budget (0.55 and 0.33 ns at slow), with
+* a short detect at fast, where the precharge-end latch has least time to hold.
+* detects=0 leaves the miss open, a reference that never detects.
+.param rep_cml={vdd < 1.14 ? 5e-15 : (vdd < 1.26 ? 5e-15 : 5e-15)}
+.param rep_wmiss={vdd < 1.14 ? 0.3e-6 : (vdd < 1.26 ? 0.3e-6 : 0.5e-6)}
 xrepch rep_ml pre_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xrepcl rep_ml pre_n vss vss sg13_lv_nmos w=1u l=0.13u
-xrepsh rep_ml stuck_high vss vss sg13_lv_nmos w=1u l=0.13u
+xrepmiss rep_ml pre_n rep_miss vss sg13_lv_nmos w={rep_wmiss} l=0.13u
+xrepdet rep_miss rep_det vss vss sg13_lv_nmos w=1u l=0.13u
+xreprst rep_ml mlrst vss vss sg13_lv_nmos w=0.6u l=0.13u
 crepml rep_ml vss {rep_cml}
-xrepcsp rep_cs rep_ml vdd vdd sg13_lv_pmos w=0.9u l=0.13u
-xrepcsn rep_cs rep_ml vss vss sg13_lv_nmos w=1.2u l=0.13u
-xrepsl rep_cs stuck_low vss vss sg13_lv_nmos w=1u l=0.13u
+xrepcsp rep_cs rep_ml vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xrepcsn rep_cs rep_ml vss vss sg13_lv_nmos w=0.6u l=0.13u
 xrepsnp rep_sn rep_cs vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xrepsnn rep_sn rep_cs vss vss sg13_lv_nmos w=0.9u l=0.13u
-crepsn rep_sn vss {rep_csn}
-xrepop rmlout rep_sn vdd vdd sg13_lv_pmos w=1u l=0.13u
-xrepon1 rmlout rep_sn rep_stack vss sg13_lv_nmos w=0.15u l=0.13u
-xrepon2 rep_stack rep_sn vss vss sg13_lv_nmos w=0.15u l=0.13u
-vstuckhi stuckhisrc 0 0
-vstucklo stucklosrc 0 0
-rstuckhi stuckhisrc stuck_high 1k
-rstucklo stucklosrc stuck_low 1k
+xrepsnn rep_sn rep_cs vss vss sg13_lv_nmos w=0.6u l=0.13u
+xrepop rmlout rep_sn vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xrepon rmlout rep_sn vss vss sg13_lv_nmos w=1.2u l=0.13u
+crml rmlout 0 2f
+vdet detsrc 0 {detects*vdd}
+rdet detsrc rep_det 1k
 
 * LOADS
-* KEYEN: sixteen key latches and 16 x 4.8 um of wire at 0.15 fF/um
+* KEYEN: sixteen key latches and their share of wire
 xkey0 vss keyen ksl0 kslb0 vdd vss sl_driver
 xkey1 vss keyen ksl1 kslb1 vdd vss sl_driver
 xkey2 vss keyen ksl2 kslb2 vdd vss sl_driver
@@ -80,13 +78,33 @@ xkey13 vss keyen ksl13 kslb13 vdd vss sl_driver
 xkey14 vss keyen ksl14 kslb14 vdd vss sl_driver
 xkey15 vss keyen ksl15 kslb15 vdd vss sl_driver
 ckeyen keyen 0 11.5f
-* PRE_N: nine P1 gates of about 3 um at 1.45 fF/um, plus 9 x 4.0 um of wire
-cpren pre_n 0 45f
-* MLRST: nine reset NMOS gates of about 2 um at 1.7 fF/um, plus the same wire
-cmlrst mlrst 0 36f
-* LATCH: eight match latches and 8 x 4.0 um of wire. Half of them see a match in
-* the first search and a miss in the second, the other half the reverse, so every
-* latch must flip in each strobe.
+
+* PRE_N and MLRST: nine sense amplifiers, each on a match line of about 45 fF that
+* never misses, and 5.4 fF of wire on each net
+xsa0 ml0 pre_n mlrst saout0 vdd vss srss_sa
+xsa1 ml1 pre_n mlrst saout1 vdd vss srss_sa
+xsa2 ml2 pre_n mlrst saout2 vdd vss srss_sa
+xsa3 ml3 pre_n mlrst saout3 vdd vss srss_sa
+xsa4 ml4 pre_n mlrst saout4 vdd vss srss_sa
+xsa5 ml5 pre_n mlrst saout5 vdd vss srss_sa
+xsa6 ml6 pre_n mlrst saout6 vdd vss srss_sa
+xsa7 ml7 pre_n mlrst saout7 vdd vss srss_sa
+xsa8 ml8 pre_n mlrst saout8 vdd vss srss_sa
+cml0 ml0 0 45f
+cml1 ml1 0 45f
+cml2 ml2 0 45f
+cml3 ml3 0 45f
+cml4 ml4 0 45f
+cml5 ml5 0 45f
+cml6 ml6 0 45f
+cml7 ml7 0 45f
+cml8 ml8 0 45f
+cpren pre_n 0 5.4f
+cmlrst mlrst 0 5.4f
+
+* LATCH: eight match latches and their wire. Half of them see a match in the first
+* search and a miss in the second, the other half the reverse, so every latch must
+* flip in each strobe.
 vmla mlasrc 0 pwl(0 0 13.5n 0 13.55n {vdd})
 vmlb mlbsrc 0 pwl(0 {vdd} 13.5n {vdd} 13.55n 0)
 rmla mlasrc mlout_a 1k
@@ -100,16 +118,18 @@ xml5 mlout_b latch match5 vdd vss match_latch
 xml6 mlout_b latch match6 vdd vss match_latch
 xml7 mlout_b latch match7 vdd vss match_latch
 clatch latch 0 4.8f
+
 * READY: synchroniser input and wire
 cready ready 0 5f
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(keyen) v(mlrst) v(pre_n) v(latch) v(ready) v(rmlout) v(xdut.dummy_sl)
-+ v(xdut.dummy_slb) v(match0) v(match4)
+save v(vdd) v(clk) v(keyen) v(mlrst) v(pre_n) v(latch) v(ready) v(rmlout) v(xdut.dummy_slb)
++ v(match0) v(match4) v(ml0) v(xsa0.sn)
 
 let control_errors = 0
-foreach run 0 1 2
+foreach run 0 1 2 3
+  set det = 1
   if $run = 0
     set pm = 0
     set lm = 0
@@ -122,148 +142,169 @@ foreach run 0 1 2
     set pm = 0
     set lm = 3
   end
+  if $run = 3
+    set pm = 0
+    set lm = 0
+    set det = 0
+  end
+  set case = c$pm$lm
+  if $det = 0
+    set case = never_detects
+  end
   alterparam pmcode = $pm
   alterparam lmcode = $lm
+  alterparam detects = $det
   reset
-  tran 2p 23n 0 5p
+  tran 5p 21n 0 20p
 
-  let vh = 0.5*v(vdd)[length(time)-1]
+  let vfull = v(vdd)[length(time)-1]
+  let vh = 0.5*vfull
+  let vrunt = 0.1*vfull
   let tstart = 6.3n
-  let tsplit = 14.9n
+  let tsplit = 13.9n
+  let tend = 20.9n
 
   * PULSE EDGES
-  * Each pulse's edges come from its width and centroid over the search window,
-  * so a missing or doubled pulse gives a wrong time and never a failed measure.
-  * A missing pulse is caught by the counts below.
+  * Each pulse's edges come from its width and centroid over the timed search's
+  * window, so a missing or doubled pulse gives a wrong time and never a failed
+  * measure. A missing or doubled pulse is caught by the counts below.
   let clk_lo = v(clk) lt vh
-  meas tran w_clk integ clk_lo from=$&tstart to=6.9n
-  let t_clk = tstart + w_clk
+  meas tran w_clk integ clk_lo from=$&tsplit to=14.4n
+  let t_clk = tsplit + w_clk
 
-  let keyen_lo = v(keyen) lt vh
-  let keyen_lot = keyen_lo*time
-  meas tran w_keyen integ keyen_lo from=$&tstart to=$&tsplit
-  meas tran m_keyen integ keyen_lot from=$&tstart to=$&tsplit
-  let c_keyen = m_keyen/(w_keyen + 1e-15)
-  let t_keyen_f = c_keyen - w_keyen/2
-
-  let dsl_hi = v(xdut.dummy_sl) gt vh
-  let dsl_hit = dsl_hi*time
-  meas tran w_dsl integ dsl_hi from=$&tstart to=$&tsplit
-  meas tran m_dsl integ dsl_hit from=$&tstart to=$&tsplit
-  let t_arrival = m_dsl/(w_dsl + 1e-15) - w_dsl/2
-
-  * The line has arrived once both rails have switched.
   let dslb_lo = v(xdut.dummy_slb) lt vh
   let dslb_lot = dslb_lo*time
-  meas tran w_dslb integ dslb_lo from=$&tstart to=$&tsplit
-  meas tran m_dslb integ dslb_lot from=$&tstart to=$&tsplit
-  let t_arrival_b = m_dslb/(w_dslb + 1e-15) - w_dslb/2
-  if t_arrival_b gt t_arrival
-    let t_arrival = t_arrival_b
-  end
+  meas tran w_dslb integ dslb_lo from=$&tsplit to=$&tend
+  meas tran m_dslb integ dslb_lot from=$&tsplit to=$&tend
+  let t_arrival = m_dslb/(w_dslb + 1e-15) - w_dslb/2
+  let t_back = m_dslb/(w_dslb + 1e-15) + w_dslb/2
 
   let mlrst_lo = v(mlrst) lt vh
   let mlrst_lot = mlrst_lo*time
-  meas tran w_mlrst integ mlrst_lo from=$&tstart to=$&tsplit
-  meas tran m_mlrst integ mlrst_lot from=$&tstart to=$&tsplit
-  let c_mlrst = m_mlrst/(w_mlrst + 1e-15)
-  let t_mlrst_f = c_mlrst - w_mlrst/2
-  let t_mlrst_r = c_mlrst + w_mlrst/2
+  meas tran w_mlrst integ mlrst_lo from=$&tsplit to=$&tend
+  meas tran m_mlrst integ mlrst_lot from=$&tsplit to=$&tend
+  let t_mlrst_f = m_mlrst/(w_mlrst + 1e-15) - w_mlrst/2
+  let t_mlrst_r = m_mlrst/(w_mlrst + 1e-15) + w_mlrst/2
 
   let pren_lo = v(pre_n) lt vh
   let pren_lot = pren_lo*time
-  meas tran w_pren integ pren_lo from=$&tstart to=$&tsplit
-  meas tran m_pren integ pren_lot from=$&tstart to=$&tsplit
-  let c_pren = m_pren/(w_pren + 1e-15)
-  let t_pren_f = c_pren - w_pren/2
-  let t_pren_r = c_pren + w_pren/2
+  meas tran w_pren integ pren_lo from=$&tsplit to=$&tend
+  meas tran m_pren integ pren_lot from=$&tsplit to=$&tend
+  let t_pren_f = m_pren/(w_pren + 1e-15) - w_pren/2
+  let t_pren_r = m_pren/(w_pren + 1e-15) + w_pren/2
 
   let rml_lo = v(rmlout) lt vh
   let rml_lot = rml_lo*time
-  meas tran w_rml integ rml_lo from=$&tstart to=$&tsplit
-  meas tran m_rml integ rml_lot from=$&tstart to=$&tsplit
-  let c_rml = m_rml/(w_rml + 1e-15)
-  let t_rml_f = c_rml - w_rml/2
-  let t_rml_r = c_rml + w_rml/2
+  meas tran w_rml integ rml_lo from=$&tsplit to=$&tend
+  meas tran m_rml integ rml_lot from=$&tsplit to=$&tend
+  let t_rml_f = m_rml/(w_rml + 1e-15) - w_rml/2
+  let t_rml_r = m_rml/(w_rml + 1e-15) + w_rml/2
 
   let lat_hi = v(latch) gt vh
   let lat_hit = lat_hi*time
-  meas tran w_lat integ lat_hi from=$&tstart to=$&tsplit
-  meas tran m_lat integ lat_hit from=$&tstart to=$&tsplit
+  meas tran w_lat integ lat_hi from=$&tsplit to=$&tend
+  meas tran m_lat integ lat_hit from=$&tsplit to=$&tend
   let t_lat_r = m_lat/(w_lat + 1e-15) - w_lat/2
+  let t_lat_f = m_lat/(w_lat + 1e-15) + w_lat/2
+
+  * The reset ends when the slowest of ML and SN has fallen below 10 % of VDD.
+  let ml_hi = v(ml0) gt vrunt
+  let ml_hit = ml_hi*time
+  meas tran w_ml integ ml_hi from=$&tsplit to=$&tend
+  meas tran m_ml integ ml_hit from=$&tsplit to=$&tend
+  let t_ml_reset = m_ml/(w_ml + 1e-15) + w_ml/2
+  let sn_hi = v(xsa0.sn) gt vrunt
+  let sn_hit = sn_hi*time
+  meas tran w_sn integ sn_hi from=$&tsplit to=$&tend
+  meas tran m_sn integ sn_hit from=$&tsplit to=$&tend
+  let t_reset = m_sn/(w_sn + 1e-15) + w_sn/2
+  if t_ml_reset gt t_reset
+    let t_reset = t_ml_reset
+  end
 
   let rdy_lo = v(ready) lt vh
   let rdy_lot = rdy_lo*time
-  meas tran w_rdy integ rdy_lo from=$&tstart to=$&tsplit
-  meas tran m_rdy integ rdy_lot from=$&tstart to=$&tsplit
+  meas tran w_rdy integ rdy_lo from=$&tsplit to=$&tend
+  meas tran m_rdy integ rdy_lot from=$&tsplit to=$&tend
   let t_ready_r = m_rdy/(w_rdy + 1e-15) + w_rdy/2
 
   * PULSE COUNTS
+  * Every rise of LATCH through 10 % of VDD counts as an excursion, so a runt that
+  * never reaches mid-rail still shows, and only the strobes themselves may rise.
   let npts = length(time)
   let last = npts - 1
   let prev = npts - 2
   let tnext = time[1,$&last]
   let in_a = (tnext gt tstart)*(tnext lt tsplit)
-  let in_b = tnext gt tsplit
+  let in_b = (tnext gt tsplit)*(tnext lt tend)
   let lat_up = (lat_hi[1,$&last] - lat_hi[0,$&prev]) gt 0.5
+  let lat_runt = v(latch) gt vrunt
+  let runt_up = (lat_runt[1,$&last] - lat_runt[0,$&prev]) gt 0.5
   let rdy_down = (rdy_lo[1,$&last] - rdy_lo[0,$&prev]) gt 0.5
   let latch_count_a = floor(mean(lat_up*in_a)*length(lat_up) + 0.5)
   let latch_count_b = floor(mean(lat_up*in_b)*length(lat_up) + 0.5)
+  let excursions = floor(mean(runt_up*(in_a + in_b))*length(runt_up) + 0.5)
   let ready_falls_a = floor(mean(rdy_down*in_a)*length(rdy_down) + 0.5)
   let ready_falls_b = floor(mean(rdy_down*in_b)*length(rdy_down) + 0.5)
+  let latch_errors = abs(latch_count_a - 1) + abs(latch_count_b - 1) + abs(excursions - 2)
 
   * EARLY CLOCK
+  * READY must still be low just before CLK falls at tlate, because the held CLK
+  * keeps the accept latch unarmed, and high again before the timed search.
   meas tran ready_at_early find v(ready) at=7.35n
+  meas tran ready_at_held find v(ready) at=12.95n
   meas tran ready_at_start find v(ready) at=$&tstart
+  meas tran ready_at_split find v(ready) at=$&tsplit
   let powerup_errors = ready_at_start lt vh
-  let early_clk_errors = (ready_at_early gt vh) + abs(ready_falls_a - 1) + abs(latch_count_a - 1)
-  let early_clk_errors = early_clk_errors + abs(ready_falls_b - 1) + abs(latch_count_b - 1)
+  let early_clk_errors = (ready_at_early gt vh) + (ready_at_held gt vh) + (ready_at_split lt vh)
+  let early_clk_errors = early_clk_errors + abs(ready_falls_a - 1) + abs(ready_falls_b - 1)
 
   * LATCH CAPTURE
   * The first search stores a match in latches 0 to 3 and a miss in 4 to 7, the
   * second the reverse.
   meas tran match_a1 find v(match0) at=$&tsplit
   meas tran match_b1 find v(match4) at=$&tsplit
-  meas tran match_a2 find v(match0) at=22.9n
-  meas tran match_b2 find v(match4) at=22.9n
+  meas tran match_a2 find v(match0) at=$&tend
+  meas tran match_b2 find v(match4) at=$&tend
   let capture_errors = (match_a1 lt vh) + (match_b1 gt vh) + (match_a2 gt vh) + (match_b2 lt vh)
 
-  * early_clk_errors already holds both latch counts
-  let control_errors = control_errors + early_clk_errors + powerup_errors + capture_errors
+  let errors = latch_errors + early_clk_errors + powerup_errors + capture_errors
+  let control_errors = control_errors + errors
 
-  * FIGURES
-  let clk_to_keyen = 1e12*(t_keyen_f - t_clk)
-  let clk_to_arrival = 1e12*(t_arrival - t_clk)
+  * STEP TIMES OF THE TIMED SEARCH
   let prechg_start = t_mlrst_f
   if t_pren_f gt prechg_start
     let prechg_start = t_pren_f
   end
-  let arrival_to_prechg = 1e12*(prechg_start - t_arrival)
-  let rmlout_to_pren = 1e12*(t_pren_r - t_rml_f)
-  let rmlout_to_latch = 1e12*(t_lat_r - t_rml_r)
-  let latch_width = 1e12*w_lat
-  let mlrst_to_ready = 1e12*(t_ready_r - t_mlrst_r)
-  let clk_to_ready = 1e9*(t_ready_r - t_clk)
-  let prechg_width = 1e12*w_pren
-  let rep_precharge = 1e12*(t_rml_f - t_pren_f)
-  let rep_detect = 1e12*(t_rml_r - t_pren_r)
+  let launch_ps = 1e12*(prechg_start - t_clk)
+  let clk_to_arrival_ps = 1e12*(t_arrival - t_clk)
+  let precharge_end_ps = 1e12*(t_pren_r - t_rml_f)
+  let latch_ps = 1e12*(t_lat_f - t_rml_r)
+  let latch_width_ps = 1e12*w_lat
+  let mlrst_ps = 1e12*(t_mlrst_r - t_lat_f)
+  let reset_ps = 1e12*(t_reset - t_lat_f)
+  let ready_ps = 1e12*(t_ready_r - t_reset)
+  let back_to_ready_ps = 1e12*(t_ready_r - t_back)
+  let clk_to_ready_ns = 1e9*(t_ready_r - t_clk)
+  let replica_precharge_ps = 1e12*(t_rml_f - t_pren_f)
+  let replica_detect_ps = 1e12*(t_rml_r - t_pren_r)
 
-  echo "latch_count_c$pm$lm = $&latch_count_a"
-  echo "latch_count_next_c$pm$lm = $&latch_count_b"
-  echo "clk_to_keyen_ps_c$pm$lm = $&clk_to_keyen"
-  echo "clk_to_arrival_ps_c$pm$lm = $&clk_to_arrival"
-  echo "arrival_to_prechg_ps_c$pm$lm = $&arrival_to_prechg"
-  echo "prechg_width_ps_c$pm$lm = $&prechg_width"
-  echo "rmlout_to_pren_ps_c$pm$lm = $&rmlout_to_pren"
-  echo "rmlout_to_latch_ps_c$pm$lm = $&rmlout_to_latch"
-  echo "latch_width_ps_c$pm$lm = $&latch_width"
-  echo "mlrst_to_ready_ps_c$pm$lm = $&mlrst_to_ready"
-  echo "clk_to_ready_ns_c$pm$lm = $&clk_to_ready"
-  echo "early_clk_errors_c$pm$lm = $&early_clk_errors"
-  echo "capture_errors_c$pm$lm = $&capture_errors"
-  echo "replica_precharge_ps_c$pm$lm = $&rep_precharge"
-  echo "replica_detect_ps_c$pm$lm = $&rep_detect"
-  echo "powerup_errors_c$pm$lm = $&powerup_errors"
+  echo "latch_count_$case = $&latch_count_a"
+  echo "latch_count_next_$case = $&latch_count_b"
+  echo "latch_excursions_$case = $&excursions"
+  echo "launch_ps_$case = $&launch_ps"
+  echo "clk_to_arrival_ps_$case = $&clk_to_arrival_ps"
+  echo "precharge_end_ps_$case = $&precharge_end_ps"
+  echo "latch_ps_$case = $&latch_ps"
+  echo "latch_width_ps_$case = $&latch_width_ps"
+  echo "latch_to_mlrst_ps_$case = $&mlrst_ps"
+  echo "reset_ps_$case = $&reset_ps"
+  echo "ready_ps_$case = $&ready_ps"
+  echo "back_to_ready_ps_$case = $&back_to_ready_ps"
+  echo "clk_to_ready_ns_$case = $&clk_to_ready_ns"
+  echo "replica_precharge_ps_$case = $&replica_precharge_ps"
+  echo "replica_detect_ps_$case = $&replica_detect_ps"
+  echo "errors_$case = $&errors"
 end
 
 echo "control_errors = $&control_errors"

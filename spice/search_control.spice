@@ -1,30 +1,26 @@
 .subckt search_control CLK RMLOUT PM0 PM1 LM0 LM1 KEYEN MLRST PRE_N LATCH READY VDD VSS
 
 * CLOCK ACCEPT
-* Idle is sampled while CLK is low and held while it is high, so an edge that comes
-* while READY is low stays ignored even if READY rises before CLK falls. READY is
-* taken from the armed latch itself, because a CLK raised as READY rises must find the
-* latch already armed.
+* The accept latch is armed only while CLK is low, the search latch is clear and the
+* dummy line is back down. READY is high from the arming edge on, so a CLK raised as
+* READY rises always finds the latch armed.
 xclkn CLK clk_n VDD VSS ctl_inv
-xarms clk_n go_n dummy_slb arm_set_n VDD VSS ctl_nand3
-xarm1 arm_set_n accept_n accept VDD VSS ctl_nand2
-xarm2 ready_int accept accept_n VDD VSS ctl_nand2_x4
+xarm clk_n go_n dummy_slb arm_set_n VDD VSS ctl_nand3
+xacc arm_set_n accept_n accept VDD VSS ctl_nand2
+xaccn go_n accept accept_n VDD VSS ctl_nand2
+xready arm_set_n accept_n READY VDD VSS ctl_nand2
 xset CLK accept go_set_n VDD VSS ctl_nand2_x4
 
 * SEARCH LATCH
-* go drives KEYEN, MLRST and the dummy key without a buffer of its own, so its side
-* is two wide gates in parallel.
-xgo0 go_set_n go_n go VDD VSS ctl_nand2_x4
-xgo1 go_set_n go_n go VDD VSS ctl_nand2_x4
-xgon go_reset_n go go_n VDD VSS ctl_nand2_x4
+xgo go_set_n go_n go VDD VSS ctl_nand2_x4
+xgon done_n go go_n VDD VSS ctl_nand2_x2
 
 * KEY ENABLE
-xkeyen0 go KEYEN VDD VSS ctl_drv
-xkeyen1 go KEYEN VDD VSS ctl_drv
+* KEYEN reopens with MLRST rising, from done_n rather than from go.
+xkeyen go done_n KEYEN VDD VSS ctl_nand2_x2
 
 * DUMMY SEARCH LINE
-* The dummy key is the search latch itself and its key latch stays open, so the line
-* rises one sl_driver delay after the accepted edge and falls one after the reset.
+* The dummy key is the search latch itself, and its key latch stays open.
 xdsl go VDD dummy_sl dummy_slb VDD VSS sl_driver
 
 * Dummy column. ML sits at VSS, and WL high on tied bitlines holds a stored 1 in
@@ -57,110 +53,87 @@ cdslb6 dummy_slb VSS 0.6f
 cdslb7 dummy_slb VSS 0.6f
 
 * LINE ARRIVAL
-* dummy_slb is sensed rather than dummy_sl because it switches one stage later.
-xarrive dummy_slb arrived VDD VSS ctl_drv
+* dummy_slb is sensed because it switches one stage after dummy_sl.
+xarrive dummy_slb arrived VDD VSS ctl_inv_x4
+xlaunch go dummy_slb launch_n VDD VSS ctl_nand2
 
 * MATCH-LINE RESET
-xmlrst go arrived MLRST VDD VSS ctl_drv_nand2
+xmlrst arrived done_n MLRST VDD VSS ctl_drv_nand2
 
 * MARGIN DECODE
+* The codes are static, so these gates never switch during a search.
 xpmzero PM0 PM1 pm_zero VDD VSS ctl_nor2
+xpmany pm_zero pm_any VDD VSS ctl_inv
 xlmzero LM0 LM1 lm_zero VDD VSS ctl_nor2
 xlmany lm_zero lm_any VDD VSS ctl_inv
-xexpn expired expired_n VDD VSS ctl_inv
 
 * PRECHARGE MARGIN
-* pm_in senses RMLOUT itself, skewed high, because the reference output falls
-* slowly through its stacked pull-down. Code 0 ends precharge through pre_fast_n
-* alone. Codes 1 to 3 go through the selector, where D1 is the undelayed pm_in and
-* the selector path itself makes the first step. D0 takes tap 1 rather than pm_in,
-* so at code 0 the selector does not hang pm_done onto pm_in.
-xpmin RMLOUT expired_n pm_in VDD VSS ctl_sense
-xpmfast pm_in pm_zero pre_fast_n VDD VSS ctl_nand2_x4
-xprefast pre_fast_n pre_fast VDD VSS ctl_inv
-
-* pm_delay1 doubles as the clear. It rises one stage after pm_in falls.
+* At code 0 pm_in stays low and the line stays still.
+xpmin RMLOUT pm_zero pm_in VDD VSS ctl_nor2
 xpmd1 pm_in pm_delay1 VDD VSS ctl_delay
 xpmt1 pm_delay1 pm_tap1 VDD VSS ctl_inv
 xpmd2 pm_tap1 pm_delay2 VDD VSS ctl_delay
-xpmt2 pm_delay2 pm_delay1 pm_tap2 VDD VSS ctl_nor2
-xpmsel pm_tap1 pm_in pm_tap1 pm_tap2 PM0 PM1 pm_done VDD VSS ctl_mux4
+xpmt2 pm_delay2 pm_tap2 VDD VSS ctl_inv
+xpmd3 pm_tap2 pm_delay3 VDD VSS ctl_delay
+xpmt3 pm_delay3 pm_tap3 VDD VSS ctl_inv
+xpmsel pm_in pm_tap1 pm_tap2 pm_tap3 PM0 PM1 pm_done VDD VSS ctl_mux4
 
 * PRECHARGE END LATCH
-* Cleared by the dummy line rather than by go, so PRE_N stays high until the line
-* is back down. pre_fast sets it as well, so at code 0 it does not wait for the
-* selector, which must be done before the reference detects.
-xp2 dummy_slb precharged_n precharged VDD VSS ctl_nor2
-xp2n0 pm_done precharged pre_fast precharged_n VDD VSS ctl_nor3
-xp2n1 pm_done precharged pre_fast precharged_n VDD VSS ctl_nor3
+* At code 0 RMLOUT sets it directly, one gate after PRE_N has risen, and it holds
+* PRE_N high once the reference detects. It clears only after the dummy line has
+* gone back down, when PRE_N is already held high by arrived.
+xpset pm_done expired pre_set_n VDD VSS ctl_nor2
+xprech precharged_n pre_set_n RMLOUT pm_any precharged VDD VSS ctl_oai211
+xprechn arrived precharged precharged_n VDD VSS ctl_nand2
 
 * PRECHARGE
-* arrived is the last input to rise and sits at the top of the stack.
-xpren0 arrived precharged_n pre_fast_n PRE_N VDD VSS ctl_drv_nand3
-xpren1 arrived precharged_n pre_fast_n PRE_N VDD VSS ctl_drv_nand3
-
-* LATCH ENABLE
-xenable precharged latched_n enable_n VDD VSS ctl_nand2
-xfasten precharged_n lm_any latch_fast_en VDD VSS ctl_nor2
+* At code 0 RMLOUT ends precharge through this gate alone.
+xpren arrived precharged_n RMLOUT pm_any PRE_N VDD VSS ctl_drv_oai211
 
 * LATCH MARGIN
-* RMLOUT is gated by the enable before the line as well as after it. Without the first
-* gate, the idle-high RMLOUT would already be inside a long line when the enable arms.
-xrml RMLOUT expired rml_low VDD VSS ctl_nor2
-xlmin rml_low enable_n lm_in VDD VSS ctl_nor2
-
-* lm_delay1 doubles as the clear
+* The line input is gated by the enable, so the idle-high RMLOUT never sits inside
+* the line when the enable arms. At code 0 the whole line stays still.
+xrmlg RMLOUT lm_any rml_gated_n VDD VSS ctl_nand2
+xenable precharged latched_n lm_any enable_n VDD VSS ctl_nand3
+xlmin rml_gated_n enable_n lm_in VDD VSS ctl_nor2
 xlmd1 lm_in lm_delay1 VDD VSS ctl_delay
 xlmt1 lm_delay1 lm_tap1 VDD VSS ctl_inv
 xlmd2 lm_tap1 lm_delay2 VDD VSS ctl_delay
-xlmt2 lm_delay2 lm_delay1 lm_tap2 VDD VSS ctl_nor2
-xlmsel lm_tap1 lm_in lm_tap1 lm_tap2 LM0 LM1 lm_done VDD VSS ctl_mux4
+xlmt2 lm_delay2 lm_tap2 VDD VSS ctl_inv
+xlmd3 lm_tap2 lm_delay3 VDD VSS ctl_delay
+xlmt3 lm_delay3 lm_tap3 VDD VSS ctl_inv
+xlmsel lm_in lm_tap1 lm_tap2 lm_tap3 LM0 LM1 lm_done VDD VSS ctl_mux4
 
 * LATCH STROBE
-* Code 0 fires from RMLOUT through one gate. The selector path also fires at code 0,
-* later, and only matters there for the watchdog.
-xlatfast RMLOUT latch_fast_en latched_n latch_fast_n VDD VSS ctl_nand3
-xlatslow lm_done precharged latched_n latch_slow_n VDD VSS ctl_nand3
+* Code 0 fires from RMLOUT through one gate. The slow input takes the margin line
+* and the watchdog.
+xfasten precharged_n lm_any fast_en VDD VSS ctl_nor2
+xlatfast RMLOUT fast_en latched_n latch_fast_n VDD VSS ctl_nand3
+xlatslow precharged latched_n lm_done expired latch_slow_n VDD VSS ctl_oai211
 xlatch latch_fast_n latch_slow_n LATCH VDD VSS ctl_drv_nand2
 
 * ONE LATCH PER SEARCH
-* NOR latch set by the LATCH net itself. latched_n falls one gate after LATCH rises
-* and ends the strobe. It is cleared by ready_int, one gate after precharged, so
-* the enable is already off when latched_n rises again.
-xp3n0 LATCH latched latched_n VDD VSS ctl_nor2
-xp3n1 LATCH latched latched_n VDD VSS ctl_nor2
-xp3n2 LATCH latched latched_n VDD VSS ctl_nor2
-xp30 ready_int latched_n latched VDD VSS ctl_nor2
-xp31 ready_int latched_n latched VDD VSS ctl_nor2
+* Set by the LATCH net itself, so latched_n ends the strobe one gate after LATCH
+* rises. It is cleared only in the launch, between the search latch setting and
+* the dummy line arriving, when precharged is held low. The enable is therefore
+* never armed by the clear.
+xltn launch_n LATCH latched latched_n VDD VSS ctl_oai21
+xlt latched_n latched VDD VSS ctl_inv
 
 * SEARCH END
-* The reset starts as the strobe inputs let go, in parallel with LATCH falling.
-* MLRST and KEYEN follow three gates later.
-xgor latched latch_fast_n latch_slow_n go_reset_n VDD VSS ctl_nand3
-
-* READY
-* READY waits for the dummy line to fall, which tracks a new key settling through
-* the reopened key latches.
-xrdyn0 dummy_slb go_n ready_n VDD VSS ctl_nand2
-xrdyn1 dummy_slb go_n ready_n VDD VSS ctl_nand2
-xready accept_n READY VDD VSS ctl_drv
-xrdyint ready_n ready_int VDD VSS ctl_drv
+* done_n falls as the strobe inputs let go, in parallel with LATCH falling, and
+* raises MLRST and KEYEN one gate later.
+xdone latch_fast_n latch_slow_n latched arrived done_n VDD VSS ctl_nand4
 
 * WATCHDOG
-* Each stage is cleared by ready_int directly, so the line empties in two gate delays
-* and a search that starts right after READY finds it empty.
-xwd1 ready_n watch_delay1 VDD VSS ctl_slow
-xwt1 watch_delay1 ready_int watch_tap1 VDD VSS ctl_nor2
-xwd2 watch_tap1 watch_delay2 VDD VSS ctl_slow
-xwt2 watch_delay2 ready_int watch_tap2 VDD VSS ctl_nor2
-xwd3 watch_tap2 watch_delay3 VDD VSS ctl_slow
-xwt3 watch_delay3 ready_int watch_tap3 VDD VSS ctl_nor2
-xwd4 watch_tap3 watch_delay4 VDD VSS ctl_slow
-xwt4 watch_delay4 ready_int watch_tap4 VDD VSS ctl_nor2
-xwd5 watch_tap4 watch_delay5 VDD VSS ctl_slow
-xwt5 watch_delay5 ready_int watch_tap5 VDD VSS ctl_nor2
-xwd6 watch_tap5 watch_delay6 VDD VSS ctl_slow
-xwt6 watch_delay6 ready_int watch_tap6 VDD VSS ctl_nor2
-xwd7 watch_tap6 watch_delay7 VDD VSS ctl_slow
-xwt7 watch_delay7 ready_int expired VDD VSS ctl_nor2
+* Current-starved stages, alternately cleared by run low and by READY high, so the
+* line empties in one gate delay. Each stage's input ramps slowly, but its
+* crowbar current is held to the starved current.
+xrun READY run VDD VSS ctl_inv
+xwd1 VDD run watch1 VDD VSS ctl_wd_nand
+xwd2 watch1 READY watch2 VDD VSS ctl_wd_nor
+xwd3 watch2 run watch3 VDD VSS ctl_wd_nand
+xwd4 watch3 READY watch4 VDD VSS ctl_wd_nor
+xwd5 watch4 run watch5 VDD VSS ctl_wd_nand
+xwd6 watch5 READY expired VDD VSS ctl_wd_nor
 .ends
