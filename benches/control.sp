@@ -42,8 +42,8 @@ xdut clk rmlout pm0 pm1 lm0 lm1 keyen mlrst pre_n latch ready vdd vss search_con
 * detect come out near the reference row's budget (0.55 and 0.33 ns at slow), with
 * a short detect at fast, where the precharge-end latch has least time to hold.
 * detects=0 leaves the miss open, a reference that never detects.
-.param rep_cml={vdd < 1.14 ? 5e-15 : (vdd < 1.26 ? 5e-15 : 5e-15)}
-.param rep_wmiss={vdd < 1.14 ? 0.3e-6 : (vdd < 1.26 ? 0.3e-6 : 0.5e-6)}
+.param rep_cml={vdd < 1.14 ? 5.5e-15 : (vdd < 1.26 ? 5e-15 : 5e-15)}
+.param rep_wmiss={vdd < 1.14 ? 0.6e-6 : (vdd < 1.26 ? 0.3e-6 : 0.5e-6)}
 xrepch rep_ml pre_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xrepmiss rep_ml pre_n rep_miss vss sg13_lv_nmos w={rep_wmiss} l=0.13u
 xrepdet rep_miss rep_det vss vss sg13_lv_nmos w=1u l=0.13u
@@ -124,7 +124,7 @@ cready ready 0 5f
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(keyen) v(mlrst) v(pre_n) v(latch) v(ready) v(rmlout) v(xdut.dummy_slb)
+save v(vdd) v(clk) v(keyen) v(mlrst) v(pre_n) v(latch) v(ready) v(rmlout) v(xdut.dummy_slb) v(xdut.expired)
 + v(match0) v(match4) v(ml0) v(xsa0.sn)
 
 let control_errors = 0
@@ -268,7 +268,10 @@ foreach run 0 1 2 3
   meas tran match_b2 find v(match4) at=$&tend
   let capture_errors = (match_a1 lt vh) + (match_b1 gt vh) + (match_a2 gt vh) + (match_b2 lt vh)
 
-  let errors = latch_errors + early_clk_errors + powerup_errors + capture_errors
+  * A regular search must end before the watchdog expires.
+  meas tran expired_max max v(xdut.expired) from=$&tstart to=$&tend
+  let watchdog_errors = (expired_max gt vh)*$det
+  let errors = latch_errors + early_clk_errors + powerup_errors + capture_errors + watchdog_errors
   let control_errors = control_errors + errors
 
   * STEP TIMES OF THE TIMED SEARCH
@@ -284,6 +287,7 @@ foreach run 0 1 2 3
   let mlrst_ps = 1e12*(t_mlrst_r - t_lat_f)
   let reset_ps = 1e12*(t_reset - t_lat_f)
   let ready_ps = 1e12*(t_ready_r - t_reset)
+  let latch_to_ready_ps = 1e12*(t_ready_r - t_lat_f)
   let back_to_ready_ps = 1e12*(t_ready_r - t_back)
   let clk_to_ready_ns = 1e9*(t_ready_r - t_clk)
   let replica_precharge_ps = 1e12*(t_rml_f - t_pren_f)
@@ -300,6 +304,7 @@ foreach run 0 1 2 3
   echo "latch_to_mlrst_ps_$case = $&mlrst_ps"
   echo "reset_ps_$case = $&reset_ps"
   echo "ready_ps_$case = $&ready_ps"
+  echo "latch_to_ready_ps_$case = $&latch_to_ready_ps"
   echo "back_to_ready_ps_$case = $&back_to_ready_ps"
   echo "clk_to_ready_ns_$case = $&clk_to_ready_ns"
   echo "replica_precharge_ps_$case = $&replica_precharge_ps"

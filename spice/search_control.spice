@@ -5,10 +5,10 @@
 * dummy line is back down. READY is high from the arming edge on, so a CLK raised as
 * READY rises always finds the latch armed.
 xclkn CLK clk_n VDD VSS ctl_inv
-xarm clk_n go_n dummy_slb arm_set_n VDD VSS ctl_nand3
+xarm dummy_slb go_n clk_n arm_set_n VDD VSS ctl_nand3_x2
 xacc arm_set_n accept_n accept VDD VSS ctl_nand2
 xaccn go_n accept accept_n VDD VSS ctl_nand2
-xready arm_set_n accept_n READY VDD VSS ctl_nand2
+xready arm_set_n accept_n READY VDD VSS ctl_nand2_x2
 xset CLK accept go_set_n VDD VSS ctl_nand2_x4
 
 * SEARCH LATCH
@@ -70,11 +70,11 @@ xlmany lm_zero lm_any VDD VSS ctl_inv
 * PRECHARGE MARGIN
 * At code 0 pm_in stays low and the line stays still.
 xpmin RMLOUT pm_zero pm_in VDD VSS ctl_nor2
-xpmd1 pm_in pm_delay1 VDD VSS ctl_delay
+xpmd1 pm_in pm_delay1 VDD VSS ctl_inv
 xpmt1 pm_delay1 pm_tap1 VDD VSS ctl_inv
-xpmd2 pm_tap1 pm_delay2 VDD VSS ctl_delay
+xpmd2 pm_tap1 pm_delay2 VDD VSS ctl_inv
 xpmt2 pm_delay2 pm_tap2 VDD VSS ctl_inv
-xpmd3 pm_tap2 pm_delay3 VDD VSS ctl_delay
+xpmd3 pm_tap2 pm_delay3 VDD VSS ctl_inv
 xpmt3 pm_delay3 pm_tap3 VDD VSS ctl_inv
 xpmsel pm_in pm_tap1 pm_tap2 pm_tap3 PM0 PM1 pm_done VDD VSS ctl_mux4
 
@@ -84,7 +84,7 @@ xpmsel pm_in pm_tap1 pm_tap2 pm_tap3 PM0 PM1 pm_done VDD VSS ctl_mux4
 * gone back down, when PRE_N is already held high by arrived.
 xpset pm_done expired pre_set_n VDD VSS ctl_nor2
 xprech precharged_n pre_set_n RMLOUT pm_any precharged VDD VSS ctl_oai211
-xprechn arrived precharged precharged_n VDD VSS ctl_nand2
+xprechn arrived precharged precharged_n VDD VSS ctl_nand2_x2
 
 * PRECHARGE
 * At code 0 RMLOUT ends precharge through this gate alone.
@@ -96,11 +96,11 @@ xpren arrived precharged_n RMLOUT pm_any PRE_N VDD VSS ctl_drv_oai211
 xrmlg RMLOUT lm_any rml_gated_n VDD VSS ctl_nand2
 xenable precharged latched_n lm_any enable_n VDD VSS ctl_nand3
 xlmin rml_gated_n enable_n lm_in VDD VSS ctl_nor2
-xlmd1 lm_in lm_delay1 VDD VSS ctl_delay
+xlmd1 lm_in lm_delay1 VDD VSS ctl_inv
 xlmt1 lm_delay1 lm_tap1 VDD VSS ctl_inv
-xlmd2 lm_tap1 lm_delay2 VDD VSS ctl_delay
+xlmd2 lm_tap1 lm_delay2 VDD VSS ctl_inv
 xlmt2 lm_delay2 lm_tap2 VDD VSS ctl_inv
-xlmd3 lm_tap2 lm_delay3 VDD VSS ctl_delay
+xlmd3 lm_tap2 lm_delay3 VDD VSS ctl_inv
 xlmt3 lm_delay3 lm_tap3 VDD VSS ctl_inv
 xlmsel lm_in lm_tap1 lm_tap2 lm_tap3 LM0 LM1 lm_done VDD VSS ctl_mux4
 
@@ -108,7 +108,7 @@ xlmsel lm_in lm_tap1 lm_tap2 lm_tap3 LM0 LM1 lm_done VDD VSS ctl_mux4
 * Code 0 fires from RMLOUT through one gate. The slow input takes the margin line
 * and the watchdog.
 xfasten precharged_n lm_any fast_en VDD VSS ctl_nor2
-xlatfast RMLOUT fast_en latched_n latch_fast_n VDD VSS ctl_nand3
+xlatfast RMLOUT fast_en latched_n latch_fast_n VDD VSS ctl_nand3_x2
 xlatslow precharged latched_n lm_done expired latch_slow_n VDD VSS ctl_oai211
 xlatch latch_fast_n latch_slow_n LATCH VDD VSS ctl_drv_nand2
 
@@ -118,7 +118,7 @@ xlatch latch_fast_n latch_slow_n LATCH VDD VSS ctl_drv_nand2
 * the dummy line arriving, when precharged is held low. The enable is therefore
 * never armed by the clear.
 xltn launch_n LATCH latched latched_n VDD VSS ctl_oai21
-xlt latched_n latched VDD VSS ctl_inv
+xlt latched_n latched VDD VSS ctl_inv_x4
 
 * SEARCH END
 * done_n falls as the strobe inputs let go, in parallel with LATCH falling, and
@@ -135,5 +135,11 @@ xwd2 watch1 READY watch2 VDD VSS ctl_wd_nor
 xwd3 watch2 run watch3 VDD VSS ctl_wd_nand
 xwd4 watch3 READY watch4 VDD VSS ctl_wd_nor
 xwd5 watch4 run watch5 VDD VSS ctl_wd_nand
-xwd6 watch5 READY expired VDD VSS ctl_wd_nor
+xwd6 watch5 READY watch6 VDD VSS ctl_wd_nor
+xwd7 watch6 run watch7 VDD VSS ctl_wd_nand
+xwd8 watch7 READY watch8 VDD VSS ctl_wd_nor
+xwd9 watch8 run watch9 VDD VSS ctl_wd_nand
+xwd10 watch9 READY watch10 VDD VSS ctl_wd_nor
+xwd11 watch10 run watch11 VDD VSS ctl_wd_nand
+xwd12 watch11 READY expired VDD VSS ctl_wd_nor
 .ends

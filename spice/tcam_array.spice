@@ -68,6 +68,27 @@ xrow7 VPWR VSS PRE_N MLRST WL7 MLOUT7 SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL
 * REFERENCE ROW
 xref VPWR VSS PRE_N MLRST RMLOUT ref_row
 
+* CONTROL WIRE ESTIMATES
+* PRE_N and MLRST run over the nine rows at 0.15 fF/um on a 4.0 um pitch, one share per row.
+cpre_n_0 PRE_N VSS 0.6f
+cpre_n_1 PRE_N VSS 0.6f
+cpre_n_2 PRE_N VSS 0.6f
+cpre_n_3 PRE_N VSS 0.6f
+cpre_n_4 PRE_N VSS 0.6f
+cpre_n_5 PRE_N VSS 0.6f
+cpre_n_6 PRE_N VSS 0.6f
+cpre_n_7 PRE_N VSS 0.6f
+cpre_n_8 PRE_N VSS 0.6f
+cmlrst_0 MLRST VSS 0.6f
+cmlrst_1 MLRST VSS 0.6f
+cmlrst_2 MLRST VSS 0.6f
+cmlrst_3 MLRST VSS 0.6f
+cmlrst_4 MLRST VSS 0.6f
+cmlrst_5 MLRST VSS 0.6f
+cmlrst_6 MLRST VSS 0.6f
+cmlrst_7 MLRST VSS 0.6f
+cmlrst_8 MLRST VSS 0.6f
+
 * COLUMN WIRE ESTIMATES
 * Search lines and bitlines run over the eight data rows only, 0.15 fF/um on a 4.0 um pitch, one share per row.
 csl0_0 SL0 VSS 0.6f

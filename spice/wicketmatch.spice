@@ -80,4 +80,33 @@ xml4 mlout4 latch MATCH4 vdd_ctl VSS match_latch
 xml5 mlout5 latch MATCH5 vdd_ctl VSS match_latch
 xml6 mlout6 latch MATCH6 vdd_ctl VSS match_latch
 xml7 mlout7 latch MATCH7 vdd_ctl VSS match_latch
+
+* CONTROL WIRE ESTIMATES
+* 0.15 fF/um, one share per key driver on KEYEN (4.8 um) and per match latch on
+* LATCH (4.0 um), and about 13 um from the reference row's output to the control on RMLOUT.
+ckeyen0 keyen VSS 0.72f
+ckeyen1 keyen VSS 0.72f
+ckeyen2 keyen VSS 0.72f
+ckeyen3 keyen VSS 0.72f
+ckeyen4 keyen VSS 0.72f
+ckeyen5 keyen VSS 0.72f
+ckeyen6 keyen VSS 0.72f
+ckeyen7 keyen VSS 0.72f
+ckeyen8 keyen VSS 0.72f
+ckeyen9 keyen VSS 0.72f
+ckeyen10 keyen VSS 0.72f
+ckeyen11 keyen VSS 0.72f
+ckeyen12 keyen VSS 0.72f
+ckeyen13 keyen VSS 0.72f
+ckeyen14 keyen VSS 0.72f
+ckeyen15 keyen VSS 0.72f
+clatch0 latch VSS 0.6f
+clatch1 latch VSS 0.6f
+clatch2 latch VSS 0.6f
+clatch3 latch VSS 0.6f
+clatch4 latch VSS 0.6f
+clatch5 latch VSS 0.6f
+clatch6 latch VSS 0.6f
+clatch7 latch VSS 0.6f
+crmlout rmlout VSS 2f
 .ends
