@@ -1,0 +1,447 @@
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ml_row.tcl
+# Writes build/layout/ml_row.mag with its subcells tcam_cell and srss_sa.
+
+# DEVICE SIZES (um), as in the leaf schematics
+set cell_nmos_w 0.3
+set cell_pmos_w 0.15
+set cell_l 0.13
+
+set p1_w 1.2;   set p1_l 0.13;   set p1_nf 1
+set n1_w 2.2;   set n1_l 0.3;    set n1_nf 2
+set pi1_w 0.6;  set pi1_l 0.5;   set pi1_nf 1
+set ni1_w 2.4;  set ni1_l 0.5;   set ni1_nf 2
+set pi2_w 1.0;  set pi2_l 0.13;  set pi2_nf 1
+set ni2_w 0.15; set ni2_l 0.13
+set pk_w 0.15;  set pk_l 1.0
+set nr_w 0.6;   set nr_l 0.13
+set nrs_w 0.3;  set nrs_l 0.13
+set nc_w 2.0;   set nc_l 0.5;    set nc_nf 2
+
+# ROW
+set cells 16
+set pitch 5.56
+set cell_height 6.2
+
+# DRAWING HELPERS
+proc fmt {value} { return [format "%.3fum" $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
+    paint $layer
+}
+
+proc crect {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# Contact cut with its metal1 pad, 0.05 um of metal1 past the cut on two sides
+proc cont {type x y {horizontal 0}} {
+    crect $type $x $y 0.16 0.16
+    if {$horizontal} { crect m1 $x $y 0.26 0.16 } else { crect m1 $x $y 0.16 0.26 }
+}
+
+proc polycont {x y {horizontal 1}} {
+    crect poly $x $y 0.30 0.30
+    cont pc $x $y $horizontal
+}
+
+proc via1 {x y} {
+    crect m1 $x $y 0.30 0.22
+    crect m2 $x $y 0.30 0.22
+    crect v1 $x $y 0.20 0.20
+}
+
+proc via2 {x y} {
+    crect m2 $x $y 0.22 0.30
+    crect m3 $x $y 0.22 0.30
+    crect v2 $x $y 0.20 0.20
+}
+
+# Contact, via1 and via2 stacked on one spot, with metal2 large enough for its area rule
+proc stack {type x y} {
+    if {$type eq "pc"} { polycont $x $y } else { cont $type $x $y }
+    crect m1 $x $y 0.30 0.30
+    crect v1 $x $y 0.20 0.20
+    crect m2 $x $y 0.30 0.48
+    via2 $x $y
+}
+
+# TCAM CELL
+# One half holds a 6T latch and its compare stack. Half 0 stores Q0 under SLB, half 1
+# stores Q1 under SL, and both are the same drawing shifted by half a pitch.
+proc tcam_half {ox} {
+    global cell_nmos_w cell_pmos_w cell_l
+    set hl [expr {$cell_l / 2.0}]
+    set c0 [expr {$ox + 0.0}];  set c1 [expr {$ox + 0.51}]; set c2 [expr {$ox + 1.09}]
+    set c3 [expr {$ox + 1.67}]; set c4 [expr {$ox + 2.18}]
+    set x0 [expr {$ox + 0.255}]; set x1 [expr {$ox + 0.80}]
+    set x2 [expr {$ox + 1.38}];  set x3 [expr {$ox + 1.925}]
+    set yn 3.90
+    set yp 5.25
+    set ya 4.40
+    set yb 4.80
+    set yc 1.41
+
+    # latch pull-downs and access devices on one strip
+    crect ndiff [expr {($c0 + $c4) / 2.0}] $yn [expr {$c4 - $c0 + 0.30}] $cell_nmos_w
+    foreach x [list $c0 $c1 $c2 $c3 $c4] { cont ndc $x $yn }
+    set nbot [expr {$yn - $cell_nmos_w / 2.0 - 0.18}]
+    set ntop [expr {$yn + $cell_nmos_w / 2.0 + 0.18}]
+    foreach x [list $x0 $x3] {
+        rect poly [expr {$x - $hl}] 2.70 [expr {$x + $hl}] $ntop
+        polycont $x 2.83
+    }
+
+    # latch pull-ups, widened only under their contacts
+    crect pdiff [expr {($c1 + $c3) / 2.0}] $yp [expr {$c3 - $c1 + 0.30}] $cell_pmos_w
+    foreach x [list $c1 $c2 $c3] {
+        crect pdiff $x $yp 0.30 0.30
+        cont pdc $x $yp
+    }
+    set ptop [expr {$yp + $cell_pmos_w / 2.0 + 0.18}]
+    foreach x [list $x1 $x2] { rect poly [expr {$x - $hl}] $nbot [expr {$x + $hl}] $ptop }
+    polycont $x2 $ya
+    polycont $x1 $yb
+
+    # cross coupling: Q0 to the gate of x2, Q0B to the gate of x1
+    rect m1 [expr {$c1 - 0.10}] [expr {$yn - 0.15}] [expr {$c1 + 0.10}] [expr {$ya + 0.10}]
+    rect m1 [expr {$c1 - 0.10}] [expr {$ya - 0.10}] [expr {$x2 + 0.13}] [expr {$ya + 0.10}]
+    rect m1 [expr {$x1 - 0.13}] [expr {$yb - 0.10}] [expr {$c3 + 0.10}] [expr {$yb + 0.10}]
+    rect m1 [expr {$c3 - 0.10}] [expr {$yb - 0.10}] [expr {$c3 + 0.10}] [expr {$yp + 0.16}]
+    crect m1 $c1 $yp 0.30 0.32
+    crect m1 $c3 $yn 0.30 0.30
+    via1 $c1 $yn
+    via1 $c1 $yp
+    via1 $c3 $yn
+    via1 $c3 $yp
+    rect m2 [expr {$c1 - 0.10}] 2.24 [expr {$c1 + 0.10}] [expr {$yp + 0.11}]
+    rect m2 [expr {$c3 - 0.10}] [expr {$yn - 0.11}] [expr {$c3 + 0.10}] [expr {$yp + 0.11}]
+
+    # supplies and taps
+    rect m1 [expr {$c2 - 0.08}] 3.26 [expr {$c2 + 0.08}] [expr {$yn + 0.13}]
+    rect m1 [expr {$c2 - 0.08}] [expr {$yp - 0.13}] [expr {$c2 + 0.08}] 5.80
+    crect psd $c2 3.26 0.80 0.30
+    crect psc $c2 3.26 0.16 0.16
+    crect nsd $c2 5.80 0.80 0.30
+    crect nsc $c2 5.80 0.16 0.16
+    via1 $c2 3.26
+    rect m2 [expr {$c2 - 0.10}] 1.90 [expr {$c2 + 0.10}] 3.37
+
+    # bitline stacks
+    stack ndc $c0 $yn
+    stack ndc $c4 $yn
+
+    # compare stack: VSS, gate Q, shared node, gate SL, ML
+    set xq $x0
+    set xs [expr {$ox + 0.635}]
+    set cm [expr {$ox + 0.89}]
+    crect ndiff [expr {($c0 + $cm) / 2.0}] $yc [expr {$cm - $c0 + 0.30}] $cell_nmos_w
+    cont ndc $c0 $yc
+    cont ndc $cm $yc
+    rect poly [expr {$xq - $hl}] [expr {$yc - 0.33}] [expr {$xq + $hl}] 2.40
+    polycont $xq 2.35
+    rect m1 [expr {$xq - 0.13}] 2.25 [expr {$c1 + 0.10}] 2.45
+    via1 $c1 2.35
+    rect poly [expr {$xs - $hl}] 0.30 [expr {$xs + $hl}] [expr {$yc + 0.33}]
+    stack pc $xs 0.35
+    rect m1 [expr {$c0 - 0.10}] 0.825 [expr {$c0 + 0.10}] 1.995
+    via1 $c0 0.925
+    via1 $c0 1.895
+    crect m1 $cm $yc 0.30 0.30
+    via1 $cm $yc
+
+    # vertical tracks: bitlines and search line
+    foreach x [list $c0 $xs $c4] { rect m3 [expr {$x - 0.10}] 0.0 [expr {$x + 0.10}] 6.2 }
+}
+
+proc draw_tcam_cell {} {
+    global pitch cell_height
+    load tcam_cell -silent
+    tcam_half 0.0
+    tcam_half 2.78
+    set xl -0.15
+    set xr [expr {$xl + $pitch}]
+
+    # rails and match-line shields
+    rect m1 $xl 5.65 $xr 5.95
+    rect m1 $xl 3.11 $xr 3.41
+    rect m1 $xl 2.73 $xr 2.93
+    rect m2 $xl 0.80 $xr 1.05
+    rect m2 $xl 1.26 $xr 1.56
+    rect m2 $xl 1.77 $xr 2.02
+    rect nwell $xl 4.36 $xr $cell_height
+    save build/layout/tcam_cell.mag
+}
+
+
+# SENSE AMPLIFIER
+# Every gate runs north-south. NMOS sit on one band with their drains and sources taken
+# down to the lower channel, PMOS on a band above with theirs taken up to the upper
+# channel, and every gate goes to the middle channel. Nets that reach more than one
+# channel are joined by Metal3 columns at the east end.
+set track(lower,MLOUT) 0.41
+set track(lower,CS) 0.91
+set track(lower,ML) 1.41
+set track(lower,SN) 1.91
+set track(middle,MLRST) 4.5
+set track(middle,CS) 5.0
+set track(middle,ML) 5.5
+set track(middle,SN) 6.0
+set track(middle,PRE_N) 6.5
+set track(upper,ML) 9.0
+set track(upper,CS) 9.5
+set track(upper,SN) 10.0
+set track(upper,MLOUT) 10.5
+
+set nmos_bottom 2.40
+set nmos_gate_y 4.0
+set pmos_bottom 7.40
+set pmos_gate_y 7.0
+set vss_rail {-0.20 0.10}
+set vdd_rail {10.90 11.20}
+
+# Where each net touches each channel: x of every via1, for the track extents
+array set reach {}
+proc touch {channel net x} {
+    global reach
+    lappend reach($channel,$net) $x
+}
+
+# Contacts along one source or drain column
+proc column_contacts {type x ybot w} {
+    set yc [expr {$ybot + $w / 2.0}]
+    set n [expr {max(1, int(($w - 0.14 + 0.18 + 1e-6) / 0.34))}]
+    set span [expr {$n * 0.16 + ($n - 1) * 0.18}]
+    set first [expr {$yc - $span / 2.0 + 0.08}]
+    for {set i 0} {$i < $n} {incr i} { crect $type $x [expr {$first + $i * 0.34}] 0.16 0.16 }
+    return [list [expr {$first - 0.13}] [expr {$first + ($n - 1) * 0.34 + 0.13}]]
+}
+
+# One device: nf fingers of width w and length l, its west edge at x. cols lists
+# the net of each source or drain column, gate the gate net, and gap the length of a
+# shared diffusion with no contact (a series stack of nf gates). Returns the right edge.
+proc device {kind x w l nf cols gate {dummy 0} {stack 0} {pc_index 0}} {
+    global nmos_bottom nmos_gate_y pmos_bottom pmos_gate_y track vss_rail vdd_rail
+    set hl [expr {$l / 2.0}]
+    set side [expr {0.225 + $hl}]
+    if {$kind eq "n"} {
+        set ybot $nmos_bottom; set diff ndiff; set ctype ndc; set gy $nmos_gate_y
+        set channel lower
+    } else {
+        set ybot $pmos_bottom; set diff pdiff; set ctype pdc; set gy $pmos_gate_y
+        set channel upper
+    }
+    set ytop [expr {$ybot + $w}]
+    set yc [expr {$ybot + $w / 2.0}]
+
+    # column and gate positions, x being the west edge of the device
+    set x [expr {$x + 0.15 + ($dummy ? 0.075 + $l : 0.0)}]
+    set xs [list $x]
+    set gates {}
+    set cx $x
+    if {$stack} {
+        set gx [expr {$x + $side}]
+        for {set i 0} {$i < $nf} {incr i} {
+            lappend gates $gx
+            set gx [expr {$gx + $l + 0.25}]
+        }
+        lappend xs [expr {[lindex $gates end] + $side}]
+    } else {
+        for {set i 0} {$i < $nf} {incr i} {
+            lappend gates [expr {$cx + $side}]
+            set cx [expr {$cx + 2.0 * $side}]
+            lappend xs $cx
+        }
+    }
+    set xl [expr {[lindex $xs 0] - 0.15}]
+    set xr [expr {[lindex $xs end] + 0.15}]
+
+    # diffusion, widened under the contacts of a narrow device
+    rect $diff $xl $ybot $xr $ytop
+    if {$w < 0.30} {
+        foreach cx $xs { crect $diff $cx $yc 0.30 0.30 }
+    }
+
+    # gates joined by one poly bar at the contact
+    set ext [expr {$w < 0.30 ? 0.255 : 0.18}]
+    foreach gx $gates {
+        if {$kind eq "n"} {
+            rect poly [expr {$gx - $hl}] [expr {$ybot - $ext}] [expr {$gx + $hl}] [expr {$gy + 0.15}]
+        } else {
+            rect poly [expr {$gx - $hl}] [expr {$gy - 0.15}] [expr {$gx + $hl}] [expr {$ytop + $ext}]
+        }
+    }
+    set bl [expr {min([lindex $gates 0] - $hl, [lindex $gates $pc_index] - 0.15)}]
+    set br [expr {max([lindex $gates end] + $hl, [lindex $gates $pc_index] + 0.15)}]
+    rect poly $bl [expr {$gy - 0.15}] $br [expr {$gy + 0.15}]
+    set px [lindex $gates $pc_index]
+    cont pc $px $gy 1
+    set ty $track(middle,$gate)
+    if {$kind eq "n"} {
+        rect m1 [expr {$px - 0.10}] [expr {$gy - 0.08}] [expr {$px + 0.10}] [expr {$ty + 0.11}]
+    } else {
+        rect m1 [expr {$px - 0.10}] [expr {$ty - 0.11}] [expr {$px + 0.10}] [expr {$gy + 0.08}]
+    }
+    via1 $px $ty
+    touch middle $gate $px
+
+    # dummy poly beyond both end columns
+    if {$dummy} {
+        set length [expr {max($w + 2.0 * $ext, 0.09 / $l + 0.02)}]
+        foreach dx [list [expr {$xl - 0.075 - $hl}] [expr {$xr + 0.075 + $hl}]] {
+            crect poly $dx $yc $l $length
+        }
+        set xr [expr {$xr + 0.075 + $l}]
+    }
+
+    # source and drain columns to their tracks or rails
+    foreach cx $xs net $cols {
+        lassign [column_contacts $ctype $cx $ybot $w] lo hi
+        if {$net eq "VSS"} {
+            rect m1 [expr {$cx - 0.10}] [lindex $vss_rail 0] [expr {$cx + 0.10}] $hi
+        } elseif {$net eq "VDD"} {
+            rect m1 [expr {$cx - 0.10}] $lo [expr {$cx + 0.10}] [lindex $vdd_rail 1]
+        } else {
+            set ty $track($channel,$net)
+            rect m1 [expr {$cx - 0.10}] [expr {min($lo, $ty - 0.11)}] [expr {$cx + 0.10}] [expr {max($hi, $ty + 0.11)}]
+            via1 $cx $ty
+            touch $channel $net $cx
+        }
+    }
+    return $xr
+}
+
+proc draw_srss_sa {} {
+    global track reach vss_rail vdd_rail
+    foreach name {p1 n1 pi1 ni1 pi2 ni2 pk nr nrs nc} {
+        foreach field {w l nf} { if {[info exists ::${name}_$field]} { set ${name}_$field [set ::${name}_$field] } }
+    }
+    load srss_sa -silent
+
+    # NMOS band, west to east
+    set x 1.0
+    set x [expr {[device n $x $nr_w $nr_l 1 {ML VSS} MLRST] + 0.35}]
+    set x [expr {[device n $x [expr {$n1_w / $n1_nf}] $n1_l $n1_nf {ML SN ML} CS 1] + 0.4}]
+    set x [expr {[device n $x [expr {$ni1_w / $ni1_nf}] $ni1_l $ni1_nf {VSS CS VSS} ML 1] + 0.4}]
+    set x [expr {[device n $x [expr {$nc_w / $nc_nf}] $nc_l $nc_nf {VSS VSS VSS} CS] + 0.4}]
+    set x [expr {[device n $x $ni2_w $ni2_l 2 {MLOUT VSS} SN 1 1] + 0.4}]
+    if {$nrs_w > 0} { set x [expr {[device n $x $nrs_w $nrs_l 1 {SN VSS} MLRST] + 0.35}] }
+    set nmos_end $x
+
+    # PMOS band, west to east
+    set x 1.5
+    set x [expr {[device p $x $pk_w $pk_l 1 {ML VDD} CS] + 0.45}]
+    set x [expr {[device p $x [expr {$pi1_w / $pi1_nf}] $pi1_l $pi1_nf {CS VDD} ML 1] + 0.45}]
+    set x [expr {[device p $x [expr {$p1_w / $p1_nf}] $p1_l $p1_nf {SN VDD} PRE_N] + 0.45}]
+    set x [expr {[device p $x [expr {$pi2_w / $pi2_nf}] $pi2_l $pi2_nf {MLOUT VDD} SN 1] + 0.45}]
+    set pmos_end $x
+
+    # columns joining the channels
+    set xe [expr {max($nmos_end, $pmos_end) + 0.3}]
+    set column(ML) $xe
+    set column(CS) [expr {$xe + 0.5}]
+    set column(SN) [expr {$xe + 1.0}]
+    set column(MLOUT) [expr {$xe + 1.5}]
+    set east [expr {$xe + 2.0}]
+    foreach net {ML CS SN MLOUT} {
+        set ys {}
+        foreach channel {lower middle upper} {
+            if {[info exists track($channel,$net)]} {
+                lappend ys $track($channel,$net)
+                touch $channel $net $column($net)
+                via2 $column($net) $track($channel,$net)
+            }
+        }
+        set ys [lsort -real $ys]
+        rect m3 [expr {$column($net) - 0.10}] [expr {[lindex $ys 0] - 0.15}] [expr {$column($net) + 0.10}] [expr {[lindex $ys end] + 0.15}]
+    }
+    touch lower ML 0.0
+    touch middle PRE_N $east
+    touch middle MLRST $east
+
+    # tracks
+    foreach key [array names reach] {
+        lassign [split $key ,] channel net
+        set xs [lsort -real $reach($key)]
+        set y $track($channel,$net)
+        set half [expr {($channel eq "lower" && $net eq "ML") ? 0.15 : 0.10}]
+        rect m2 [expr {[lindex $xs 0] - 0.15}] [expr {$y - $half}] [expr {[lindex $xs end] + 0.15}] [expr {$y + $half}]
+    }
+
+    # supplies: straps to the row rails at the west edge, taps under the rails
+    rect m1 0.0 [lindex $vss_rail 0] 0.40 3.41
+    rect m1 0.0 5.65 0.40 [lindex $vdd_rail 1]
+    rect m1 0.0 [lindex $vss_rail 0] $east [lindex $vss_rail 1]
+    rect m1 0.0 [lindex $vdd_rail 0] $east [lindex $vdd_rail 1]
+    via1 0.20 0.925
+    via1 0.20 1.895
+    set vss_y [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2.0}]
+    set vdd_y [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2.0}]
+    foreach xt [list 0.9 [expr {$east - 0.8}]] {
+        crect psd $xt $vss_y 0.80 0.30
+        crect psc $xt $vss_y 0.16 0.16
+        crect nsd $xt $vdd_y 0.80 0.30
+        crect nsc $xt $vdd_y 0.16 0.16
+    }
+    rect nwell 0.0 [expr {$::pmos_gate_y}] $east [expr {[lindex $vdd_rail 1] + 0.30}]
+    save build/layout/srss_sa.mag
+    return $east
+}
+
+# ROW
+proc draw_ml_row {} {
+    global cells pitch
+    draw_tcam_cell
+    set sa_width [draw_srss_sa]
+    load ml_row -silent
+    for {set i 0} {$i < $cells} {incr i} {
+        box [fmt [expr {$i * $pitch}]] 0um [fmt [expr {$i * $pitch}]] 0um
+        getcell tcam_cell
+    }
+    set row_end [expr {$cells * $pitch - 0.15}]
+    set sa_x [expr {$row_end + 0.20}]
+    box [fmt $sa_x] 0um [fmt $sa_x] 0um
+    getcell srss_sa
+
+    # rails and match line into the amplifier
+    rect m1 $row_end 3.11 [expr {$sa_x + 0.40}] 3.41
+    rect m1 $row_end 5.65 [expr {$sa_x + 0.40}] 5.95
+    rect m2 $row_end 0.80 [expr {$sa_x + 0.35}] 1.05
+    rect m2 $row_end 1.77 [expr {$sa_x + 0.35}] 2.02
+    rect m2 $row_end 1.26 [expr {$sa_x + 0.30}] 1.56
+
+    # PORTS
+    set xl -0.15
+    # Rail labels sit on Metal2 over a via, because labels drawn on the Metal1 rails made
+    # the netlist writer of Magic 8.3 stall.
+    foreach {name y} {VDD 5.80 VSS 3.26 WL 2.83} {
+        via1 [expr {$xl + 0.15}] $y
+        port_label $name m2 [expr {$xl + 0.15}] $y 0.30 0.22
+    }
+    port_label ML m2 [expr {$xl + 0.05}] 1.41 0.10 0.30
+    set east [expr {$sa_x + $sa_width}]
+    port_label PRE_N m2 [expr {$east - 0.05}] $::track(middle,PRE_N) 0.10 0.20
+    port_label MLRST m2 [expr {$east - 0.05}] $::track(middle,MLRST) 0.10 0.20
+    port_label MLOUT m2 [expr {$east - 2.0 + 1.5}] $::track(upper,MLOUT) 0.20 0.20
+    for {set i 0} {$i < $cells} {incr i} {
+        set ox [expr {$i * $pitch}]
+        port_label SLB$i m3 [expr {$ox + 0.635}] 6.10 0.20 0.20
+        port_label SL$i m3 [expr {$ox + 2.78 + 0.635}] 6.10 0.20 0.20
+        port_label BL0_$i m3 [expr {$ox}] 6.10 0.20 0.20
+        port_label BL0B_$i m3 [expr {$ox + 2.18}] 6.10 0.20 0.20
+        port_label BL1_$i m3 [expr {$ox + 2.78}] 6.10 0.20 0.20
+        port_label BL1B_$i m3 [expr {$ox + 2.78 + 2.18}] 6.10 0.20 0.20
+    }
+    save build/layout/ml_row.mag
+}
+
+proc port_label {name layer x y w h} {
+    crect $layer $x $y $w $h
+    label $name c $layer
+}
+
+file mkdir build/layout
+foreach name {tcam_cell srss_sa ml_row} { file delete -force build/layout/$name.mag }
+addpath build/layout
+draw_ml_row
