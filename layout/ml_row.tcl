@@ -9,14 +9,14 @@ set cell_l 0.13
 
 set p1_w 1.2;   set p1_l 0.13;   set p1_nf 1
 set n1_w 2.2;   set n1_l 0.3;    set n1_nf 2
-set pi1_w 0.6;  set pi1_l 0.5;   set pi1_nf 1
-set ni1_w 2.4;  set ni1_l 0.5;   set ni1_nf 2
+set pi1_w 0.3;  set pi1_l 0.5;   set pi1_nf 1
+set ni1_w 1.2;  set ni1_l 0.5;   set ni1_nf 1
 set pi2_w 1.0;  set pi2_l 0.13;  set pi2_nf 1
 set ni2_w 0.15; set ni2_l 0.13
 set pk_w 0.15;  set pk_l 1.0
 set nr_w 0.6;   set nr_l 0.13
 set nrs_w 0.3;  set nrs_l 0.13
-set nc_w 2.0;   set nc_l 0.5;    set nc_nf 2
+set nc_w 1.0;   set nc_l 0.5;    set nc_nf 1
 
 # ROW
 set cells 16
@@ -123,8 +123,6 @@ proc tcam_half {ox} {
     rect m1 [expr {$c2 - 0.08}] [expr {$yp - 0.13}] [expr {$c2 + 0.08}] 5.80
     crect psd $c2 3.26 0.80 0.30
     crect psc $c2 3.26 0.16 0.16
-    crect nsd $c2 5.80 0.80 0.30
-    crect nsc $c2 5.80 0.16 0.16
     via1 $c2 3.26
     rect m2 [expr {$c2 - 0.10}] 1.90 [expr {$c2 + 0.10}] 3.37
 
@@ -165,12 +163,16 @@ proc draw_tcam_cell {} {
 
     # rails and match-line shields
     rect m1 $xl 5.65 $xr 5.95
-    rect m1 $xl 3.11 $xr 3.41
-    rect m1 $xl 2.73 $xr 2.93
+    rect m1 $xl 3.12 $xr 3.42
+    rect m1 $xl 2.72 $xr 2.94
     rect m2 $xl 0.80 $xr 1.05
     rect m2 $xl 1.26 $xr 1.56
     rect m2 $xl 1.77 $xr 2.02
     rect nwell $xl 4.36 $xr $cell_height
+
+    # One well tap between the halves, clear of the pull-up implant
+    crect nsd 2.48 5.80 0.42 0.30
+    crect nsc 2.48 5.80 0.16 0.16
     save build/layout/tcam_cell.mag
 }
 
@@ -312,6 +314,13 @@ proc device {kind x w l nf cols gate {dummy 0} {stack 0} {pc_index 0}} {
     return $xr
 }
 
+# Source and drain nets of nf fingers
+proc alternate {outer inner nf} {
+    set nets [list $outer]
+    for {set i 0} {$i < $nf} {incr i} { lappend nets [expr {$i % 2 ? $outer : $inner}] }
+    return $nets
+}
+
 proc draw_srss_sa {} {
     global track reach vss_rail vdd_rail
     foreach name {p1 n1 pi1 ni1 pi2 ni2 pk nr nrs nc} {
@@ -322,9 +331,9 @@ proc draw_srss_sa {} {
     # NMOS band, west to east
     set x 1.0
     set x [expr {[device n $x $nr_w $nr_l 1 {ML VSS} MLRST] + 0.35}]
-    set x [expr {[device n $x [expr {$n1_w / $n1_nf}] $n1_l $n1_nf {ML SN ML} CS 1] + 0.4}]
-    set x [expr {[device n $x [expr {$ni1_w / $ni1_nf}] $ni1_l $ni1_nf {VSS CS VSS} ML 1] + 0.4}]
-    set x [expr {[device n $x [expr {$nc_w / $nc_nf}] $nc_l $nc_nf {VSS VSS VSS} CS] + 0.4}]
+    set x [expr {[device n $x [expr {$n1_w / $n1_nf}] $n1_l $n1_nf [alternate ML SN $n1_nf] CS 1] + 0.4}]
+    set x [expr {[device n $x [expr {$ni1_w / $ni1_nf}] $ni1_l $ni1_nf [alternate VSS CS $ni1_nf] ML 1] + 0.4}]
+    set x [expr {[device n $x [expr {$nc_w / $nc_nf}] $nc_l $nc_nf [alternate VSS VSS $nc_nf] CS] + 0.4}]
     set x [expr {[device n $x $ni2_w $ni2_l 2 {MLOUT VSS} SN 1 1] + 0.4}]
     if {$nrs_w > 0} { set x [expr {[device n $x $nrs_w $nrs_l 1 {SN VSS} MLRST] + 0.35}] }
     set nmos_end $x
@@ -370,7 +379,7 @@ proc draw_srss_sa {} {
     }
 
     # supplies: straps to the row rails at the west edge, taps under the rails
-    rect m1 0.0 [lindex $vss_rail 0] 0.40 3.41
+    rect m1 0.0 [lindex $vss_rail 0] 0.40 3.42
     rect m1 0.0 5.65 0.40 [lindex $vdd_rail 1]
     rect m1 0.0 [lindex $vss_rail 0] $east [lindex $vss_rail 1]
     rect m1 0.0 [lindex $vdd_rail 0] $east [lindex $vdd_rail 1]
@@ -397,15 +406,15 @@ proc draw_ml_row {} {
     load ml_row -silent
     for {set i 0} {$i < $cells} {incr i} {
         box [fmt [expr {$i * $pitch}]] 0um [fmt [expr {$i * $pitch}]] 0um
-        getcell tcam_cell
+        getcell tcam_cell child 0 0
     }
     set row_end [expr {$cells * $pitch - 0.15}]
     set sa_x [expr {$row_end + 0.20}]
     box [fmt $sa_x] 0um [fmt $sa_x] 0um
-    getcell srss_sa
+    getcell srss_sa child 0 0
 
     # rails and match line into the amplifier
-    rect m1 $row_end 3.11 [expr {$sa_x + 0.40}] 3.41
+    rect m1 $row_end 3.12 [expr {$sa_x + 0.40}] 3.42
     rect m1 $row_end 5.65 [expr {$sa_x + 0.40}] 5.95
     rect m2 $row_end 0.80 [expr {$sa_x + 0.35}] 1.05
     rect m2 $row_end 1.77 [expr {$sa_x + 0.35}] 2.02
@@ -415,10 +424,11 @@ proc draw_ml_row {} {
     set xl -0.15
     # Rail labels sit on Metal2 over a via, because labels drawn on the Metal1 rails made
     # the netlist writer of Magic 8.3 stall.
-    foreach {name y} {VDD 5.80 VSS 3.26 WL 2.83} {
-        via1 [expr {$xl + 0.15}] $y
-        port_label $name m2 [expr {$xl + 0.15}] $y 0.30 0.22
+    foreach {name y} {VDD 5.80 WL 2.83} {
+        via1 0.0 $y
+        port_label $name m2 0.0 $y 0.30 0.50
     }
+    port_label VSS m2 1.09 2.65 0.20 0.30
     port_label ML m2 [expr {$xl + 0.05}] 1.41 0.10 0.30
     set east [expr {$sa_x + $sa_width}]
     port_label PRE_N m2 [expr {$east - 0.05}] $::track(middle,PRE_N) 0.10 0.20
