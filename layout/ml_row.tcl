@@ -19,12 +19,19 @@ set nrs_w 0.3;  set nrs_l 0.13
 set nc_w 1.0;   set nc_l 0.5;    set nc_nf 1
 
 # ROW
+# The ML runs between its VSS shields with shield_gap on each side. Everything above the
+# upper shield moves up with it.
 set cells 16
 set pitch 5.56
-set cell_height 6.2
+set shield_gap 0.50
+set lift [expr {2.0 * ($shield_gap - 0.21)}]
+set cell_height [expr {6.2 + $lift}]
 
 # DRAWING HELPERS
 proc fmt {value} { return [format "%.3fum" $value] }
+
+proc up {y} { return [expr {$y + $::lift}] }
+proc ml_y {} { return [expr {1.20 + $::shield_gap}] }
 
 proc rect {layer x1 y1 x2 y2} {
     box [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
@@ -77,11 +84,12 @@ proc tcam_half {ox} {
     set c3 [expr {$ox + 1.67}]; set c4 [expr {$ox + 2.18}]
     set x0 [expr {$ox + 0.255}]; set x1 [expr {$ox + 0.80}]
     set x2 [expr {$ox + 1.38}];  set x3 [expr {$ox + 1.925}]
-    set yn 3.90
-    set yp 5.25
-    set ya 4.40
-    set yb 4.80
-    set yc 1.41
+    set yn [up 3.90]
+    set yp [up 5.25]
+    set ya [up 4.40]
+    set yb [up 4.80]
+    set yc [ml_y]
+    set ts [expr {[ml_y] + 0.15 + $::shield_gap}]
 
     # latch pull-downs and access devices on one strip
     crect ndiff [expr {($c0 + $c4) / 2.0}] $yn [expr {$c4 - $c0 + 0.30}] $cell_nmos_w
@@ -89,8 +97,8 @@ proc tcam_half {ox} {
     set nbot [expr {$yn - $cell_nmos_w / 2.0 - 0.18}]
     set ntop [expr {$yn + $cell_nmos_w / 2.0 + 0.18}]
     foreach x [list $x0 $x3] {
-        rect poly [expr {$x - $hl}] 2.70 [expr {$x + $hl}] $ntop
-        polycont $x 2.83
+        rect poly [expr {$x - $hl}] [up 2.70] [expr {$x + $hl}] $ntop
+        polycont $x [up 2.83]
     }
 
     # latch pull-ups, widened only under their contacts
@@ -115,16 +123,16 @@ proc tcam_half {ox} {
     via1 $c1 $yp
     via1 $c3 $yn
     via1 $c3 $yp
-    rect m2 [expr {$c1 - 0.10}] 2.24 [expr {$c1 + 0.10}] [expr {$yp + 0.11}]
+    rect m2 [expr {$c1 - 0.10}] [up 2.24] [expr {$c1 + 0.10}] [expr {$yp + 0.11}]
     rect m2 [expr {$c3 - 0.10}] [expr {$yn - 0.11}] [expr {$c3 + 0.10}] [expr {$yp + 0.11}]
 
     # supplies and taps
-    rect m1 [expr {$c2 - 0.08}] 3.26 [expr {$c2 + 0.08}] [expr {$yn + 0.13}]
-    rect m1 [expr {$c2 - 0.08}] [expr {$yp - 0.13}] [expr {$c2 + 0.08}] 5.80
-    crect psd $c2 3.26 0.80 0.30
-    crect psc $c2 3.26 0.16 0.16
-    via1 $c2 3.26
-    rect m2 [expr {$c2 - 0.10}] 1.90 [expr {$c2 + 0.10}] 3.37
+    rect m1 [expr {$c2 - 0.08}] [up 3.26] [expr {$c2 + 0.08}] [expr {$yn + 0.13}]
+    rect m1 [expr {$c2 - 0.08}] [expr {$yp - 0.13}] [expr {$c2 + 0.08}] [up 5.80]
+    crect psd $c2 [up 3.26] 0.80 0.30
+    crect psc $c2 [up 3.26] 0.16 0.16
+    via1 $c2 [up 3.26]
+    rect m2 [expr {$c2 - 0.10}] [expr {$ts + 0.13}] [expr {$c2 + 0.10}] [up 3.37]
 
     # bitline stacks
     stack ndc $c0 $yn
@@ -137,20 +145,20 @@ proc tcam_half {ox} {
     crect ndiff [expr {($c0 + $cm) / 2.0}] $yc [expr {$cm - $c0 + 0.30}] $cell_nmos_w
     cont ndc $c0 $yc
     cont ndc $cm $yc
-    rect poly [expr {$xq - $hl}] [expr {$yc - 0.33}] [expr {$xq + $hl}] 2.40
-    polycont $xq 2.35
-    rect m1 [expr {$xq - 0.13}] 2.25 [expr {$c1 + 0.10}] 2.45
-    via1 $c1 2.35
+    rect poly [expr {$xq - $hl}] [expr {$yc - 0.33}] [expr {$xq + $hl}] [up 2.40]
+    polycont $xq [up 2.35]
+    rect m1 [expr {$xq - 0.13}] [up 2.25] [expr {$c1 + 0.10}] [up 2.45]
+    via1 $c1 [up 2.35]
     rect poly [expr {$xs - $hl}] 0.30 [expr {$xs + $hl}] [expr {$yc + 0.33}]
     stack pc $xs 0.35
-    rect m1 [expr {$c0 - 0.10}] 0.825 [expr {$c0 + 0.10}] 1.995
+    rect m1 [expr {$c0 - 0.10}] 0.825 [expr {$c0 + 0.10}] [expr {$ts + 0.225}]
     via1 $c0 0.925
-    via1 $c0 1.895
+    via1 $c0 [expr {$ts + 0.125}]
     crect m1 $cm $yc 0.30 0.30
     via1 $cm $yc
 
     # vertical tracks: bitlines and search line
-    foreach x [list $c0 $xs $c4] { rect m3 [expr {$x - 0.10}] 0.0 [expr {$x + 0.10}] 6.2 }
+    foreach x [list $c0 $xs $c4] { rect m3 [expr {$x - 0.10}] 0.0 [expr {$x + 0.10}] $::cell_height }
 }
 
 proc draw_tcam_cell {} {
@@ -162,17 +170,18 @@ proc draw_tcam_cell {} {
     set xr [expr {$xl + $pitch}]
 
     # rails and match-line shields
-    rect m1 $xl 5.65 $xr 5.95
-    rect m1 $xl 3.12 $xr 3.42
-    rect m1 $xl 2.72 $xr 2.94
+    rect m1 $xl [up 5.65] $xr [up 5.95]
+    rect m1 $xl [up 3.12] $xr [up 3.42]
+    rect m1 $xl [up 2.72] $xr [up 2.94]
+    set yc [ml_y]
     rect m2 $xl 0.80 $xr 1.05
-    rect m2 $xl 1.26 $xr 1.56
-    rect m2 $xl 1.77 $xr 2.02
-    rect nwell $xl 4.36 $xr $cell_height
+    rect m2 $xl [expr {$yc - 0.15}] $xr [expr {$yc + 0.15}]
+    rect m2 $xl [expr {$yc + 0.15 + $::shield_gap}] $xr [expr {$yc + 0.40 + $::shield_gap}]
+    rect nwell $xl [up 4.36] $xr $cell_height
 
     # One well tap between the halves, clear of the pull-up implant
-    crect nsd 2.48 5.80 0.42 0.30
-    crect nsc 2.48 5.80 0.16 0.16
+    crect nsd 2.48 [up 5.80] 0.42 0.30
+    crect nsc 2.48 [up 5.80] 0.16 0.16
     save build/layout/tcam_cell.mag
 }
 
@@ -183,25 +192,24 @@ proc draw_tcam_cell {} {
 # channel, and every gate goes to the middle channel. Nets that reach more than one
 # channel are joined by Metal3 columns at the east end.
 set track(lower,MLOUT) 0.41
-set track(lower,CS) 0.91
-set track(lower,ML) 1.41
-set track(lower,SN) 1.91
-set track(middle,MLRST) 4.5
-set track(middle,CS) 5.0
-set track(middle,ML) 5.5
-set track(middle,SN) 6.0
-set track(middle,PRE_N) 6.5
-set track(upper,ML) 9.0
-set track(upper,CS) 9.5
-set track(upper,SN) 10.0
-set track(upper,MLOUT) 10.5
-
-set nmos_bottom 2.40
-set nmos_gate_y 4.0
-set pmos_bottom 7.40
-set pmos_gate_y 7.0
+set track(lower,CS) [expr {[ml_y] - 0.8}]
+set track(lower,ML) [ml_y]
+set track(lower,SN) [expr {[ml_y] + 0.8}]
+set nmos_bottom [expr {[ml_y] + 1.3}]
+set nmos_gate_y [expr {$nmos_bottom + 1.6}]
+set track(middle,MLRST) [expr {$nmos_gate_y + 0.5}]
+set track(middle,CS) [expr {$nmos_gate_y + 1.3}]
+set track(middle,ML) [expr {$nmos_gate_y + 2.1}]
+set track(middle,SN) [expr {$nmos_gate_y + 2.9}]
+set track(middle,PRE_N) [expr {$nmos_gate_y + 3.7}]
+set pmos_gate_y [expr {$nmos_gate_y + 4.2}]
+set pmos_bottom [expr {$pmos_gate_y + 0.4}]
+set track(upper,ML) [expr {$pmos_bottom + 1.6}]
+set track(upper,CS) [expr {$pmos_bottom + 2.4}]
+set track(upper,SN) [expr {$pmos_bottom + 3.2}]
+set track(upper,MLOUT) [expr {$pmos_bottom + 4.0}]
 set vss_rail {-0.20 0.10}
-set vdd_rail {10.90 11.20}
+set vdd_rail [list [expr {$pmos_bottom + 4.4}] [expr {$pmos_bottom + 4.7}]]
 
 # Where each net touches each channel: x of every via1, for the track extents
 array set reach {}
@@ -349,10 +357,11 @@ proc draw_srss_sa {} {
     # columns joining the channels
     set xe [expr {max($nmos_end, $pmos_end) + 0.3}]
     set column(ML) $xe
-    set column(CS) [expr {$xe + 0.5}]
-    set column(SN) [expr {$xe + 1.0}]
-    set column(MLOUT) [expr {$xe + 1.5}]
-    set east [expr {$xe + 2.0}]
+    set column(CS) [expr {$xe + 0.8}]
+    set column(SN) [expr {$xe + 1.6}]
+    set column(MLOUT) [expr {$xe + 2.4}]
+    set ::mlout_column $column(MLOUT)
+    set east [expr {$xe + 3.0}]
     foreach net {ML CS SN MLOUT} {
         set ys {}
         foreach channel {lower middle upper} {
@@ -379,12 +388,12 @@ proc draw_srss_sa {} {
     }
 
     # supplies: straps to the row rails at the west edge, taps under the rails
-    rect m1 0.0 [lindex $vss_rail 0] 0.40 3.42
-    rect m1 0.0 5.65 0.40 [lindex $vdd_rail 1]
+    rect m1 0.0 [lindex $vss_rail 0] 0.40 [up 3.42]
+    rect m1 0.0 [up 5.65] 0.40 [lindex $vdd_rail 1]
     rect m1 0.0 [lindex $vss_rail 0] $east [lindex $vss_rail 1]
     rect m1 0.0 [lindex $vdd_rail 0] $east [lindex $vdd_rail 1]
     via1 0.20 0.925
-    via1 0.20 1.895
+    via1 0.20 [expr {[ml_y] + 0.275 + $::shield_gap}]
     set vss_y [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2.0}]
     set vdd_y [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2.0}]
     foreach xt [list 0.9 [expr {$east - 0.8}]] {
@@ -414,34 +423,37 @@ proc draw_ml_row {} {
     getcell srss_sa child 0 0
 
     # rails and match line into the amplifier
-    rect m1 $row_end 3.12 [expr {$sa_x + 0.40}] 3.42
-    rect m1 $row_end 5.65 [expr {$sa_x + 0.40}] 5.95
+    set yc [ml_y]
+    set ts [expr {$yc + 0.15 + $::shield_gap}]
+    rect m1 $row_end [up 3.12] [expr {$sa_x + 0.40}] [up 3.42]
+    rect m1 $row_end [up 5.65] [expr {$sa_x + 0.40}] [up 5.95]
     rect m2 $row_end 0.80 [expr {$sa_x + 0.35}] 1.05
-    rect m2 $row_end 1.77 [expr {$sa_x + 0.35}] 2.02
-    rect m2 $row_end 1.26 [expr {$sa_x + 0.30}] 1.56
+    rect m2 $row_end $ts [expr {$sa_x + 0.35}] [expr {$ts + 0.25}]
+    rect m2 $row_end [expr {$yc - 0.15}] [expr {$sa_x + 0.30}] [expr {$yc + 0.15}]
 
     # PORTS
     set xl -0.15
     # Rail labels sit on Metal2 over a via, because labels drawn on the Metal1 rails made
     # the netlist writer of Magic 8.3 stall.
     foreach {name y} {VDD 5.80 WL 2.83} {
-        via1 0.0 $y
-        port_label $name m2 0.0 $y 0.30 0.50
+        via1 0.0 [up $y]
+        port_label $name m2 0.0 [up $y] 0.30 0.50
     }
-    port_label VSS m2 1.09 2.65 0.20 0.30
-    port_label ML m2 [expr {$xl + 0.05}] 1.41 0.10 0.30
+    port_label VSS m2 1.09 [up 2.65] 0.20 0.30
+    port_label ML m2 [expr {$xl + 0.05}] [ml_y] 0.10 0.30
     set east [expr {$sa_x + $sa_width}]
     port_label PRE_N m2 [expr {$east - 0.05}] $::track(middle,PRE_N) 0.10 0.20
     port_label MLRST m2 [expr {$east - 0.05}] $::track(middle,MLRST) 0.10 0.20
-    port_label MLOUT m2 [expr {$east - 2.0 + 1.5}] $::track(upper,MLOUT) 0.20 0.20
+    port_label MLOUT m2 [expr {$sa_x + $::mlout_column}] $::track(upper,MLOUT) 0.20 0.20
+    set ytop [expr {$::cell_height - 0.10}]
     for {set i 0} {$i < $cells} {incr i} {
         set ox [expr {$i * $pitch}]
-        port_label SLB$i m3 [expr {$ox + 0.635}] 6.10 0.20 0.20
-        port_label SL$i m3 [expr {$ox + 2.78 + 0.635}] 6.10 0.20 0.20
-        port_label BL0_$i m3 [expr {$ox}] 6.10 0.20 0.20
-        port_label BL0B_$i m3 [expr {$ox + 2.18}] 6.10 0.20 0.20
-        port_label BL1_$i m3 [expr {$ox + 2.78}] 6.10 0.20 0.20
-        port_label BL1B_$i m3 [expr {$ox + 2.78 + 2.18}] 6.10 0.20 0.20
+        port_label SLB$i m3 [expr {$ox + 0.635}] $ytop 0.20 0.20
+        port_label SL$i m3 [expr {$ox + 2.78 + 0.635}] $ytop 0.20 0.20
+        port_label BL0_$i m3 [expr {$ox}] $ytop 0.20 0.20
+        port_label BL0B_$i m3 [expr {$ox + 2.18}] $ytop 0.20 0.20
+        port_label BL1_$i m3 [expr {$ox + 2.78}] $ytop 0.20 0.20
+        port_label BL1B_$i m3 [expr {$ox + 2.78 + 2.18}] $ytop 0.20 0.20
     }
     save build/layout/ml_row.mag
 }
@@ -455,3 +467,4 @@ file mkdir build/layout
 foreach name {tcam_cell srss_sa ml_row} { file delete -force build/layout/$name.mag }
 addpath build/layout
 draw_ml_row
+gds write build/layout/ml_row.gds
