@@ -204,9 +204,9 @@ set track(middle,SN) [expr {$nmos_gate_y + 2.9}]
 set track(middle,PRE_N) [expr {$nmos_gate_y + 3.7}]
 set pmos_gate_y [expr {$nmos_gate_y + 4.2}]
 set pmos_bottom [expr {$pmos_gate_y + 0.4}]
-set track(upper,ML) [expr {$pmos_bottom + 1.6}]
-set track(upper,CS) [expr {$pmos_bottom + 2.4}]
-set track(upper,SN) [expr {$pmos_bottom + 3.2}]
+set track(upper,SN) [expr {$pmos_bottom + 1.6}]
+set track(upper,ML) [expr {$pmos_bottom + 2.4}]
+set track(upper,CS) [expr {$pmos_bottom + 3.2}]
 set track(upper,MLOUT) [expr {$pmos_bottom + 4.0}]
 set vss_rail {-0.20 0.10}
 set vdd_rail [list [expr {$pmos_bottom + 4.4}] [expr {$pmos_bottom + 4.7}]]
@@ -322,6 +322,11 @@ proc device {kind x w l nf cols gate {dummy 0} {stack 0} {pc_index 0}} {
     return $xr
 }
 
+proc column_order {name a b} {
+    upvar 1 $name column
+    return [expr {$column($a) < $column($b) ? -1 : ($column($a) > $column($b) ? 1 : 0)}]
+}
+
 # Source and drain nets of nf fingers
 proc alternate {outer inner nf} {
     set nets [list $outer]
@@ -336,33 +341,44 @@ proc draw_srss_sa {} {
     }
     load srss_sa -silent
 
-    # NMOS band, west to east
+    # NMOS band, west to east, with the devices on SN next to each other
     set x 1.0
     set x [expr {[device n $x $nr_w $nr_l 1 {ML VSS} MLRST] + 0.35}]
-    set x [expr {[device n $x [expr {$n1_w / $n1_nf}] $n1_l $n1_nf [alternate ML SN $n1_nf] CS 1] + 0.4}]
     set x [expr {[device n $x [expr {$ni1_w / $ni1_nf}] $ni1_l $ni1_nf [alternate VSS CS $ni1_nf] ML 1] + 0.4}]
     set x [expr {[device n $x [expr {$nc_w / $nc_nf}] $nc_l $nc_nf [alternate VSS VSS $nc_nf] CS] + 0.4}]
-    set x [expr {[device n $x $ni2_w $ni2_l 2 {MLOUT VSS} SN 1 1] + 0.4}]
+    set n1_x $x
+    set x [expr {[device n $x [expr {$n1_w / $n1_nf}] $n1_l $n1_nf [alternate ML SN $n1_nf] CS 1] + 0.4}]
     if {$nrs_w > 0} { set x [expr {[device n $x $nrs_w $nrs_l 1 {SN VSS} MLRST] + 0.35}] }
+    set x [expr {[device n $x $ni2_w $ni2_l 2 {MLOUT VSS} SN 1 1] + 0.4}]
     set nmos_end $x
 
-    # PMOS band, west to east
-    set x 1.5
+    # PMOS band, west to east, P1 above N1
+    set x [expr {max(1.0, $n1_x - 4.6)}]
     set x [expr {[device p $x $pk_w $pk_l 1 {ML VDD} CS] + 0.45}]
     set x [expr {[device p $x [expr {$pi1_w / $pi1_nf}] $pi1_l $pi1_nf {CS VDD} ML 1] + 0.45}]
     set x [expr {[device p $x [expr {$p1_w / $p1_nf}] $p1_l $p1_nf {SN VDD} PRE_N] + 0.45}]
     set x [expr {[device p $x [expr {$pi2_w / $pi2_nf}] $pi2_l $pi2_nf {MLOUT VDD} SN 1] + 0.45}]
     set pmos_end $x
 
-    # columns joining the channels
-    set xe [expr {max($nmos_end, $pmos_end) + 0.3}]
-    set column(ML) $xe
-    set column(CS) [expr {$xe + 0.8}]
-    set column(SN) [expr {$xe + 1.6}]
-    set column(MLOUT) [expr {$xe + 2.4}]
+    # Metal3 columns joining the channels, each at the middle of its own net and at
+    # least 0.6 um from the next one, to keep SN and MLOUT short
+    set nets {ML CS SN MLOUT}
+    foreach net $nets {
+        set xs {}
+        foreach channel {lower middle upper} {
+            if {[info exists reach($channel,$net)]} { set xs [concat $xs $reach($channel,$net)] }
+        }
+        set xs [lsort -real $xs]
+        set column($net) [lindex $xs [expr {[llength $xs] / 2}]]
+    }
+    set previous -1.0
+    foreach net [lsort -command [list column_order column] $nets] {
+        set column($net) [expr {max($column($net), $previous + 0.6)}]
+        set previous $column($net)
+    }
     set ::mlout_column $column(MLOUT)
-    set east [expr {$xe + 3.0}]
-    foreach net {ML CS SN MLOUT} {
+    set east [expr {max($nmos_end, $pmos_end, $previous) + 0.6}]
+    foreach net $nets {
         set ys {}
         foreach channel {lower middle upper} {
             if {[info exists track($channel,$net)]} {
@@ -384,7 +400,9 @@ proc draw_srss_sa {} {
         set xs [lsort -real $reach($key)]
         set y $track($channel,$net)
         set half [expr {($channel eq "lower" && $net eq "ML") ? 0.15 : 0.10}]
-        rect m2 [expr {[lindex $xs 0] - 0.15}] [expr {$y - $half}] [expr {[lindex $xs end] + 0.15}] [expr {$y + $half}]
+        set x1 [expr {[lindex $xs 0] - 0.15}]
+        set x2 [expr {max([lindex $xs end] + 0.15, $x1 + 0.8)}]
+        rect m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
     }
 
     # supplies: straps to the row rails at the west edge, taps under the rails
