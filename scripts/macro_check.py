@@ -307,7 +307,7 @@ def ripple_phases(windows, waves, time, half, phase):
 
 
 def residue_nodes():
-    rows = [f"xdut.xarr.xrow{w}" for w in range(stimulus.WORDS)] + ["xdut.xarr.xref.xrow"]
+    rows = [f"xdut.xarr.xrow{w}" for w in range(stimulus.WORDS)] + ["xdut.xarr.xref"]
     return [f"{row}.ml" for row in rows] + [f"{row}.xsa.sn" for row in rows]
 
 
