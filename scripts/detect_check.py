@@ -84,11 +84,15 @@ def detect_figures(waves):
         stored_high = value_at(time, signal(waves, name), end) > value_at(time, half, end)
         errors += stored_high != expect_match
 
-    # slack at the word's latch: the later of its input node and its storage node
-    # reaching the miss level, against LATCH falling
+    # Slack at the word's latch, from the latest of LATCH opening, its input node
+    # reaching the miss level and its storage node flipping, to LATCH falling. The
+    # storage node may already hold a miss from the power-up strobe, so LATCH rising
+    # stands in for a flip that is not needed.
     ready = [last_before(crossings(time, signal(waves, "xlatch_word.mlb"), half, False), pre_rise, latch_fall),
              last_before(crossings(time, signal(waves, "xlatch_word.q"), half, True), pre_rise, latch_fall)]
     ready = [t for t in ready if t is not None]
+    if ready and latch_rise < end:
+        ready.append(latch_rise)
     stored_miss = value_at(time, signal(waves, "xlatch_word.q"), end) > value_at(time, half, end)
     if latch_fall < end and ready and stored_miss:
         slack = latch_fall - max(ready)

@@ -66,6 +66,12 @@ def test_slack_follows_a_late_word():
     assert result["detect_errors"] == 0
 
 
+def test_storage_node_already_at_miss_uses_latch_opening():
+    waves = search()
+    waves["xlatch_word.q"] = [VDD] * len(waves["time"])
+    assert figures(waves)["latch_slack_ns"] == pytest.approx(0.3, abs=0.006)
+
+
 def test_power_up_glitch_before_the_clock_is_passed_over():
     waves = search()
     time = [t * 1e9 for t in waves["time"]]
