@@ -127,12 +127,18 @@ proc tcam_half {ox} {
     rect m2 [expr {$c3 - 0.10}] [expr {$yn - 0.11}] [expr {$c3 + 0.10}] [expr {$yp + 0.11}]
 
     # supplies and taps
-    rect m1 [expr {$c2 - 0.08}] [up 3.26] [expr {$c2 + 0.08}] [expr {$yn + 0.13}]
+    rect m1 [expr {$c2 - 0.08}] [up 3.32] [expr {$c2 + 0.08}] [expr {$yn + 0.13}]
     rect m1 [expr {$c2 - 0.08}] [expr {$yp - 0.13}] [expr {$c2 + 0.08}] [up 5.80]
-    crect psd $c2 [up 3.26] 0.80 0.30
-    crect psc $c2 [up 3.26] 0.16 0.16
-    via1 $c2 [up 3.26]
-    rect m2 [expr {$c2 - 0.10}] [expr {$ts + 0.13}] [expr {$c2 + 0.10}] [up 3.37]
+    via1 $c2 [up 3.32]
+    rect m2 [expr {$c2 - 0.10}] [expr {$ts + 0.13}] [expr {$c2 + 0.10}] [up 3.43]
+
+    # The substrate tap sits under the lower shield, so the VSS rail can stay narrow and
+    # away from WL.
+    set xt [expr {$ox + 1.40}]
+    crect psd $xt 0.35 0.80 0.30
+    crect psc $xt 0.35 0.16 0.16
+    rect m1 [expr {$xt - 0.10}] 0.22 [expr {$xt + 0.10}] 1.035
+    via1 $xt 0.925
 
     # bitline stacks
     stack ndc $c0 $yn
@@ -171,7 +177,7 @@ proc draw_tcam_cell {} {
 
     # rails and match-line shields
     rect m1 $xl [up 5.65] $xr [up 5.95]
-    rect m1 $xl [up 3.12] $xr [up 3.42]
+    rect m1 $xl [up 3.22] $xr [up 3.42]
     rect m1 $xl [up 2.72] $xr [up 2.94]
     set yc [ml_y]
     rect m2 $xl 0.80 $xr 1.05
@@ -443,7 +449,7 @@ proc draw_ml_row {} {
     # rails and match line into the amplifier
     set yc [ml_y]
     set ts [expr {$yc + 0.15 + $::shield_gap}]
-    rect m1 $row_end [up 3.12] [expr {$sa_x + 0.40}] [up 3.42]
+    rect m1 $row_end [up 3.22] [expr {$sa_x + 0.40}] [up 3.42]
     rect m1 $row_end [up 5.65] [expr {$sa_x + 0.40}] [up 5.95]
     rect m2 $row_end 0.80 [expr {$sa_x + 0.35}] 1.05
     rect m2 $row_end $ts [expr {$sa_x + 0.35}] [expr {$ts + 0.25}]
