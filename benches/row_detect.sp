@@ -46,7 +46,7 @@ cmatch match 0 10f
 .control
 set num_threads=1
 save v(vdd) v(pre_n) v(mlout)
-tran 2p 3000p
+tran 5p 3000p
 let vhalf = v(vdd)[0] / 2
 let tstop = time[length(time) - 1]
 

@@ -1,7 +1,3 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ml_row.tcl
-# Writes build/layout/ml_row.mag with its subcells tcam_cell and srss_sa.
-
 # DEVICE SIZES (um), as in the leaf schematics
 set cell_nmos_w 0.3
 set cell_pmos_w 0.15
