@@ -12,7 +12,9 @@ STIMULI := $(PATTERNS:%=build/stimulus/%.inc)
 
 .PHONY: all netlist stimulus test signoff check crossings clean
 
-all: netlist stimulus
+all: netlist stimulus layout
+
+include layout/Makefile.inc
 
 # LEAF NETLISTS
 netlist: $(NETLISTS)

@@ -163,171 +163,171 @@ rwm15 wmsrc15 wm15 1k
 * STARTING CONTENTS
 * Rows 1, 3, 4 and 6 start in the opposite state to what they will be written, so every latch node
 * flips. Rows 0, 2, 5 and 7 are never addressed and must keep (c + r) mod 4.
-.ic v(xarr.xrow0.xc0.q0)={vdd} v(xarr.xrow0.xc0.q0b)=0 v(xarr.xrow0.xc0.q1)=0
-+ v(xarr.xrow0.xc0.q1b)={vdd} v(xarr.xrow0.xc1.q0)=0 v(xarr.xrow0.xc1.q0b)={vdd}
-+ v(xarr.xrow0.xc1.q1)={vdd} v(xarr.xrow0.xc1.q1b)=0 v(xarr.xrow0.xc2.q0)=0
-+ v(xarr.xrow0.xc2.q0b)={vdd} v(xarr.xrow0.xc2.q1)=0 v(xarr.xrow0.xc2.q1b)={vdd}
-+ v(xarr.xrow0.xc3.q0)={vdd} v(xarr.xrow0.xc3.q0b)=0 v(xarr.xrow0.xc3.q1)={vdd}
-+ v(xarr.xrow0.xc3.q1b)=0 v(xarr.xrow0.xc4.q0)={vdd} v(xarr.xrow0.xc4.q0b)=0 v(xarr.xrow0.xc4.q1)=0
-+ v(xarr.xrow0.xc4.q1b)={vdd} v(xarr.xrow0.xc5.q0)=0 v(xarr.xrow0.xc5.q0b)={vdd}
-+ v(xarr.xrow0.xc5.q1)={vdd} v(xarr.xrow0.xc5.q1b)=0 v(xarr.xrow0.xc6.q0)=0
-+ v(xarr.xrow0.xc6.q0b)={vdd} v(xarr.xrow0.xc6.q1)=0 v(xarr.xrow0.xc6.q1b)={vdd}
-+ v(xarr.xrow0.xc7.q0)={vdd} v(xarr.xrow0.xc7.q0b)=0 v(xarr.xrow0.xc7.q1)={vdd}
-+ v(xarr.xrow0.xc7.q1b)=0 v(xarr.xrow0.xc8.q0)={vdd} v(xarr.xrow0.xc8.q0b)=0 v(xarr.xrow0.xc8.q1)=0
-+ v(xarr.xrow0.xc8.q1b)={vdd} v(xarr.xrow0.xc9.q0)=0 v(xarr.xrow0.xc9.q0b)={vdd}
-+ v(xarr.xrow0.xc9.q1)={vdd} v(xarr.xrow0.xc9.q1b)=0 v(xarr.xrow0.xc10.q0)=0
-+ v(xarr.xrow0.xc10.q0b)={vdd} v(xarr.xrow0.xc10.q1)=0 v(xarr.xrow0.xc10.q1b)={vdd}
-+ v(xarr.xrow0.xc11.q0)={vdd} v(xarr.xrow0.xc11.q0b)=0 v(xarr.xrow0.xc11.q1)={vdd}
-+ v(xarr.xrow0.xc11.q1b)=0 v(xarr.xrow0.xc12.q0)={vdd} v(xarr.xrow0.xc12.q0b)=0
-+ v(xarr.xrow0.xc12.q1)=0 v(xarr.xrow0.xc12.q1b)={vdd} v(xarr.xrow0.xc13.q0)=0
-+ v(xarr.xrow0.xc13.q0b)={vdd} v(xarr.xrow0.xc13.q1)={vdd} v(xarr.xrow0.xc13.q1b)=0
-+ v(xarr.xrow0.xc14.q0)=0 v(xarr.xrow0.xc14.q0b)={vdd} v(xarr.xrow0.xc14.q1)=0
-+ v(xarr.xrow0.xc14.q1b)={vdd} v(xarr.xrow0.xc15.q0)={vdd} v(xarr.xrow0.xc15.q0b)=0
-+ v(xarr.xrow0.xc15.q1)={vdd} v(xarr.xrow0.xc15.q1b)=0 v(xarr.xrow1.xc0.q0)=0
-+ v(xarr.xrow1.xc0.q0b)={vdd} v(xarr.xrow1.xc0.q1)={vdd} v(xarr.xrow1.xc0.q1b)=0
-+ v(xarr.xrow1.xc1.q0)={vdd} v(xarr.xrow1.xc1.q0b)=0 v(xarr.xrow1.xc1.q1)=0
-+ v(xarr.xrow1.xc1.q1b)={vdd} v(xarr.xrow1.xc2.q0)={vdd} v(xarr.xrow1.xc2.q0b)=0
-+ v(xarr.xrow1.xc2.q1)={vdd} v(xarr.xrow1.xc2.q1b)=0 v(xarr.xrow1.xc3.q0)=0
-+ v(xarr.xrow1.xc3.q0b)={vdd} v(xarr.xrow1.xc3.q1)=0 v(xarr.xrow1.xc3.q1b)={vdd}
-+ v(xarr.xrow1.xc4.q0)=0 v(xarr.xrow1.xc4.q0b)={vdd} v(xarr.xrow1.xc4.q1)={vdd}
-+ v(xarr.xrow1.xc4.q1b)=0 v(xarr.xrow1.xc5.q0)={vdd} v(xarr.xrow1.xc5.q0b)=0 v(xarr.xrow1.xc5.q1)=0
-+ v(xarr.xrow1.xc5.q1b)={vdd} v(xarr.xrow1.xc6.q0)={vdd} v(xarr.xrow1.xc6.q0b)=0
-+ v(xarr.xrow1.xc6.q1)={vdd} v(xarr.xrow1.xc6.q1b)=0 v(xarr.xrow1.xc7.q0)=0
-+ v(xarr.xrow1.xc7.q0b)={vdd} v(xarr.xrow1.xc7.q1)=0 v(xarr.xrow1.xc7.q1b)={vdd}
-+ v(xarr.xrow1.xc8.q0)=0 v(xarr.xrow1.xc8.q0b)={vdd} v(xarr.xrow1.xc8.q1)={vdd}
-+ v(xarr.xrow1.xc8.q1b)=0 v(xarr.xrow1.xc9.q0)={vdd} v(xarr.xrow1.xc9.q0b)=0 v(xarr.xrow1.xc9.q1)=0
-+ v(xarr.xrow1.xc9.q1b)={vdd} v(xarr.xrow1.xc10.q0)={vdd} v(xarr.xrow1.xc10.q0b)=0
-+ v(xarr.xrow1.xc10.q1)={vdd} v(xarr.xrow1.xc10.q1b)=0 v(xarr.xrow1.xc11.q0)=0
-+ v(xarr.xrow1.xc11.q0b)={vdd} v(xarr.xrow1.xc11.q1)=0 v(xarr.xrow1.xc11.q1b)={vdd}
-+ v(xarr.xrow1.xc12.q0)=0 v(xarr.xrow1.xc12.q0b)={vdd} v(xarr.xrow1.xc12.q1)={vdd}
-+ v(xarr.xrow1.xc12.q1b)=0 v(xarr.xrow1.xc13.q0)={vdd} v(xarr.xrow1.xc13.q0b)=0
-+ v(xarr.xrow1.xc13.q1)=0 v(xarr.xrow1.xc13.q1b)={vdd} v(xarr.xrow1.xc14.q0)={vdd}
-+ v(xarr.xrow1.xc14.q0b)=0 v(xarr.xrow1.xc14.q1)={vdd} v(xarr.xrow1.xc14.q1b)=0
-+ v(xarr.xrow1.xc15.q0)=0 v(xarr.xrow1.xc15.q0b)={vdd} v(xarr.xrow1.xc15.q1)=0
-+ v(xarr.xrow1.xc15.q1b)={vdd} v(xarr.xrow2.xc0.q0)=0 v(xarr.xrow2.xc0.q0b)={vdd}
-+ v(xarr.xrow2.xc0.q1)=0 v(xarr.xrow2.xc0.q1b)={vdd} v(xarr.xrow2.xc1.q0)={vdd}
-+ v(xarr.xrow2.xc1.q0b)=0 v(xarr.xrow2.xc1.q1)={vdd} v(xarr.xrow2.xc1.q1b)=0
-+ v(xarr.xrow2.xc2.q0)={vdd} v(xarr.xrow2.xc2.q0b)=0 v(xarr.xrow2.xc2.q1)=0
-+ v(xarr.xrow2.xc2.q1b)={vdd} v(xarr.xrow2.xc3.q0)=0 v(xarr.xrow2.xc3.q0b)={vdd}
-+ v(xarr.xrow2.xc3.q1)={vdd} v(xarr.xrow2.xc3.q1b)=0 v(xarr.xrow2.xc4.q0)=0
-+ v(xarr.xrow2.xc4.q0b)={vdd} v(xarr.xrow2.xc4.q1)=0 v(xarr.xrow2.xc4.q1b)={vdd}
-+ v(xarr.xrow2.xc5.q0)={vdd} v(xarr.xrow2.xc5.q0b)=0 v(xarr.xrow2.xc5.q1)={vdd}
-+ v(xarr.xrow2.xc5.q1b)=0 v(xarr.xrow2.xc6.q0)={vdd} v(xarr.xrow2.xc6.q0b)=0 v(xarr.xrow2.xc6.q1)=0
-+ v(xarr.xrow2.xc6.q1b)={vdd} v(xarr.xrow2.xc7.q0)=0 v(xarr.xrow2.xc7.q0b)={vdd}
-+ v(xarr.xrow2.xc7.q1)={vdd} v(xarr.xrow2.xc7.q1b)=0 v(xarr.xrow2.xc8.q0)=0
-+ v(xarr.xrow2.xc8.q0b)={vdd} v(xarr.xrow2.xc8.q1)=0 v(xarr.xrow2.xc8.q1b)={vdd}
-+ v(xarr.xrow2.xc9.q0)={vdd} v(xarr.xrow2.xc9.q0b)=0 v(xarr.xrow2.xc9.q1)={vdd}
-+ v(xarr.xrow2.xc9.q1b)=0 v(xarr.xrow2.xc10.q0)={vdd} v(xarr.xrow2.xc10.q0b)=0
-+ v(xarr.xrow2.xc10.q1)=0 v(xarr.xrow2.xc10.q1b)={vdd} v(xarr.xrow2.xc11.q0)=0
-+ v(xarr.xrow2.xc11.q0b)={vdd} v(xarr.xrow2.xc11.q1)={vdd} v(xarr.xrow2.xc11.q1b)=0
-+ v(xarr.xrow2.xc12.q0)=0 v(xarr.xrow2.xc12.q0b)={vdd} v(xarr.xrow2.xc12.q1)=0
-+ v(xarr.xrow2.xc12.q1b)={vdd} v(xarr.xrow2.xc13.q0)={vdd} v(xarr.xrow2.xc13.q0b)=0
-+ v(xarr.xrow2.xc13.q1)={vdd} v(xarr.xrow2.xc13.q1b)=0 v(xarr.xrow2.xc14.q0)={vdd}
-+ v(xarr.xrow2.xc14.q0b)=0 v(xarr.xrow2.xc14.q1)=0 v(xarr.xrow2.xc14.q1b)={vdd}
-+ v(xarr.xrow2.xc15.q0)=0 v(xarr.xrow2.xc15.q0b)={vdd} v(xarr.xrow2.xc15.q1)={vdd}
-+ v(xarr.xrow2.xc15.q1b)=0 v(xarr.xrow3.xc0.q0)={vdd} v(xarr.xrow3.xc0.q0b)=0 v(xarr.xrow3.xc0.q1)=0
-+ v(xarr.xrow3.xc0.q1b)={vdd} v(xarr.xrow3.xc1.q0)={vdd} v(xarr.xrow3.xc1.q0b)=0
-+ v(xarr.xrow3.xc1.q1)={vdd} v(xarr.xrow3.xc1.q1b)=0 v(xarr.xrow3.xc2.q0)=0
-+ v(xarr.xrow3.xc2.q0b)={vdd} v(xarr.xrow3.xc2.q1)=0 v(xarr.xrow3.xc2.q1b)={vdd}
-+ v(xarr.xrow3.xc3.q0)=0 v(xarr.xrow3.xc3.q0b)={vdd} v(xarr.xrow3.xc3.q1)={vdd}
-+ v(xarr.xrow3.xc3.q1b)=0 v(xarr.xrow3.xc4.q0)={vdd} v(xarr.xrow3.xc4.q0b)=0 v(xarr.xrow3.xc4.q1)=0
-+ v(xarr.xrow3.xc4.q1b)={vdd} v(xarr.xrow3.xc5.q0)={vdd} v(xarr.xrow3.xc5.q0b)=0
-+ v(xarr.xrow3.xc5.q1)={vdd} v(xarr.xrow3.xc5.q1b)=0 v(xarr.xrow3.xc6.q0)=0
-+ v(xarr.xrow3.xc6.q0b)={vdd} v(xarr.xrow3.xc6.q1)=0 v(xarr.xrow3.xc6.q1b)={vdd}
-+ v(xarr.xrow3.xc7.q0)=0 v(xarr.xrow3.xc7.q0b)={vdd} v(xarr.xrow3.xc7.q1)={vdd}
-+ v(xarr.xrow3.xc7.q1b)=0 v(xarr.xrow3.xc8.q0)={vdd} v(xarr.xrow3.xc8.q0b)=0 v(xarr.xrow3.xc8.q1)=0
-+ v(xarr.xrow3.xc8.q1b)={vdd} v(xarr.xrow3.xc9.q0)={vdd} v(xarr.xrow3.xc9.q0b)=0
-+ v(xarr.xrow3.xc9.q1)={vdd} v(xarr.xrow3.xc9.q1b)=0 v(xarr.xrow3.xc10.q0)=0
-+ v(xarr.xrow3.xc10.q0b)={vdd} v(xarr.xrow3.xc10.q1)=0 v(xarr.xrow3.xc10.q1b)={vdd}
-+ v(xarr.xrow3.xc11.q0)=0 v(xarr.xrow3.xc11.q0b)={vdd} v(xarr.xrow3.xc11.q1)={vdd}
-+ v(xarr.xrow3.xc11.q1b)=0 v(xarr.xrow3.xc12.q0)={vdd} v(xarr.xrow3.xc12.q0b)=0
-+ v(xarr.xrow3.xc12.q1)=0 v(xarr.xrow3.xc12.q1b)={vdd} v(xarr.xrow3.xc13.q0)={vdd}
-+ v(xarr.xrow3.xc13.q0b)=0 v(xarr.xrow3.xc13.q1)={vdd} v(xarr.xrow3.xc13.q1b)=0
-+ v(xarr.xrow3.xc14.q0)=0 v(xarr.xrow3.xc14.q0b)={vdd} v(xarr.xrow3.xc14.q1)=0
-+ v(xarr.xrow3.xc14.q1b)={vdd} v(xarr.xrow3.xc15.q0)=0 v(xarr.xrow3.xc15.q0b)={vdd}
-+ v(xarr.xrow3.xc15.q1)={vdd} v(xarr.xrow3.xc15.q1b)=0 v(xarr.xrow4.xc0.q0)={vdd}
-+ v(xarr.xrow4.xc0.q0b)=0 v(xarr.xrow4.xc0.q1)={vdd} v(xarr.xrow4.xc0.q1b)=0 v(xarr.xrow4.xc1.q0)=0
-+ v(xarr.xrow4.xc1.q0b)={vdd} v(xarr.xrow4.xc1.q1)=0 v(xarr.xrow4.xc1.q1b)={vdd}
-+ v(xarr.xrow4.xc2.q0)=0 v(xarr.xrow4.xc2.q0b)={vdd} v(xarr.xrow4.xc2.q1)={vdd}
-+ v(xarr.xrow4.xc2.q1b)=0 v(xarr.xrow4.xc3.q0)={vdd} v(xarr.xrow4.xc3.q0b)=0 v(xarr.xrow4.xc3.q1)=0
-+ v(xarr.xrow4.xc3.q1b)={vdd} v(xarr.xrow4.xc4.q0)={vdd} v(xarr.xrow4.xc4.q0b)=0
-+ v(xarr.xrow4.xc4.q1)={vdd} v(xarr.xrow4.xc4.q1b)=0 v(xarr.xrow4.xc5.q0)=0
-+ v(xarr.xrow4.xc5.q0b)={vdd} v(xarr.xrow4.xc5.q1)=0 v(xarr.xrow4.xc5.q1b)={vdd}
-+ v(xarr.xrow4.xc6.q0)=0 v(xarr.xrow4.xc6.q0b)={vdd} v(xarr.xrow4.xc6.q1)={vdd}
-+ v(xarr.xrow4.xc6.q1b)=0 v(xarr.xrow4.xc7.q0)={vdd} v(xarr.xrow4.xc7.q0b)=0 v(xarr.xrow4.xc7.q1)=0
-+ v(xarr.xrow4.xc7.q1b)={vdd} v(xarr.xrow4.xc8.q0)={vdd} v(xarr.xrow4.xc8.q0b)=0
-+ v(xarr.xrow4.xc8.q1)={vdd} v(xarr.xrow4.xc8.q1b)=0 v(xarr.xrow4.xc9.q0)=0
-+ v(xarr.xrow4.xc9.q0b)={vdd} v(xarr.xrow4.xc9.q1)=0 v(xarr.xrow4.xc9.q1b)={vdd}
-+ v(xarr.xrow4.xc10.q0)=0 v(xarr.xrow4.xc10.q0b)={vdd} v(xarr.xrow4.xc10.q1)={vdd}
-+ v(xarr.xrow4.xc10.q1b)=0 v(xarr.xrow4.xc11.q0)={vdd} v(xarr.xrow4.xc11.q0b)=0
-+ v(xarr.xrow4.xc11.q1)=0 v(xarr.xrow4.xc11.q1b)={vdd} v(xarr.xrow4.xc12.q0)={vdd}
-+ v(xarr.xrow4.xc12.q0b)=0 v(xarr.xrow4.xc12.q1)={vdd} v(xarr.xrow4.xc12.q1b)=0
-+ v(xarr.xrow4.xc13.q0)=0 v(xarr.xrow4.xc13.q0b)={vdd} v(xarr.xrow4.xc13.q1)=0
-+ v(xarr.xrow4.xc13.q1b)={vdd} v(xarr.xrow4.xc14.q0)=0 v(xarr.xrow4.xc14.q0b)={vdd}
-+ v(xarr.xrow4.xc14.q1)={vdd} v(xarr.xrow4.xc14.q1b)=0 v(xarr.xrow4.xc15.q0)={vdd}
-+ v(xarr.xrow4.xc15.q0b)=0 v(xarr.xrow4.xc15.q1)=0 v(xarr.xrow4.xc15.q1b)={vdd}
-+ v(xarr.xrow5.xc0.q0)=0 v(xarr.xrow5.xc0.q0b)={vdd} v(xarr.xrow5.xc0.q1)={vdd}
-+ v(xarr.xrow5.xc0.q1b)=0 v(xarr.xrow5.xc1.q0)=0 v(xarr.xrow5.xc1.q0b)={vdd} v(xarr.xrow5.xc1.q1)=0
-+ v(xarr.xrow5.xc1.q1b)={vdd} v(xarr.xrow5.xc2.q0)={vdd} v(xarr.xrow5.xc2.q0b)=0
-+ v(xarr.xrow5.xc2.q1)={vdd} v(xarr.xrow5.xc2.q1b)=0 v(xarr.xrow5.xc3.q0)={vdd}
-+ v(xarr.xrow5.xc3.q0b)=0 v(xarr.xrow5.xc3.q1)=0 v(xarr.xrow5.xc3.q1b)={vdd} v(xarr.xrow5.xc4.q0)=0
-+ v(xarr.xrow5.xc4.q0b)={vdd} v(xarr.xrow5.xc4.q1)={vdd} v(xarr.xrow5.xc4.q1b)=0
-+ v(xarr.xrow5.xc5.q0)=0 v(xarr.xrow5.xc5.q0b)={vdd} v(xarr.xrow5.xc5.q1)=0
-+ v(xarr.xrow5.xc5.q1b)={vdd} v(xarr.xrow5.xc6.q0)={vdd} v(xarr.xrow5.xc6.q0b)=0
-+ v(xarr.xrow5.xc6.q1)={vdd} v(xarr.xrow5.xc6.q1b)=0 v(xarr.xrow5.xc7.q0)={vdd}
-+ v(xarr.xrow5.xc7.q0b)=0 v(xarr.xrow5.xc7.q1)=0 v(xarr.xrow5.xc7.q1b)={vdd} v(xarr.xrow5.xc8.q0)=0
-+ v(xarr.xrow5.xc8.q0b)={vdd} v(xarr.xrow5.xc8.q1)={vdd} v(xarr.xrow5.xc8.q1b)=0
-+ v(xarr.xrow5.xc9.q0)=0 v(xarr.xrow5.xc9.q0b)={vdd} v(xarr.xrow5.xc9.q1)=0
-+ v(xarr.xrow5.xc9.q1b)={vdd} v(xarr.xrow5.xc10.q0)={vdd} v(xarr.xrow5.xc10.q0b)=0
-+ v(xarr.xrow5.xc10.q1)={vdd} v(xarr.xrow5.xc10.q1b)=0 v(xarr.xrow5.xc11.q0)={vdd}
-+ v(xarr.xrow5.xc11.q0b)=0 v(xarr.xrow5.xc11.q1)=0 v(xarr.xrow5.xc11.q1b)={vdd}
-+ v(xarr.xrow5.xc12.q0)=0 v(xarr.xrow5.xc12.q0b)={vdd} v(xarr.xrow5.xc12.q1)={vdd}
-+ v(xarr.xrow5.xc12.q1b)=0 v(xarr.xrow5.xc13.q0)=0 v(xarr.xrow5.xc13.q0b)={vdd}
-+ v(xarr.xrow5.xc13.q1)=0 v(xarr.xrow5.xc13.q1b)={vdd} v(xarr.xrow5.xc14.q0)={vdd}
-+ v(xarr.xrow5.xc14.q0b)=0 v(xarr.xrow5.xc14.q1)={vdd} v(xarr.xrow5.xc14.q1b)=0
-+ v(xarr.xrow5.xc15.q0)={vdd} v(xarr.xrow5.xc15.q0b)=0 v(xarr.xrow5.xc15.q1)=0
-+ v(xarr.xrow5.xc15.q1b)={vdd} v(xarr.xrow6.xc0.q0)=0 v(xarr.xrow6.xc0.q0b)={vdd}
-+ v(xarr.xrow6.xc0.q1)=0 v(xarr.xrow6.xc0.q1b)={vdd} v(xarr.xrow6.xc1.q0)=0
-+ v(xarr.xrow6.xc1.q0b)={vdd} v(xarr.xrow6.xc1.q1)={vdd} v(xarr.xrow6.xc1.q1b)=0
-+ v(xarr.xrow6.xc2.q0)={vdd} v(xarr.xrow6.xc2.q0b)=0 v(xarr.xrow6.xc2.q1)=0
-+ v(xarr.xrow6.xc2.q1b)={vdd} v(xarr.xrow6.xc3.q0)={vdd} v(xarr.xrow6.xc3.q0b)=0
-+ v(xarr.xrow6.xc3.q1)={vdd} v(xarr.xrow6.xc3.q1b)=0 v(xarr.xrow6.xc4.q0)=0
-+ v(xarr.xrow6.xc4.q0b)={vdd} v(xarr.xrow6.xc4.q1)=0 v(xarr.xrow6.xc4.q1b)={vdd}
-+ v(xarr.xrow6.xc5.q0)=0 v(xarr.xrow6.xc5.q0b)={vdd} v(xarr.xrow6.xc5.q1)={vdd}
-+ v(xarr.xrow6.xc5.q1b)=0 v(xarr.xrow6.xc6.q0)={vdd} v(xarr.xrow6.xc6.q0b)=0 v(xarr.xrow6.xc6.q1)=0
-+ v(xarr.xrow6.xc6.q1b)={vdd} v(xarr.xrow6.xc7.q0)={vdd} v(xarr.xrow6.xc7.q0b)=0
-+ v(xarr.xrow6.xc7.q1)={vdd} v(xarr.xrow6.xc7.q1b)=0 v(xarr.xrow6.xc8.q0)=0
-+ v(xarr.xrow6.xc8.q0b)={vdd} v(xarr.xrow6.xc8.q1)=0 v(xarr.xrow6.xc8.q1b)={vdd}
-+ v(xarr.xrow6.xc9.q0)=0 v(xarr.xrow6.xc9.q0b)={vdd} v(xarr.xrow6.xc9.q1)={vdd}
-+ v(xarr.xrow6.xc9.q1b)=0 v(xarr.xrow6.xc10.q0)={vdd} v(xarr.xrow6.xc10.q0b)=0
-+ v(xarr.xrow6.xc10.q1)=0 v(xarr.xrow6.xc10.q1b)={vdd} v(xarr.xrow6.xc11.q0)={vdd}
-+ v(xarr.xrow6.xc11.q0b)=0 v(xarr.xrow6.xc11.q1)={vdd} v(xarr.xrow6.xc11.q1b)=0
-+ v(xarr.xrow6.xc12.q0)=0 v(xarr.xrow6.xc12.q0b)={vdd} v(xarr.xrow6.xc12.q1)=0
-+ v(xarr.xrow6.xc12.q1b)={vdd} v(xarr.xrow6.xc13.q0)=0 v(xarr.xrow6.xc13.q0b)={vdd}
-+ v(xarr.xrow6.xc13.q1)={vdd} v(xarr.xrow6.xc13.q1b)=0 v(xarr.xrow6.xc14.q0)={vdd}
-+ v(xarr.xrow6.xc14.q0b)=0 v(xarr.xrow6.xc14.q1)=0 v(xarr.xrow6.xc14.q1b)={vdd}
-+ v(xarr.xrow6.xc15.q0)={vdd} v(xarr.xrow6.xc15.q0b)=0 v(xarr.xrow6.xc15.q1)={vdd}
-+ v(xarr.xrow6.xc15.q1b)=0 v(xarr.xrow7.xc0.q0)={vdd} v(xarr.xrow7.xc0.q0b)=0
-+ v(xarr.xrow7.xc0.q1)={vdd} v(xarr.xrow7.xc0.q1b)=0 v(xarr.xrow7.xc1.q0)={vdd}
-+ v(xarr.xrow7.xc1.q0b)=0 v(xarr.xrow7.xc1.q1)=0 v(xarr.xrow7.xc1.q1b)={vdd} v(xarr.xrow7.xc2.q0)=0
-+ v(xarr.xrow7.xc2.q0b)={vdd} v(xarr.xrow7.xc2.q1)={vdd} v(xarr.xrow7.xc2.q1b)=0
-+ v(xarr.xrow7.xc3.q0)=0 v(xarr.xrow7.xc3.q0b)={vdd} v(xarr.xrow7.xc3.q1)=0
-+ v(xarr.xrow7.xc3.q1b)={vdd} v(xarr.xrow7.xc4.q0)={vdd} v(xarr.xrow7.xc4.q0b)=0
-+ v(xarr.xrow7.xc4.q1)={vdd} v(xarr.xrow7.xc4.q1b)=0 v(xarr.xrow7.xc5.q0)={vdd}
-+ v(xarr.xrow7.xc5.q0b)=0 v(xarr.xrow7.xc5.q1)=0 v(xarr.xrow7.xc5.q1b)={vdd} v(xarr.xrow7.xc6.q0)=0
-+ v(xarr.xrow7.xc6.q0b)={vdd} v(xarr.xrow7.xc6.q1)={vdd} v(xarr.xrow7.xc6.q1b)=0
-+ v(xarr.xrow7.xc7.q0)=0 v(xarr.xrow7.xc7.q0b)={vdd} v(xarr.xrow7.xc7.q1)=0
-+ v(xarr.xrow7.xc7.q1b)={vdd} v(xarr.xrow7.xc8.q0)={vdd} v(xarr.xrow7.xc8.q0b)=0
-+ v(xarr.xrow7.xc8.q1)={vdd} v(xarr.xrow7.xc8.q1b)=0 v(xarr.xrow7.xc9.q0)={vdd}
-+ v(xarr.xrow7.xc9.q0b)=0 v(xarr.xrow7.xc9.q1)=0 v(xarr.xrow7.xc9.q1b)={vdd} v(xarr.xrow7.xc10.q0)=0
-+ v(xarr.xrow7.xc10.q0b)={vdd} v(xarr.xrow7.xc10.q1)={vdd} v(xarr.xrow7.xc10.q1b)=0
-+ v(xarr.xrow7.xc11.q0)=0 v(xarr.xrow7.xc11.q0b)={vdd} v(xarr.xrow7.xc11.q1)=0
-+ v(xarr.xrow7.xc11.q1b)={vdd} v(xarr.xrow7.xc12.q0)={vdd} v(xarr.xrow7.xc12.q0b)=0
-+ v(xarr.xrow7.xc12.q1)={vdd} v(xarr.xrow7.xc12.q1b)=0 v(xarr.xrow7.xc13.q0)={vdd}
-+ v(xarr.xrow7.xc13.q0b)=0 v(xarr.xrow7.xc13.q1)=0 v(xarr.xrow7.xc13.q1b)={vdd}
-+ v(xarr.xrow7.xc14.q0)=0 v(xarr.xrow7.xc14.q0b)={vdd} v(xarr.xrow7.xc14.q1)={vdd}
-+ v(xarr.xrow7.xc14.q1b)=0 v(xarr.xrow7.xc15.q0)=0 v(xarr.xrow7.xc15.q0b)={vdd}
-+ v(xarr.xrow7.xc15.q1)=0 v(xarr.xrow7.xc15.q1b)={vdd}
+.ic v(xarr.xrow0.xc0_q0)={vdd} v(xarr.xrow0.xc0_q0b)=0 v(xarr.xrow0.xc0_q1)=0
++ v(xarr.xrow0.xc0_q1b)={vdd} v(xarr.xrow0.xc1_q0)=0 v(xarr.xrow0.xc1_q0b)={vdd}
++ v(xarr.xrow0.xc1_q1)={vdd} v(xarr.xrow0.xc1_q1b)=0 v(xarr.xrow0.xc2_q0)=0
++ v(xarr.xrow0.xc2_q0b)={vdd} v(xarr.xrow0.xc2_q1)=0 v(xarr.xrow0.xc2_q1b)={vdd}
++ v(xarr.xrow0.xc3_q0)={vdd} v(xarr.xrow0.xc3_q0b)=0 v(xarr.xrow0.xc3_q1)={vdd}
++ v(xarr.xrow0.xc3_q1b)=0 v(xarr.xrow0.xc4_q0)={vdd} v(xarr.xrow0.xc4_q0b)=0 v(xarr.xrow0.xc4_q1)=0
++ v(xarr.xrow0.xc4_q1b)={vdd} v(xarr.xrow0.xc5_q0)=0 v(xarr.xrow0.xc5_q0b)={vdd}
++ v(xarr.xrow0.xc5_q1)={vdd} v(xarr.xrow0.xc5_q1b)=0 v(xarr.xrow0.xc6_q0)=0
++ v(xarr.xrow0.xc6_q0b)={vdd} v(xarr.xrow0.xc6_q1)=0 v(xarr.xrow0.xc6_q1b)={vdd}
++ v(xarr.xrow0.xc7_q0)={vdd} v(xarr.xrow0.xc7_q0b)=0 v(xarr.xrow0.xc7_q1)={vdd}
++ v(xarr.xrow0.xc7_q1b)=0 v(xarr.xrow0.xc8_q0)={vdd} v(xarr.xrow0.xc8_q0b)=0 v(xarr.xrow0.xc8_q1)=0
++ v(xarr.xrow0.xc8_q1b)={vdd} v(xarr.xrow0.xc9_q0)=0 v(xarr.xrow0.xc9_q0b)={vdd}
++ v(xarr.xrow0.xc9_q1)={vdd} v(xarr.xrow0.xc9_q1b)=0 v(xarr.xrow0.xc10_q0)=0
++ v(xarr.xrow0.xc10_q0b)={vdd} v(xarr.xrow0.xc10_q1)=0 v(xarr.xrow0.xc10_q1b)={vdd}
++ v(xarr.xrow0.xc11_q0)={vdd} v(xarr.xrow0.xc11_q0b)=0 v(xarr.xrow0.xc11_q1)={vdd}
++ v(xarr.xrow0.xc11_q1b)=0 v(xarr.xrow0.xc12_q0)={vdd} v(xarr.xrow0.xc12_q0b)=0
++ v(xarr.xrow0.xc12_q1)=0 v(xarr.xrow0.xc12_q1b)={vdd} v(xarr.xrow0.xc13_q0)=0
++ v(xarr.xrow0.xc13_q0b)={vdd} v(xarr.xrow0.xc13_q1)={vdd} v(xarr.xrow0.xc13_q1b)=0
++ v(xarr.xrow0.xc14_q0)=0 v(xarr.xrow0.xc14_q0b)={vdd} v(xarr.xrow0.xc14_q1)=0
++ v(xarr.xrow0.xc14_q1b)={vdd} v(xarr.xrow0.xc15_q0)={vdd} v(xarr.xrow0.xc15_q0b)=0
++ v(xarr.xrow0.xc15_q1)={vdd} v(xarr.xrow0.xc15_q1b)=0 v(xarr.xrow1.xc0_q0)=0
++ v(xarr.xrow1.xc0_q0b)={vdd} v(xarr.xrow1.xc0_q1)={vdd} v(xarr.xrow1.xc0_q1b)=0
++ v(xarr.xrow1.xc1_q0)={vdd} v(xarr.xrow1.xc1_q0b)=0 v(xarr.xrow1.xc1_q1)=0
++ v(xarr.xrow1.xc1_q1b)={vdd} v(xarr.xrow1.xc2_q0)={vdd} v(xarr.xrow1.xc2_q0b)=0
++ v(xarr.xrow1.xc2_q1)={vdd} v(xarr.xrow1.xc2_q1b)=0 v(xarr.xrow1.xc3_q0)=0
++ v(xarr.xrow1.xc3_q0b)={vdd} v(xarr.xrow1.xc3_q1)=0 v(xarr.xrow1.xc3_q1b)={vdd}
++ v(xarr.xrow1.xc4_q0)=0 v(xarr.xrow1.xc4_q0b)={vdd} v(xarr.xrow1.xc4_q1)={vdd}
++ v(xarr.xrow1.xc4_q1b)=0 v(xarr.xrow1.xc5_q0)={vdd} v(xarr.xrow1.xc5_q0b)=0 v(xarr.xrow1.xc5_q1)=0
++ v(xarr.xrow1.xc5_q1b)={vdd} v(xarr.xrow1.xc6_q0)={vdd} v(xarr.xrow1.xc6_q0b)=0
++ v(xarr.xrow1.xc6_q1)={vdd} v(xarr.xrow1.xc6_q1b)=0 v(xarr.xrow1.xc7_q0)=0
++ v(xarr.xrow1.xc7_q0b)={vdd} v(xarr.xrow1.xc7_q1)=0 v(xarr.xrow1.xc7_q1b)={vdd}
++ v(xarr.xrow1.xc8_q0)=0 v(xarr.xrow1.xc8_q0b)={vdd} v(xarr.xrow1.xc8_q1)={vdd}
++ v(xarr.xrow1.xc8_q1b)=0 v(xarr.xrow1.xc9_q0)={vdd} v(xarr.xrow1.xc9_q0b)=0 v(xarr.xrow1.xc9_q1)=0
++ v(xarr.xrow1.xc9_q1b)={vdd} v(xarr.xrow1.xc10_q0)={vdd} v(xarr.xrow1.xc10_q0b)=0
++ v(xarr.xrow1.xc10_q1)={vdd} v(xarr.xrow1.xc10_q1b)=0 v(xarr.xrow1.xc11_q0)=0
++ v(xarr.xrow1.xc11_q0b)={vdd} v(xarr.xrow1.xc11_q1)=0 v(xarr.xrow1.xc11_q1b)={vdd}
++ v(xarr.xrow1.xc12_q0)=0 v(xarr.xrow1.xc12_q0b)={vdd} v(xarr.xrow1.xc12_q1)={vdd}
++ v(xarr.xrow1.xc12_q1b)=0 v(xarr.xrow1.xc13_q0)={vdd} v(xarr.xrow1.xc13_q0b)=0
++ v(xarr.xrow1.xc13_q1)=0 v(xarr.xrow1.xc13_q1b)={vdd} v(xarr.xrow1.xc14_q0)={vdd}
++ v(xarr.xrow1.xc14_q0b)=0 v(xarr.xrow1.xc14_q1)={vdd} v(xarr.xrow1.xc14_q1b)=0
++ v(xarr.xrow1.xc15_q0)=0 v(xarr.xrow1.xc15_q0b)={vdd} v(xarr.xrow1.xc15_q1)=0
++ v(xarr.xrow1.xc15_q1b)={vdd} v(xarr.xrow2.xc0_q0)=0 v(xarr.xrow2.xc0_q0b)={vdd}
++ v(xarr.xrow2.xc0_q1)=0 v(xarr.xrow2.xc0_q1b)={vdd} v(xarr.xrow2.xc1_q0)={vdd}
++ v(xarr.xrow2.xc1_q0b)=0 v(xarr.xrow2.xc1_q1)={vdd} v(xarr.xrow2.xc1_q1b)=0
++ v(xarr.xrow2.xc2_q0)={vdd} v(xarr.xrow2.xc2_q0b)=0 v(xarr.xrow2.xc2_q1)=0
++ v(xarr.xrow2.xc2_q1b)={vdd} v(xarr.xrow2.xc3_q0)=0 v(xarr.xrow2.xc3_q0b)={vdd}
++ v(xarr.xrow2.xc3_q1)={vdd} v(xarr.xrow2.xc3_q1b)=0 v(xarr.xrow2.xc4_q0)=0
++ v(xarr.xrow2.xc4_q0b)={vdd} v(xarr.xrow2.xc4_q1)=0 v(xarr.xrow2.xc4_q1b)={vdd}
++ v(xarr.xrow2.xc5_q0)={vdd} v(xarr.xrow2.xc5_q0b)=0 v(xarr.xrow2.xc5_q1)={vdd}
++ v(xarr.xrow2.xc5_q1b)=0 v(xarr.xrow2.xc6_q0)={vdd} v(xarr.xrow2.xc6_q0b)=0 v(xarr.xrow2.xc6_q1)=0
++ v(xarr.xrow2.xc6_q1b)={vdd} v(xarr.xrow2.xc7_q0)=0 v(xarr.xrow2.xc7_q0b)={vdd}
++ v(xarr.xrow2.xc7_q1)={vdd} v(xarr.xrow2.xc7_q1b)=0 v(xarr.xrow2.xc8_q0)=0
++ v(xarr.xrow2.xc8_q0b)={vdd} v(xarr.xrow2.xc8_q1)=0 v(xarr.xrow2.xc8_q1b)={vdd}
++ v(xarr.xrow2.xc9_q0)={vdd} v(xarr.xrow2.xc9_q0b)=0 v(xarr.xrow2.xc9_q1)={vdd}
++ v(xarr.xrow2.xc9_q1b)=0 v(xarr.xrow2.xc10_q0)={vdd} v(xarr.xrow2.xc10_q0b)=0
++ v(xarr.xrow2.xc10_q1)=0 v(xarr.xrow2.xc10_q1b)={vdd} v(xarr.xrow2.xc11_q0)=0
++ v(xarr.xrow2.xc11_q0b)={vdd} v(xarr.xrow2.xc11_q1)={vdd} v(xarr.xrow2.xc11_q1b)=0
++ v(xarr.xrow2.xc12_q0)=0 v(xarr.xrow2.xc12_q0b)={vdd} v(xarr.xrow2.xc12_q1)=0
++ v(xarr.xrow2.xc12_q1b)={vdd} v(xarr.xrow2.xc13_q0)={vdd} v(xarr.xrow2.xc13_q0b)=0
++ v(xarr.xrow2.xc13_q1)={vdd} v(xarr.xrow2.xc13_q1b)=0 v(xarr.xrow2.xc14_q0)={vdd}
++ v(xarr.xrow2.xc14_q0b)=0 v(xarr.xrow2.xc14_q1)=0 v(xarr.xrow2.xc14_q1b)={vdd}
++ v(xarr.xrow2.xc15_q0)=0 v(xarr.xrow2.xc15_q0b)={vdd} v(xarr.xrow2.xc15_q1)={vdd}
++ v(xarr.xrow2.xc15_q1b)=0 v(xarr.xrow3.xc0_q0)={vdd} v(xarr.xrow3.xc0_q0b)=0 v(xarr.xrow3.xc0_q1)=0
++ v(xarr.xrow3.xc0_q1b)={vdd} v(xarr.xrow3.xc1_q0)={vdd} v(xarr.xrow3.xc1_q0b)=0
++ v(xarr.xrow3.xc1_q1)={vdd} v(xarr.xrow3.xc1_q1b)=0 v(xarr.xrow3.xc2_q0)=0
++ v(xarr.xrow3.xc2_q0b)={vdd} v(xarr.xrow3.xc2_q1)=0 v(xarr.xrow3.xc2_q1b)={vdd}
++ v(xarr.xrow3.xc3_q0)=0 v(xarr.xrow3.xc3_q0b)={vdd} v(xarr.xrow3.xc3_q1)={vdd}
++ v(xarr.xrow3.xc3_q1b)=0 v(xarr.xrow3.xc4_q0)={vdd} v(xarr.xrow3.xc4_q0b)=0 v(xarr.xrow3.xc4_q1)=0
++ v(xarr.xrow3.xc4_q1b)={vdd} v(xarr.xrow3.xc5_q0)={vdd} v(xarr.xrow3.xc5_q0b)=0
++ v(xarr.xrow3.xc5_q1)={vdd} v(xarr.xrow3.xc5_q1b)=0 v(xarr.xrow3.xc6_q0)=0
++ v(xarr.xrow3.xc6_q0b)={vdd} v(xarr.xrow3.xc6_q1)=0 v(xarr.xrow3.xc6_q1b)={vdd}
++ v(xarr.xrow3.xc7_q0)=0 v(xarr.xrow3.xc7_q0b)={vdd} v(xarr.xrow3.xc7_q1)={vdd}
++ v(xarr.xrow3.xc7_q1b)=0 v(xarr.xrow3.xc8_q0)={vdd} v(xarr.xrow3.xc8_q0b)=0 v(xarr.xrow3.xc8_q1)=0
++ v(xarr.xrow3.xc8_q1b)={vdd} v(xarr.xrow3.xc9_q0)={vdd} v(xarr.xrow3.xc9_q0b)=0
++ v(xarr.xrow3.xc9_q1)={vdd} v(xarr.xrow3.xc9_q1b)=0 v(xarr.xrow3.xc10_q0)=0
++ v(xarr.xrow3.xc10_q0b)={vdd} v(xarr.xrow3.xc10_q1)=0 v(xarr.xrow3.xc10_q1b)={vdd}
++ v(xarr.xrow3.xc11_q0)=0 v(xarr.xrow3.xc11_q0b)={vdd} v(xarr.xrow3.xc11_q1)={vdd}
++ v(xarr.xrow3.xc11_q1b)=0 v(xarr.xrow3.xc12_q0)={vdd} v(xarr.xrow3.xc12_q0b)=0
++ v(xarr.xrow3.xc12_q1)=0 v(xarr.xrow3.xc12_q1b)={vdd} v(xarr.xrow3.xc13_q0)={vdd}
++ v(xarr.xrow3.xc13_q0b)=0 v(xarr.xrow3.xc13_q1)={vdd} v(xarr.xrow3.xc13_q1b)=0
++ v(xarr.xrow3.xc14_q0)=0 v(xarr.xrow3.xc14_q0b)={vdd} v(xarr.xrow3.xc14_q1)=0
++ v(xarr.xrow3.xc14_q1b)={vdd} v(xarr.xrow3.xc15_q0)=0 v(xarr.xrow3.xc15_q0b)={vdd}
++ v(xarr.xrow3.xc15_q1)={vdd} v(xarr.xrow3.xc15_q1b)=0 v(xarr.xrow4.xc0_q0)={vdd}
++ v(xarr.xrow4.xc0_q0b)=0 v(xarr.xrow4.xc0_q1)={vdd} v(xarr.xrow4.xc0_q1b)=0 v(xarr.xrow4.xc1_q0)=0
++ v(xarr.xrow4.xc1_q0b)={vdd} v(xarr.xrow4.xc1_q1)=0 v(xarr.xrow4.xc1_q1b)={vdd}
++ v(xarr.xrow4.xc2_q0)=0 v(xarr.xrow4.xc2_q0b)={vdd} v(xarr.xrow4.xc2_q1)={vdd}
++ v(xarr.xrow4.xc2_q1b)=0 v(xarr.xrow4.xc3_q0)={vdd} v(xarr.xrow4.xc3_q0b)=0 v(xarr.xrow4.xc3_q1)=0
++ v(xarr.xrow4.xc3_q1b)={vdd} v(xarr.xrow4.xc4_q0)={vdd} v(xarr.xrow4.xc4_q0b)=0
++ v(xarr.xrow4.xc4_q1)={vdd} v(xarr.xrow4.xc4_q1b)=0 v(xarr.xrow4.xc5_q0)=0
++ v(xarr.xrow4.xc5_q0b)={vdd} v(xarr.xrow4.xc5_q1)=0 v(xarr.xrow4.xc5_q1b)={vdd}
++ v(xarr.xrow4.xc6_q0)=0 v(xarr.xrow4.xc6_q0b)={vdd} v(xarr.xrow4.xc6_q1)={vdd}
++ v(xarr.xrow4.xc6_q1b)=0 v(xarr.xrow4.xc7_q0)={vdd} v(xarr.xrow4.xc7_q0b)=0 v(xarr.xrow4.xc7_q1)=0
++ v(xarr.xrow4.xc7_q1b)={vdd} v(xarr.xrow4.xc8_q0)={vdd} v(xarr.xrow4.xc8_q0b)=0
++ v(xarr.xrow4.xc8_q1)={vdd} v(xarr.xrow4.xc8_q1b)=0 v(xarr.xrow4.xc9_q0)=0
++ v(xarr.xrow4.xc9_q0b)={vdd} v(xarr.xrow4.xc9_q1)=0 v(xarr.xrow4.xc9_q1b)={vdd}
++ v(xarr.xrow4.xc10_q0)=0 v(xarr.xrow4.xc10_q0b)={vdd} v(xarr.xrow4.xc10_q1)={vdd}
++ v(xarr.xrow4.xc10_q1b)=0 v(xarr.xrow4.xc11_q0)={vdd} v(xarr.xrow4.xc11_q0b)=0
++ v(xarr.xrow4.xc11_q1)=0 v(xarr.xrow4.xc11_q1b)={vdd} v(xarr.xrow4.xc12_q0)={vdd}
++ v(xarr.xrow4.xc12_q0b)=0 v(xarr.xrow4.xc12_q1)={vdd} v(xarr.xrow4.xc12_q1b)=0
++ v(xarr.xrow4.xc13_q0)=0 v(xarr.xrow4.xc13_q0b)={vdd} v(xarr.xrow4.xc13_q1)=0
++ v(xarr.xrow4.xc13_q1b)={vdd} v(xarr.xrow4.xc14_q0)=0 v(xarr.xrow4.xc14_q0b)={vdd}
++ v(xarr.xrow4.xc14_q1)={vdd} v(xarr.xrow4.xc14_q1b)=0 v(xarr.xrow4.xc15_q0)={vdd}
++ v(xarr.xrow4.xc15_q0b)=0 v(xarr.xrow4.xc15_q1)=0 v(xarr.xrow4.xc15_q1b)={vdd}
++ v(xarr.xrow5.xc0_q0)=0 v(xarr.xrow5.xc0_q0b)={vdd} v(xarr.xrow5.xc0_q1)={vdd}
++ v(xarr.xrow5.xc0_q1b)=0 v(xarr.xrow5.xc1_q0)=0 v(xarr.xrow5.xc1_q0b)={vdd} v(xarr.xrow5.xc1_q1)=0
++ v(xarr.xrow5.xc1_q1b)={vdd} v(xarr.xrow5.xc2_q0)={vdd} v(xarr.xrow5.xc2_q0b)=0
++ v(xarr.xrow5.xc2_q1)={vdd} v(xarr.xrow5.xc2_q1b)=0 v(xarr.xrow5.xc3_q0)={vdd}
++ v(xarr.xrow5.xc3_q0b)=0 v(xarr.xrow5.xc3_q1)=0 v(xarr.xrow5.xc3_q1b)={vdd} v(xarr.xrow5.xc4_q0)=0
++ v(xarr.xrow5.xc4_q0b)={vdd} v(xarr.xrow5.xc4_q1)={vdd} v(xarr.xrow5.xc4_q1b)=0
++ v(xarr.xrow5.xc5_q0)=0 v(xarr.xrow5.xc5_q0b)={vdd} v(xarr.xrow5.xc5_q1)=0
++ v(xarr.xrow5.xc5_q1b)={vdd} v(xarr.xrow5.xc6_q0)={vdd} v(xarr.xrow5.xc6_q0b)=0
++ v(xarr.xrow5.xc6_q1)={vdd} v(xarr.xrow5.xc6_q1b)=0 v(xarr.xrow5.xc7_q0)={vdd}
++ v(xarr.xrow5.xc7_q0b)=0 v(xarr.xrow5.xc7_q1)=0 v(xarr.xrow5.xc7_q1b)={vdd} v(xarr.xrow5.xc8_q0)=0
++ v(xarr.xrow5.xc8_q0b)={vdd} v(xarr.xrow5.xc8_q1)={vdd} v(xarr.xrow5.xc8_q1b)=0
++ v(xarr.xrow5.xc9_q0)=0 v(xarr.xrow5.xc9_q0b)={vdd} v(xarr.xrow5.xc9_q1)=0
++ v(xarr.xrow5.xc9_q1b)={vdd} v(xarr.xrow5.xc10_q0)={vdd} v(xarr.xrow5.xc10_q0b)=0
++ v(xarr.xrow5.xc10_q1)={vdd} v(xarr.xrow5.xc10_q1b)=0 v(xarr.xrow5.xc11_q0)={vdd}
++ v(xarr.xrow5.xc11_q0b)=0 v(xarr.xrow5.xc11_q1)=0 v(xarr.xrow5.xc11_q1b)={vdd}
++ v(xarr.xrow5.xc12_q0)=0 v(xarr.xrow5.xc12_q0b)={vdd} v(xarr.xrow5.xc12_q1)={vdd}
++ v(xarr.xrow5.xc12_q1b)=0 v(xarr.xrow5.xc13_q0)=0 v(xarr.xrow5.xc13_q0b)={vdd}
++ v(xarr.xrow5.xc13_q1)=0 v(xarr.xrow5.xc13_q1b)={vdd} v(xarr.xrow5.xc14_q0)={vdd}
++ v(xarr.xrow5.xc14_q0b)=0 v(xarr.xrow5.xc14_q1)={vdd} v(xarr.xrow5.xc14_q1b)=0
++ v(xarr.xrow5.xc15_q0)={vdd} v(xarr.xrow5.xc15_q0b)=0 v(xarr.xrow5.xc15_q1)=0
++ v(xarr.xrow5.xc15_q1b)={vdd} v(xarr.xrow6.xc0_q0)=0 v(xarr.xrow6.xc0_q0b)={vdd}
++ v(xarr.xrow6.xc0_q1)=0 v(xarr.xrow6.xc0_q1b)={vdd} v(xarr.xrow6.xc1_q0)=0
++ v(xarr.xrow6.xc1_q0b)={vdd} v(xarr.xrow6.xc1_q1)={vdd} v(xarr.xrow6.xc1_q1b)=0
++ v(xarr.xrow6.xc2_q0)={vdd} v(xarr.xrow6.xc2_q0b)=0 v(xarr.xrow6.xc2_q1)=0
++ v(xarr.xrow6.xc2_q1b)={vdd} v(xarr.xrow6.xc3_q0)={vdd} v(xarr.xrow6.xc3_q0b)=0
++ v(xarr.xrow6.xc3_q1)={vdd} v(xarr.xrow6.xc3_q1b)=0 v(xarr.xrow6.xc4_q0)=0
++ v(xarr.xrow6.xc4_q0b)={vdd} v(xarr.xrow6.xc4_q1)=0 v(xarr.xrow6.xc4_q1b)={vdd}
++ v(xarr.xrow6.xc5_q0)=0 v(xarr.xrow6.xc5_q0b)={vdd} v(xarr.xrow6.xc5_q1)={vdd}
++ v(xarr.xrow6.xc5_q1b)=0 v(xarr.xrow6.xc6_q0)={vdd} v(xarr.xrow6.xc6_q0b)=0 v(xarr.xrow6.xc6_q1)=0
++ v(xarr.xrow6.xc6_q1b)={vdd} v(xarr.xrow6.xc7_q0)={vdd} v(xarr.xrow6.xc7_q0b)=0
++ v(xarr.xrow6.xc7_q1)={vdd} v(xarr.xrow6.xc7_q1b)=0 v(xarr.xrow6.xc8_q0)=0
++ v(xarr.xrow6.xc8_q0b)={vdd} v(xarr.xrow6.xc8_q1)=0 v(xarr.xrow6.xc8_q1b)={vdd}
++ v(xarr.xrow6.xc9_q0)=0 v(xarr.xrow6.xc9_q0b)={vdd} v(xarr.xrow6.xc9_q1)={vdd}
++ v(xarr.xrow6.xc9_q1b)=0 v(xarr.xrow6.xc10_q0)={vdd} v(xarr.xrow6.xc10_q0b)=0
++ v(xarr.xrow6.xc10_q1)=0 v(xarr.xrow6.xc10_q1b)={vdd} v(xarr.xrow6.xc11_q0)={vdd}
++ v(xarr.xrow6.xc11_q0b)=0 v(xarr.xrow6.xc11_q1)={vdd} v(xarr.xrow6.xc11_q1b)=0
++ v(xarr.xrow6.xc12_q0)=0 v(xarr.xrow6.xc12_q0b)={vdd} v(xarr.xrow6.xc12_q1)=0
++ v(xarr.xrow6.xc12_q1b)={vdd} v(xarr.xrow6.xc13_q0)=0 v(xarr.xrow6.xc13_q0b)={vdd}
++ v(xarr.xrow6.xc13_q1)={vdd} v(xarr.xrow6.xc13_q1b)=0 v(xarr.xrow6.xc14_q0)={vdd}
++ v(xarr.xrow6.xc14_q0b)=0 v(xarr.xrow6.xc14_q1)=0 v(xarr.xrow6.xc14_q1b)={vdd}
++ v(xarr.xrow6.xc15_q0)={vdd} v(xarr.xrow6.xc15_q0b)=0 v(xarr.xrow6.xc15_q1)={vdd}
++ v(xarr.xrow6.xc15_q1b)=0 v(xarr.xrow7.xc0_q0)={vdd} v(xarr.xrow7.xc0_q0b)=0
++ v(xarr.xrow7.xc0_q1)={vdd} v(xarr.xrow7.xc0_q1b)=0 v(xarr.xrow7.xc1_q0)={vdd}
++ v(xarr.xrow7.xc1_q0b)=0 v(xarr.xrow7.xc1_q1)=0 v(xarr.xrow7.xc1_q1b)={vdd} v(xarr.xrow7.xc2_q0)=0
++ v(xarr.xrow7.xc2_q0b)={vdd} v(xarr.xrow7.xc2_q1)={vdd} v(xarr.xrow7.xc2_q1b)=0
++ v(xarr.xrow7.xc3_q0)=0 v(xarr.xrow7.xc3_q0b)={vdd} v(xarr.xrow7.xc3_q1)=0
++ v(xarr.xrow7.xc3_q1b)={vdd} v(xarr.xrow7.xc4_q0)={vdd} v(xarr.xrow7.xc4_q0b)=0
++ v(xarr.xrow7.xc4_q1)={vdd} v(xarr.xrow7.xc4_q1b)=0 v(xarr.xrow7.xc5_q0)={vdd}
++ v(xarr.xrow7.xc5_q0b)=0 v(xarr.xrow7.xc5_q1)=0 v(xarr.xrow7.xc5_q1b)={vdd} v(xarr.xrow7.xc6_q0)=0
++ v(xarr.xrow7.xc6_q0b)={vdd} v(xarr.xrow7.xc6_q1)={vdd} v(xarr.xrow7.xc6_q1b)=0
++ v(xarr.xrow7.xc7_q0)=0 v(xarr.xrow7.xc7_q0b)={vdd} v(xarr.xrow7.xc7_q1)=0
++ v(xarr.xrow7.xc7_q1b)={vdd} v(xarr.xrow7.xc8_q0)={vdd} v(xarr.xrow7.xc8_q0b)=0
++ v(xarr.xrow7.xc8_q1)={vdd} v(xarr.xrow7.xc8_q1b)=0 v(xarr.xrow7.xc9_q0)={vdd}
++ v(xarr.xrow7.xc9_q0b)=0 v(xarr.xrow7.xc9_q1)=0 v(xarr.xrow7.xc9_q1b)={vdd} v(xarr.xrow7.xc10_q0)=0
++ v(xarr.xrow7.xc10_q0b)={vdd} v(xarr.xrow7.xc10_q1)={vdd} v(xarr.xrow7.xc10_q1b)=0
++ v(xarr.xrow7.xc11_q0)=0 v(xarr.xrow7.xc11_q0b)={vdd} v(xarr.xrow7.xc11_q1)=0
++ v(xarr.xrow7.xc11_q1b)={vdd} v(xarr.xrow7.xc12_q0)={vdd} v(xarr.xrow7.xc12_q0b)=0
++ v(xarr.xrow7.xc12_q1)={vdd} v(xarr.xrow7.xc12_q1b)=0 v(xarr.xrow7.xc13_q0)={vdd}
++ v(xarr.xrow7.xc13_q0b)=0 v(xarr.xrow7.xc13_q1)=0 v(xarr.xrow7.xc13_q1b)={vdd}
++ v(xarr.xrow7.xc14_q0)=0 v(xarr.xrow7.xc14_q0b)={vdd} v(xarr.xrow7.xc14_q1)={vdd}
++ v(xarr.xrow7.xc14_q1b)=0 v(xarr.xrow7.xc15_q0)=0 v(xarr.xrow7.xc15_q0b)={vdd}
++ v(xarr.xrow7.xc15_q1)=0 v(xarr.xrow7.xc15_q1b)={vdd}
 
 .control
 set num_threads=1

@@ -10,11 +10,9 @@ build/layout/ml_row.mag: layout/ml_row.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ml_row.tcl < /dev/null > build/layout/magic.log 2>&1
 	@grep -q '^use srss_sa' $@ || { echo "magic drew no ml_row"; cat build/layout/magic.log; exit 1; }
 
-# The drawn row carries its own wire capacitance, so the estimates are left out of the
-# schematic that LVS compares it with.
 build/layout/ml_row_lvs.spice: spice/ml_row.spice build/xschem/tcam_cell.spice build/xschem/srss_sa.spice
 	@mkdir -p build/layout
-	{ grep -viE '^c(ml|wl)[0-9]+ ' spice/ml_row.spice; cat build/xschem/tcam_cell.spice build/xschem/srss_sa.spice; } > $@
+	cat $^ > $@
 
 # The PNG is committed, so it is remade only on request.
 layout-png: build/layout/ml_row.mag

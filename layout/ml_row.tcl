@@ -4,13 +4,13 @@ set cell_pmos_w 0.15
 set cell_l 0.13
 
 set p1_w 1.2;   set p1_l 0.13;   set p1_nf 1
-set n1_w 2.2;   set n1_l 0.3;    set n1_nf 2
+set n1_w 2.6;   set n1_l 0.3;    set n1_nf 2
 set pi1_w 0.3;  set pi1_l 0.5;   set pi1_nf 1
 set ni1_w 1.2;  set ni1_l 0.5;   set ni1_nf 1
 set pi2_w 1.0;  set pi2_l 0.13;  set pi2_nf 1
 set ni2_w 0.15; set ni2_l 0.13
 set pk_w 0.15;  set pk_l 1.0
-set nr_w 0.6;   set nr_l 0.13
+set nr_w 1.2;   set nr_l 0.13
 set nrs_w 0.3;  set nrs_l 0.13
 set nc_w 1.0;   set nc_l 0.5;    set nc_nf 1
 

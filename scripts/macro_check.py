@@ -307,8 +307,11 @@ def ripple_phases(windows, waves, time, half, phase):
 
 
 def residue_nodes():
-    rows = [f"xdut.xarr.xrow{w}" for w in range(stimulus.WORDS)] + ["xdut.xarr.xref"]
-    return [f"{row}.ml" for row in rows] + [f"{row}.xsa.sn" for row in rows]
+    """ML and SN of every row. The data rows are the drawn row, extracted flat, so their SN
+    is xsa_sn. The reference row stays a schematic."""
+    rows = [f"xdut.xarr.xrow{w}" for w in range(stimulus.WORDS)]
+    return ([f"{row}.ml" for row in rows] + ["xdut.xarr.xref.ml"] + [f"{row}.xsa_sn" for row in rows]
+            + ["xdut.xarr.xref.xsa.sn"])
 
 
 def stuck_verdict(result, stuck, ready_within):

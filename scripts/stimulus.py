@@ -207,9 +207,10 @@ def initial_conditions(presets):
         for bit, char in enumerate(bits_lsb_first(content)):
             q0 = 1 if char in "1I" else 0
             q1 = 1 if char in "0I" else 0
+            # the drawn row is extracted flat, so a cell's nodes are named xc0_q0 and so on
             cell = f"xdut.xarr.xrow{word}.xc{bit}"
-            lines.append(f".ic v({cell}.q0)={{vlogic*{q0}}} v({cell}.q0b)={{vlogic*{1 - q0}}}"
-                         f" v({cell}.q1)={{vlogic*{q1}}} v({cell}.q1b)={{vlogic*{1 - q1}}}")
+            lines.append(f".ic v({cell}_q0)={{vlogic*{q0}}} v({cell}_q0b)={{vlogic*{1 - q0}}}"
+                         f" v({cell}_q1)={{vlogic*{q1}}} v({cell}_q1b)={{vlogic*{1 - q1}}}")
     return lines
 
 

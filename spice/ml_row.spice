@@ -27,38 +27,4 @@ xc15 ml SL15 SLB15 BL0_15 BL0B_15 BL1_15 BL1B_15 WL VDD VSS tcam_cell
 * SENSE AMPLIFIER
 xsa ml PRE_N MLRST MLOUT VDD VSS srss_sa
 
-* WIRE ESTIMATES
-* Until the row is drawn, ML is 0.25 fF/um and WL 0.15 fF/um over a 4.8 um pitch, one share per cell.
-cml0 ml VSS 1.2f
-cml1 ml VSS 1.2f
-cml2 ml VSS 1.2f
-cml3 ml VSS 1.2f
-cml4 ml VSS 1.2f
-cml5 ml VSS 1.2f
-cml6 ml VSS 1.2f
-cml7 ml VSS 1.2f
-cml8 ml VSS 1.2f
-cml9 ml VSS 1.2f
-cml10 ml VSS 1.2f
-cml11 ml VSS 1.2f
-cml12 ml VSS 1.2f
-cml13 ml VSS 1.2f
-cml14 ml VSS 1.2f
-cml15 ml VSS 1.2f
-cwl0 WL VSS 0.72f
-cwl1 WL VSS 0.72f
-cwl2 WL VSS 0.72f
-cwl3 WL VSS 0.72f
-cwl4 WL VSS 0.72f
-cwl5 WL VSS 0.72f
-cwl6 WL VSS 0.72f
-cwl7 WL VSS 0.72f
-cwl8 WL VSS 0.72f
-cwl9 WL VSS 0.72f
-cwl10 WL VSS 0.72f
-cwl11 WL VSS 0.72f
-cwl12 WL VSS 0.72f
-cwl13 WL VSS 0.72f
-cwl14 WL VSS 0.72f
-cwl15 WL VSS 0.72f
 .ends ml_row

@@ -42,8 +42,8 @@ def test_write_encoding_drives_data_and_mask(tmp_path):
 
 def test_presets_become_initial_conditions(tmp_path):
     lines = stimulus.initial_conditions({3: "0" * 15 + "1"})
-    assert ".ic v(xdut.xarr.xrow3.xc0.q0)={vlogic*1} v(xdut.xarr.xrow3.xc0.q0b)={vlogic*0}" in lines[0]
-    assert "v(xdut.xarr.xrow3.xc1.q1)={vlogic*1}" in lines[1]
+    assert ".ic v(xdut.xarr.xrow3.xc0_q0)={vlogic*1} v(xdut.xarr.xrow3.xc0_q0b)={vlogic*0}" in lines[0]
+    assert "v(xdut.xarr.xrow3.xc1_q1)={vlogic*1}" in lines[1]
 
 
 @pytest.mark.parametrize("text", [
