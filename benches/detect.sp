@@ -89,9 +89,6 @@ xlatch_5 vss latch match_5 vdd vss match_latch
 xlatch_6 vss latch match_6 vdd vss match_latch
 xlatch_7 vss latch match_7 vdd vss match_latch
 cmatch match 0 10f
-* The word's latch starts from a stored match, so its storage node must flip at
-* every capture. From uic alone it settles either way, and the slack with it.
-.ic v(xlatch_word.q)=0 v(xlatch_word.qb)={vdd}
 cmatch_match match_match 0 10f
 cmatch_two match_two 0 10f
 

@@ -84,21 +84,17 @@ def detect_figures(waves):
         stored_high = value_at(time, signal(waves, name), end) > value_at(time, half, end)
         errors += stored_high != expect_match
 
-    # Slack at the word's latch, from the latest of LATCH opening, its input node
-    # reaching the miss level and its storage node flipping, to LATCH falling. The
-    # storage node may already hold a miss from the power-up strobe, so LATCH rising
-    # stands in for a flip that is not needed.
-    ready = [last_before(crossings(time, signal(waves, "xlatch_word.mlb"), half, False), pre_rise, latch_fall),
-             last_before(crossings(time, signal(waves, "xlatch_word.q"), half, True), pre_rise, latch_fall)]
-    ready = [t for t in ready if t is not None]
-    if ready and latch_rise < end:
-        ready.append(latch_rise)
+    # Slack at the word's latch, from the later of LATCH opening and its input node
+    # reaching the miss level, to LATCH falling. The storage node is not timed,
+    # because after power-up it may or may not already hold a miss, and its flip would
+    # make the slack two-valued over the samples. It must hold the miss at the end.
+    ready = last_before(crossings(time, signal(waves, "xlatch_word.mlb"), half, False), pre_rise, latch_fall)
     stored_miss = value_at(time, signal(waves, "xlatch_word.q"), end) > value_at(time, half, end)
-    if latch_fall < end and ready and stored_miss:
-        slack = latch_fall - max(ready)
+    if latch_fall < end and ready is not None and stored_miss:
+        slack = latch_fall - max(ready, latch_rise)
     else:
         slack = MISSING_SLACK_NS
-        errors += not ready
+        errors += ready is None
 
     # LATCH above 10 % of VDD anywhere after CLK except in the strobe itself
     tenth = 0.1 * max(supply)

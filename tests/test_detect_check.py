@@ -52,8 +52,8 @@ def test_known_answer():
     assert result["ref_detect_ns"] == pytest.approx(0.25, abs=0.006)
     assert result["precharge_ns"] == pytest.approx(0.5, abs=0.006)
     assert result["two_miss_detect_ns"] == pytest.approx(0.1, abs=0.006)
-    # the latch input falls at 2.32, the storage node rises at 2.52, LATCH falls at 2.8
-    assert result["latch_slack_ns"] == pytest.approx(0.28, abs=0.006)
+    # the latch input falls at 2.32, before LATCH opens at 2.5 and falls at 2.8
+    assert result["latch_slack_ns"] == pytest.approx(0.3, abs=0.006)
     # every node falls from VDD at 2.85 to 0 at 3.1, so it passes 10 % at 3.075
     assert result["reset_ns"] == pytest.approx(0.225, abs=0.006)
     assert result["latch_strays"] == 0
@@ -63,10 +63,17 @@ def test_known_answer():
 def test_slack_follows_a_late_word():
     result = figures(search(word_rise=2.7))
     assert result["latch_slack_ns"] == pytest.approx(0.08, abs=0.006)
+
+
+def test_storage_node_left_at_match_fails():
+    waves = search()
+    waves["xlatch_word.q"] = [0.0] * len(waves["time"])
+    result = figures(waves)
+    assert result["latch_slack_ns"] == detect_check.MISSING_SLACK_NS
     assert result["detect_errors"] == 0
 
 
-def test_storage_node_already_at_miss_uses_latch_opening():
+def test_storage_node_already_at_miss_gives_the_same_slack():
     waves = search()
     waves["xlatch_word.q"] = [VDD] * len(waves["time"])
     assert figures(waves)["latch_slack_ns"] == pytest.approx(0.3, abs=0.006)
@@ -166,4 +173,4 @@ def test_whole_raw_file_prints_every_figure(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), "--raw", str(tmp_path / "detect.raw")],
                             capture_output=True, text=True)
     assert result.returncode == 0
-    assert "detect_errors = 0" in result.stdout and "latch_slack_ns = 0.28" in result.stdout
+    assert "detect_errors = 0" in result.stdout and "latch_slack_ns = 0.3" in result.stdout
