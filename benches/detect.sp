@@ -93,63 +93,63 @@ cmatch_match match_match 0 10f
 cmatch_two match_two 0 10f
 
 * STORED WORDS
-.ic v(xword.xc0.q0)=0 v(xword.xc0.q0b)={vdd} v(xword.xc0.q1)={vdd} v(xword.xc0.q1b)=0
-+ v(xword.xc1.q0)=0 v(xword.xc1.q0b)={vdd} v(xword.xc1.q1)={vdd} v(xword.xc1.q1b)=0
-+ v(xword.xc2.q0)={vdd} v(xword.xc2.q0b)=0 v(xword.xc2.q1)=0 v(xword.xc2.q1b)={vdd}
-+ v(xword.xc3.q0)=0 v(xword.xc3.q0b)={vdd} v(xword.xc3.q1)={vdd} v(xword.xc3.q1b)=0
-+ v(xword.xc4.q0)={vdd} v(xword.xc4.q0b)=0 v(xword.xc4.q1)=0 v(xword.xc4.q1b)={vdd}
-+ v(xword.xc5.q0)=0 v(xword.xc5.q0b)={vdd} v(xword.xc5.q1)={vdd} v(xword.xc5.q1b)=0
-+ v(xword.xc6.q0)={vdd} v(xword.xc6.q0b)=0 v(xword.xc6.q1)=0 v(xword.xc6.q1b)={vdd}
-+ v(xword.xc7.q0)=0 v(xword.xc7.q0b)={vdd} v(xword.xc7.q1)={vdd} v(xword.xc7.q1b)=0
-+ v(xword.xc8.q0)={vdd} v(xword.xc8.q0b)=0 v(xword.xc8.q1)=0 v(xword.xc8.q1b)={vdd}
-+ v(xword.xc9.q0)=0 v(xword.xc9.q0b)={vdd} v(xword.xc9.q1)={vdd} v(xword.xc9.q1b)=0
-+ v(xword.xc10.q0)={vdd} v(xword.xc10.q0b)=0 v(xword.xc10.q1)=0 v(xword.xc10.q1b)={vdd}
-+ v(xword.xc11.q0)=0 v(xword.xc11.q0b)={vdd} v(xword.xc11.q1)={vdd} v(xword.xc11.q1b)=0
-+ v(xword.xc12.q0)={vdd} v(xword.xc12.q0b)=0 v(xword.xc12.q1)=0 v(xword.xc12.q1b)={vdd}
-+ v(xword.xc13.q0)=0 v(xword.xc13.q0b)={vdd} v(xword.xc13.q1)={vdd} v(xword.xc13.q1b)=0
-+ v(xword.xc14.q0)={vdd} v(xword.xc14.q0b)=0 v(xword.xc14.q1)=0 v(xword.xc14.q1b)={vdd}
-+ v(xword.xc15.q0)=0 v(xword.xc15.q0b)={vdd} v(xword.xc15.q1)={vdd} v(xword.xc15.q1b)=0
+.ic v(xword.xc0_q0)=0 v(xword.xc0_q0b)={vdd} v(xword.xc0_q1)={vdd} v(xword.xc0_q1b)=0
++ v(xword.xc1_q0)=0 v(xword.xc1_q0b)={vdd} v(xword.xc1_q1)={vdd} v(xword.xc1_q1b)=0
++ v(xword.xc2_q0)={vdd} v(xword.xc2_q0b)=0 v(xword.xc2_q1)=0 v(xword.xc2_q1b)={vdd}
++ v(xword.xc3_q0)=0 v(xword.xc3_q0b)={vdd} v(xword.xc3_q1)={vdd} v(xword.xc3_q1b)=0
++ v(xword.xc4_q0)={vdd} v(xword.xc4_q0b)=0 v(xword.xc4_q1)=0 v(xword.xc4_q1b)={vdd}
++ v(xword.xc5_q0)=0 v(xword.xc5_q0b)={vdd} v(xword.xc5_q1)={vdd} v(xword.xc5_q1b)=0
++ v(xword.xc6_q0)={vdd} v(xword.xc6_q0b)=0 v(xword.xc6_q1)=0 v(xword.xc6_q1b)={vdd}
++ v(xword.xc7_q0)=0 v(xword.xc7_q0b)={vdd} v(xword.xc7_q1)={vdd} v(xword.xc7_q1b)=0
++ v(xword.xc8_q0)={vdd} v(xword.xc8_q0b)=0 v(xword.xc8_q1)=0 v(xword.xc8_q1b)={vdd}
++ v(xword.xc9_q0)=0 v(xword.xc9_q0b)={vdd} v(xword.xc9_q1)={vdd} v(xword.xc9_q1b)=0
++ v(xword.xc10_q0)={vdd} v(xword.xc10_q0b)=0 v(xword.xc10_q1)=0 v(xword.xc10_q1b)={vdd}
++ v(xword.xc11_q0)=0 v(xword.xc11_q0b)={vdd} v(xword.xc11_q1)={vdd} v(xword.xc11_q1b)=0
++ v(xword.xc12_q0)={vdd} v(xword.xc12_q0b)=0 v(xword.xc12_q1)=0 v(xword.xc12_q1b)={vdd}
++ v(xword.xc13_q0)=0 v(xword.xc13_q0b)={vdd} v(xword.xc13_q1)={vdd} v(xword.xc13_q1b)=0
++ v(xword.xc14_q0)={vdd} v(xword.xc14_q0b)=0 v(xword.xc14_q1)=0 v(xword.xc14_q1b)={vdd}
++ v(xword.xc15_q0)=0 v(xword.xc15_q0b)={vdd} v(xword.xc15_q1)={vdd} v(xword.xc15_q1b)=0
 
-.ic v(xmatch.xc0.q0)={vdd} v(xmatch.xc0.q0b)=0 v(xmatch.xc0.q1)=0 v(xmatch.xc0.q1b)={vdd}
-+ v(xmatch.xc1.q0)=0 v(xmatch.xc1.q0b)={vdd} v(xmatch.xc1.q1)={vdd} v(xmatch.xc1.q1b)=0
-+ v(xmatch.xc2.q0)={vdd} v(xmatch.xc2.q0b)=0 v(xmatch.xc2.q1)=0 v(xmatch.xc2.q1b)={vdd}
-+ v(xmatch.xc3.q0)=0 v(xmatch.xc3.q0b)={vdd} v(xmatch.xc3.q1)={vdd} v(xmatch.xc3.q1b)=0
-+ v(xmatch.xc4.q0)={vdd} v(xmatch.xc4.q0b)=0 v(xmatch.xc4.q1)=0 v(xmatch.xc4.q1b)={vdd}
-+ v(xmatch.xc5.q0)=0 v(xmatch.xc5.q0b)={vdd} v(xmatch.xc5.q1)={vdd} v(xmatch.xc5.q1b)=0
-+ v(xmatch.xc6.q0)={vdd} v(xmatch.xc6.q0b)=0 v(xmatch.xc6.q1)=0 v(xmatch.xc6.q1b)={vdd}
-+ v(xmatch.xc7.q0)=0 v(xmatch.xc7.q0b)={vdd} v(xmatch.xc7.q1)={vdd} v(xmatch.xc7.q1b)=0
-+ v(xmatch.xc8.q0)={vdd} v(xmatch.xc8.q0b)=0 v(xmatch.xc8.q1)=0 v(xmatch.xc8.q1b)={vdd}
-+ v(xmatch.xc9.q0)=0 v(xmatch.xc9.q0b)={vdd} v(xmatch.xc9.q1)={vdd} v(xmatch.xc9.q1b)=0
-+ v(xmatch.xc10.q0)={vdd} v(xmatch.xc10.q0b)=0 v(xmatch.xc10.q1)=0 v(xmatch.xc10.q1b)={vdd}
-+ v(xmatch.xc11.q0)=0 v(xmatch.xc11.q0b)={vdd} v(xmatch.xc11.q1)={vdd} v(xmatch.xc11.q1b)=0
-+ v(xmatch.xc12.q0)={vdd} v(xmatch.xc12.q0b)=0 v(xmatch.xc12.q1)=0 v(xmatch.xc12.q1b)={vdd}
-+ v(xmatch.xc13.q0)=0 v(xmatch.xc13.q0b)={vdd} v(xmatch.xc13.q1)={vdd} v(xmatch.xc13.q1b)=0
-+ v(xmatch.xc14.q0)={vdd} v(xmatch.xc14.q0b)=0 v(xmatch.xc14.q1)=0 v(xmatch.xc14.q1b)={vdd}
-+ v(xmatch.xc15.q0)=0 v(xmatch.xc15.q0b)={vdd} v(xmatch.xc15.q1)={vdd} v(xmatch.xc15.q1b)=0
+.ic v(xmatch.xc0_q0)={vdd} v(xmatch.xc0_q0b)=0 v(xmatch.xc0_q1)=0 v(xmatch.xc0_q1b)={vdd}
++ v(xmatch.xc1_q0)=0 v(xmatch.xc1_q0b)={vdd} v(xmatch.xc1_q1)={vdd} v(xmatch.xc1_q1b)=0
++ v(xmatch.xc2_q0)={vdd} v(xmatch.xc2_q0b)=0 v(xmatch.xc2_q1)=0 v(xmatch.xc2_q1b)={vdd}
++ v(xmatch.xc3_q0)=0 v(xmatch.xc3_q0b)={vdd} v(xmatch.xc3_q1)={vdd} v(xmatch.xc3_q1b)=0
++ v(xmatch.xc4_q0)={vdd} v(xmatch.xc4_q0b)=0 v(xmatch.xc4_q1)=0 v(xmatch.xc4_q1b)={vdd}
++ v(xmatch.xc5_q0)=0 v(xmatch.xc5_q0b)={vdd} v(xmatch.xc5_q1)={vdd} v(xmatch.xc5_q1b)=0
++ v(xmatch.xc6_q0)={vdd} v(xmatch.xc6_q0b)=0 v(xmatch.xc6_q1)=0 v(xmatch.xc6_q1b)={vdd}
++ v(xmatch.xc7_q0)=0 v(xmatch.xc7_q0b)={vdd} v(xmatch.xc7_q1)={vdd} v(xmatch.xc7_q1b)=0
++ v(xmatch.xc8_q0)={vdd} v(xmatch.xc8_q0b)=0 v(xmatch.xc8_q1)=0 v(xmatch.xc8_q1b)={vdd}
++ v(xmatch.xc9_q0)=0 v(xmatch.xc9_q0b)={vdd} v(xmatch.xc9_q1)={vdd} v(xmatch.xc9_q1b)=0
++ v(xmatch.xc10_q0)={vdd} v(xmatch.xc10_q0b)=0 v(xmatch.xc10_q1)=0 v(xmatch.xc10_q1b)={vdd}
++ v(xmatch.xc11_q0)=0 v(xmatch.xc11_q0b)={vdd} v(xmatch.xc11_q1)={vdd} v(xmatch.xc11_q1b)=0
++ v(xmatch.xc12_q0)={vdd} v(xmatch.xc12_q0b)=0 v(xmatch.xc12_q1)=0 v(xmatch.xc12_q1b)={vdd}
++ v(xmatch.xc13_q0)=0 v(xmatch.xc13_q0b)={vdd} v(xmatch.xc13_q1)={vdd} v(xmatch.xc13_q1b)=0
++ v(xmatch.xc14_q0)={vdd} v(xmatch.xc14_q0b)=0 v(xmatch.xc14_q1)=0 v(xmatch.xc14_q1b)={vdd}
++ v(xmatch.xc15_q0)=0 v(xmatch.xc15_q0b)={vdd} v(xmatch.xc15_q1)={vdd} v(xmatch.xc15_q1b)=0
 
-.ic v(xtwo.xc0.q0)=0 v(xtwo.xc0.q0b)={vdd} v(xtwo.xc0.q1)={vdd} v(xtwo.xc0.q1b)=0
-+ v(xtwo.xc1.q0)={vdd} v(xtwo.xc1.q0b)=0 v(xtwo.xc1.q1)=0 v(xtwo.xc1.q1b)={vdd}
-+ v(xtwo.xc2.q0)={vdd} v(xtwo.xc2.q0b)=0 v(xtwo.xc2.q1)=0 v(xtwo.xc2.q1b)={vdd}
-+ v(xtwo.xc3.q0)=0 v(xtwo.xc3.q0b)={vdd} v(xtwo.xc3.q1)={vdd} v(xtwo.xc3.q1b)=0
-+ v(xtwo.xc4.q0)={vdd} v(xtwo.xc4.q0b)=0 v(xtwo.xc4.q1)=0 v(xtwo.xc4.q1b)={vdd}
-+ v(xtwo.xc5.q0)=0 v(xtwo.xc5.q0b)={vdd} v(xtwo.xc5.q1)={vdd} v(xtwo.xc5.q1b)=0
-+ v(xtwo.xc6.q0)={vdd} v(xtwo.xc6.q0b)=0 v(xtwo.xc6.q1)=0 v(xtwo.xc6.q1b)={vdd}
-+ v(xtwo.xc7.q0)=0 v(xtwo.xc7.q0b)={vdd} v(xtwo.xc7.q1)={vdd} v(xtwo.xc7.q1b)=0
-+ v(xtwo.xc8.q0)={vdd} v(xtwo.xc8.q0b)=0 v(xtwo.xc8.q1)=0 v(xtwo.xc8.q1b)={vdd}
-+ v(xtwo.xc9.q0)=0 v(xtwo.xc9.q0b)={vdd} v(xtwo.xc9.q1)={vdd} v(xtwo.xc9.q1b)=0
-+ v(xtwo.xc10.q0)={vdd} v(xtwo.xc10.q0b)=0 v(xtwo.xc10.q1)=0 v(xtwo.xc10.q1b)={vdd}
-+ v(xtwo.xc11.q0)=0 v(xtwo.xc11.q0b)={vdd} v(xtwo.xc11.q1)={vdd} v(xtwo.xc11.q1b)=0
-+ v(xtwo.xc12.q0)={vdd} v(xtwo.xc12.q0b)=0 v(xtwo.xc12.q1)=0 v(xtwo.xc12.q1b)={vdd}
-+ v(xtwo.xc13.q0)=0 v(xtwo.xc13.q0b)={vdd} v(xtwo.xc13.q1)={vdd} v(xtwo.xc13.q1b)=0
-+ v(xtwo.xc14.q0)={vdd} v(xtwo.xc14.q0b)=0 v(xtwo.xc14.q1)=0 v(xtwo.xc14.q1b)={vdd}
-+ v(xtwo.xc15.q0)=0 v(xtwo.xc15.q0b)={vdd} v(xtwo.xc15.q1)={vdd} v(xtwo.xc15.q1b)=0
+.ic v(xtwo.xc0_q0)=0 v(xtwo.xc0_q0b)={vdd} v(xtwo.xc0_q1)={vdd} v(xtwo.xc0_q1b)=0
++ v(xtwo.xc1_q0)={vdd} v(xtwo.xc1_q0b)=0 v(xtwo.xc1_q1)=0 v(xtwo.xc1_q1b)={vdd}
++ v(xtwo.xc2_q0)={vdd} v(xtwo.xc2_q0b)=0 v(xtwo.xc2_q1)=0 v(xtwo.xc2_q1b)={vdd}
++ v(xtwo.xc3_q0)=0 v(xtwo.xc3_q0b)={vdd} v(xtwo.xc3_q1)={vdd} v(xtwo.xc3_q1b)=0
++ v(xtwo.xc4_q0)={vdd} v(xtwo.xc4_q0b)=0 v(xtwo.xc4_q1)=0 v(xtwo.xc4_q1b)={vdd}
++ v(xtwo.xc5_q0)=0 v(xtwo.xc5_q0b)={vdd} v(xtwo.xc5_q1)={vdd} v(xtwo.xc5_q1b)=0
++ v(xtwo.xc6_q0)={vdd} v(xtwo.xc6_q0b)=0 v(xtwo.xc6_q1)=0 v(xtwo.xc6_q1b)={vdd}
++ v(xtwo.xc7_q0)=0 v(xtwo.xc7_q0b)={vdd} v(xtwo.xc7_q1)={vdd} v(xtwo.xc7_q1b)=0
++ v(xtwo.xc8_q0)={vdd} v(xtwo.xc8_q0b)=0 v(xtwo.xc8_q1)=0 v(xtwo.xc8_q1b)={vdd}
++ v(xtwo.xc9_q0)=0 v(xtwo.xc9_q0b)={vdd} v(xtwo.xc9_q1)={vdd} v(xtwo.xc9_q1b)=0
++ v(xtwo.xc10_q0)={vdd} v(xtwo.xc10_q0b)=0 v(xtwo.xc10_q1)=0 v(xtwo.xc10_q1b)={vdd}
++ v(xtwo.xc11_q0)=0 v(xtwo.xc11_q0b)={vdd} v(xtwo.xc11_q1)={vdd} v(xtwo.xc11_q1b)=0
++ v(xtwo.xc12_q0)={vdd} v(xtwo.xc12_q0b)=0 v(xtwo.xc12_q1)=0 v(xtwo.xc12_q1b)={vdd}
++ v(xtwo.xc13_q0)=0 v(xtwo.xc13_q0b)={vdd} v(xtwo.xc13_q1)={vdd} v(xtwo.xc13_q1b)=0
++ v(xtwo.xc14_q0)={vdd} v(xtwo.xc14_q0b)=0 v(xtwo.xc14_q1)=0 v(xtwo.xc14_q1b)={vdd}
++ v(xtwo.xc15_q0)=0 v(xtwo.xc15_q0b)={vdd} v(xtwo.xc15_q1)={vdd} v(xtwo.xc15_q1b)=0
 
 .control
 set num_threads=1
 save v(vdd) v(clk) v(pre_n) v(mlrst) v(rmlout) v(latch) v(ready)
 + v(mlout) v(mlout_two) v(mlout_match) v(match) v(match_two) v(match_match)
 + v(xlatch_word.q) v(xlatch_word.mlb)
-+ v(xword.ml) v(xword.xsa.sn) v(xtwo.ml) v(xtwo.xsa.sn) v(xmatch.ml) v(xmatch.xsa.sn)
++ v(xword.ml) v(xword.xsa_sn) v(xtwo.ml) v(xtwo.xsa_sn) v(xmatch.ml) v(xmatch.xsa_sn)
 + v(xref.ml) v(xref.xsa.sn)
 tran 5p 4500p 0 20p uic
 write detect.raw

@@ -67,7 +67,7 @@ xleak vdd vss vdd vss vdd mlout_leak vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd ml_row
 vleak xleak.ml 0 0.4
-vleakcs xleak.xsa.cs 0 {vdd}
+vleakcs xleak.xsa_cs 0 {vdd}
 
 * LOOP BREAK
 * The loop cannot be opened inside the amplifier from here, so its two halves
@@ -96,13 +96,13 @@ let x = v(rmlout)
 set settled_rmlout = "$&x"
 let x = v(xml0.ml)
 set ml0_ml = "$&x"
-let x = v(xml0.xsa.cs)
+let x = v(xml0.xsa_cs)
 set ml0_cs = "$&x"
 let x = v(mlout0)
 set ml0_mlout = "$&x"
 let x = v(xml2.ml)
 set ml2_ml = "$&x"
-let x = v(xml2.xsa.sn)
+let x = v(xml2.xsa_sn)
 set ml2_sn = "$&x"
 let x = v(mlout2)
 set ml2_mlout = "$&x"

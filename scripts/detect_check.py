@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from macro_check import RawError, crossings, read_raw, signal, value_at  # noqa: E402
 
-RESET_NODES = ("xword.ml", "xword.xsa.sn", "xtwo.ml", "xtwo.xsa.sn", "xmatch.ml", "xmatch.xsa.sn",
+RESET_NODES = ("xword.ml", "xword.xsa_sn", "xtwo.ml", "xtwo.xsa_sn", "xmatch.ml", "xmatch.xsa_sn",
                "xref.ml", "xref.xsa.sn")
 
 # A step that never happens gives this slack, so the slack row fails as well as the error count.
