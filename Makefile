@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 PATTERNS := $(basename $(notdir $(wildcard tests/cases/*.pattern)))
 STIMULI := $(PATTERNS:%=build/stimulus/%.inc)
 
-.PHONY: all netlist stimulus test signoff check crossings clean
+.PHONY: all netlist stimulus test signoff check crossings energy-corners clean
 
 all: netlist stimulus layout
 
@@ -48,6 +48,13 @@ signoff: all
 	done
 
 check: test signoff
+
+# ENERGY AT SLOW AND FAST, OUTSIDE CI
+# The energy row is held at typical. These runs give the README its energy table at the
+# other corners.
+energy-corners: all
+	signoff sim signoff/wicketmatch.toml energy --corner slow_1p08V_m40C,fast_1p32V_125C \
+	  --out build/energy_corners | tee build/energy_corners.log
 
 # CROSSINGS, OUTSIDE CI
 # Each block's shortest bench once at every crossing corner. A failing run is recorded,

@@ -144,6 +144,12 @@ cmatch_two match_two 0 10f
 + v(xtwo.xc14_q0)={vdd} v(xtwo.xc14_q0b)=0 v(xtwo.xc14_q1)=0 v(xtwo.xc14_q1b)={vdd}
 + v(xtwo.xc15_q0)=0 v(xtwo.xc15_q0b)={vdd} v(xtwo.xc15_q1)={vdd} v(xtwo.xc15_q1b)=0
 
+* RUN LENGTH
+* The search, its reset and READY end within 3.6 ns of the CLK edge at slow and 2.4 ns at
+* typical and fast, so the run stops a little after that at each corner.
+.param tstop={vdd < 1.15 ? 4.5n : 3.3n}
+.tran 5p {tstop} 0 20p uic
+
 .control
 set num_threads=1
 save v(vdd) v(clk) v(pre_n) v(mlrst) v(rmlout) v(latch) v(ready)
@@ -151,7 +157,7 @@ save v(vdd) v(clk) v(pre_n) v(mlrst) v(rmlout) v(latch) v(ready)
 + v(xlatch_word.q) v(xlatch_word.mlb)
 + v(xword.ml) v(xword.xsa_sn) v(xtwo.ml) v(xtwo.xsa_sn) v(xmatch.ml) v(xmatch.xsa_sn)
 + v(xref.ml) v(xref.xsa.sn)
-tran 5p 4500p 0 20p uic
+run
 write detect.raw
 .endc
 .end
