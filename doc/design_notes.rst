@@ -134,3 +134,95 @@ Benches
   writer now uses 10 ps.
 - KLU ran the same 3.5 ns of the whole macro in 2.0 minutes against 1.7 for the default
   sparse solver, so the default stays.
+
+Second circuit, sense amplifier and reference
+---------------------------------------------
+
+Figures in this section are from the schematic, on the sa_loop and detect benches at the
+corner named, while designing.
+
+- Halving I1 and its compensation capacitor dropped N1's current ratio to 2.0 at slow.
+  N1 was widened from 2.2 to 2.6 um, which gives 2.44. The phase margin stays at 55.6,
+  64.2 and 58.3 degrees (typical, slow, fast).
+- The reset took 358 ps at slow, with a keeper-held ML0 near 0.7 V cleared last. The ML
+  reset was widened from 0.6 to 1.2 um (200 ps), and an SN reset of 0.3 um was added.
+- The reference precharge misses its 550 ps step at slow. The ML charges at about
+  C_ML x VM(I1) over P1's current less the miss current, and SN must rise well above
+  VM(I2), whose stacked pull-down is barely on at slow and cold. P1 widths of 0.8, 1.0,
+  1.2 and 1.5 um gave 905, 749, 674 and 591 ps. Meeting 550 ps needs about 2 um, which
+  adds about 60 % to the current of every multi-bit miss and goes against the array
+  energy. P1 stays at 1.2 um (697 ps in the detect bench at slow).
+- The reference's own output stage costs detect time. A reference I2 of 1, 4, 6 and 8
+  times a data row's area gave 417, 534, 623 and 705 ps of reference detect at slow,
+  because the reference SN must fall about 0.45 V on one miss current and a larger I2
+  doubles its capacitance. Skewing the buffer took 30 to 40 ps off precharge and added 60
+  to 100 ps to detect. The 4x I2 with a balanced first buffer stage was kept (537 ps).
+- The detect spread over 30 samples is 0.082, 0.088 and 0.060 (typical, slow, fast),
+  under the 0.10 limit but over our 0.08 target. Detect time correlates only -0.24 to
+  -0.35 with the reference precharge, so the word's own miss current and I2 offset
+  dominate. Doubling the data I2 gave 0.074 at typical and 0.089 at slow. The best at slow
+  was 0.083, with the reference I2 at 8x and 705 ps of reference detect.
+- Timed at the match latch's storage node, the LATCH slack came out two-valued (0.25 or
+  0.46 ns at slow), because that node's state after power-up varies by sample and an
+  initial condition did not hold it. The slack is timed from the later of LATCH opening
+  and the latch's input node reaching the miss level, and the storage node must still
+  hold the miss at the end.
+- sa_loop lost its vectors between two DC sweeps. One sweep serves both now.
+
+Second circuit, search control
+------------------------------
+
+Figures in this section are from the schematic, on the control and watchdog benches with
+their replica reference, at the corner named, while designing.
+
+- The one-LATCH latch was never cleared and the next search reset itself at slow. The
+  clear came from a slow go_n into a NOR latch, and the launch window closed first. The
+  latch is now an OAI21 cleared by launch_n, the NAND of go and the dummy line, with a
+  wider clear PMOS. Because it is cleared only in the launch, while precharged is forced
+  low, the LATCH enable cannot re-arm after the strobe. That removed both the LATCH runt
+  after every search and the ringing of the stuck-match watchdog case.
+- PRE_N rose 420 to 640 ps late at codes 1 to 3 at slow. The precharged_n path ended in a
+  0.6 um PMOS and a minimum NAND. It now ends in a 2.4 um PMOS and a double-width NAND.
+- Lengthening the watchdog's starving devices from 4 to 12 um barely changed its delay,
+  because their channel capacitance takes the stage's output charge as soon as the stack
+  conducts. The stage count was raised instead.
+- The first check on the watchdog reported errors at typical, because the watchdog
+  expires harmlessly in idle while CLK is held high. The check covers only the timed
+  search.
+- In the whole macro with the first circuit's reference output, every search ended on the
+  watchdog. The new PRE_N and LATCH gates take RMLOUT directly and load it with about
+  20 fF, into which the old I2 output fell too slowly. The reference row now has its own
+  buffered output stage.
+- Reducing the KEYEN load of each key latch to 0.6 um made the worst SLB edge 368 ps at
+  slow against 241 ps, 0.75 um gave 304 to 334 ps, and 0.75 um with the old output
+  stages 292 to 334 ps with 6 % more charge per toggle, because a slower KB adds crowbar
+  current in the search-line drivers (sl_path, scratch decks at slow).
+
+Drawn row
+---------
+
+Figures in this section are from the extracted layout of ml_row, on the row_detect bench.
+
+- Magic's netlist writer ran for over 10 minutes without output while port labels sat on
+  Metal1 over the VDD and WL rails. Those labels now sit on Metal2 over a via, and VSS is
+  labelled on its Metal2 strap. The cause inside Magic was not found.
+- getcell places a cell by its bounding-box corner, so every tcam_cell moved 0.15 um and
+  DRC flagged the shields and labels. Cells are placed with ``getcell NAME child 0 0``.
+- Rerunning the script painted over the .mag files of the previous run, which shorted
+  every net of the amplifier. The script deletes them first.
+- A dummy poly overlapped its neighbour's diffusion and formed an extra PMOS, because the
+  placement ignored the dummy's width. A device's x is now its west edge, dummies
+  included.
+- KLayout's deck refused the first clean Magic drawing: 0.30 um square taps (Act.d,
+  pSD.k), an n-tap 0.325 um from the pull-up gates (pSD.a, pSD.i), a via pad on a 0.20 um
+  WL rail (M1.b) and small label pads (M2.d). Taps are 0.80 by 0.30 um, one n-tap per cell
+  sits between the two halves, WL is 0.22 um wide and label pads are 0.30 by 0.50 um.
+- The first drawing detected in 0.342, 0.752 and 0.285 ns (typical, slow, fast) with 57.7
+  fF on ML and the shields 0.21 um away. Removing one net's extracted capacitance at a
+  time at typical showed SN dominating (0.284 to 0.133 ns), then MLOUT, CS and ML. The
+  shield gap became 0.50 um, the channel track pitch 0.8 um, the SN devices were placed
+  together and each Metal3 channel column at the median of its net's contacts. SN fell
+  from 10.9 to 3.0 fF and CS from 12.9 to 5.1 fF, and detect to 0.181, 0.336 and 0.146 ns.
+- WL carries 30.9 fF after the substrate taps moved under the lower shield and the VSS
+  rail was narrowed (39.5 fF before), against the 12 fF estimate. ML carries 27.0 fF
+  against 19 fF.
