@@ -216,3 +216,78 @@ Second round, after the first circuit
        READY, so a CLK raised as READY rises rests on timing alone.
      - READY waits for the dummy line to be back down.
      - back_to_back at every corner, and the cycle bench at the fast crossing.
+
+Repairs found in the first circuit
+----------------------------------
+
+Items 1 to 5 and 7 were found by reading the first circuit's netlists, benches and
+scripts and working cases by hand. Item 6 was seen by running the detect bench at the
+three corners with its internal nodes saved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 30 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - energy took its window from CLK edges and divided by a fixed 3, so a search
+       dropped because the cycle outgrew the period lowered the figure by up to three
+       times.
+     - The window runs from the first LATCH fall after the first CLK edge to the last and
+       is divided by the LATCH falls in it. macro_check checks the searches.
+     - energy_sequence (energy.errors), and the tests of the energy window in
+       tests/test_macro_check.py, a dropped search among them.
+   * - R2
+     - serious
+     - detect_sequence was judged only without mismatch, and a missing LATCH step was
+       clipped to the end of the run, so latch_slack printed +1.7 ns.
+     - detect_sequence runs 30 samples at every corner. A missing step counts as an
+       error and gives a slack of -10 ns, MATCH of all three rows is checked, and the
+       slack is taken inside match_latch (see the design notes for the node).
+     - detect_sequence and latch_slack with 30 samples at every corner, and
+       tests/test_detect_check.py.
+   * - R3
+     - moderate
+     - sa_loop printed 180 degrees when the loop gain never reached 1, and its headroom
+       could not go negative.
+     - 0 degrees when there is no crossover, and a headroom from one CS sweep past VDD
+       that can go negative.
+     - Own rows sa_headroom, n1_current_ratio, sn_above_vm_i2, i2_above_i1 and the
+       keeper ratios on sa_loop at every corner.
+   * - R4
+     - moderate
+     - The ripple edges were placed by a hand estimate, and at fast the latch edge could
+       sit in evaluate.
+     - The ripple benches save PRE_N, MLRST and LATCH and count an error when an edge's
+       midpoint lies outside its named phase. The edges are placed from the cycle
+       bench's steps at each corner's ripple supply.
+     - ripple_precharge, ripple_evaluate and ripple_latch (macro_check --ripple), and
+       the ripple tests in tests/test_macro_check.py.
+   * - R5
+     - serious
+     - With the reference held as a match, the fast LATCH enable stayed high for about
+       seven gates after ready_int rose while the watchdog held expired high, and LATCH
+       rang and captured reset MLOUTs.
+     - The one-LATCH latch is cleared only in the launch, while precharged is forced low,
+       so the enable cannot re-arm. The control bench's replica reference has a reset
+       device and a never-detects case.
+     - control_sequence, watchdog_recovery and watchdog_stuck_match.
+   * - R6
+     - serious
+     - LATCH rose to about 0.2 V after every normal search, 0.5 to 0.65 ns after MLRST,
+       which under mismatch could grow into a strobe that stores every word as a miss.
+     - Removed with R5 at its cause.
+     - control.sp, detect_check and macro_check count any LATCH excursion above 10 % of
+       VDD outside the search's own strobe (latch_runts, latch_strays), in every
+       whole-macro bench and in detect.
+   * - R7
+     - moderate
+     - .ci/run installed pytest with pip into the first python3, which fails on a clean
+       machine whose system Python is externally managed.
+     - make test makes a virtual environment under build/ and installs pytest there.
+     - .ci/run on a clean clone.
