@@ -226,3 +226,30 @@ Figures in this section are from the extracted layout of ml_row, on the row_dete
 - WL carries 30.9 fF after the substrate taps moved under the lower shield and the VSS
   rail was narrowed (39.5 fF before), against the 12 fF estimate. ML carries 27.0 fF
   against 19 fF.
+
+Key path
+--------
+
+- The key path drew 677 fJ per search at typical against 350 (energy bench). sl_path at
+  typical gave 37.3 fJ per KEY toggle and 4.4 fJ per KEYEN cycle, where one line edge
+  needs about 16 fJ. Most of the rest is the 2.0 um clocked input stage, the 2.4/1.2 SLB
+  driver and 1.9 um of KEYEN gate.
+- A key latch made of a transmission gate with a clocked keeper, SLB driven from the
+  latch node and SL from its complement, and 0.6 um of KEYEN gate, brought the key path
+  to 343 fJ per search in the whole macro at typical (15.6, 19.6 and 25.5 fJ per toggle
+  at slow, typical and fast in sl_path, with no hold error there). In the whole-macro
+  cycle bench at slow it gave 2 wrong MATCH bits on the schematic rows, and 0 on the
+  drawn row, but with bit 0's search lines moving during the hold: SL0 sagged to 0.8 V
+  in two searches and toggled fully in a third, and the KEY0 pin itself was pulled to the
+  opposite level for about 350 ps after KEYEN opened, as if the latch fought its 1 kOhm
+  source while transparent. The cause was not found, so this driver was not taken and
+  the key path stays at the first circuit's 677 fJ. It is the third attempt on the key
+  path's share of the energy row, after the first circuit's driver and the 0.6 and 0.75
+  um KEYEN loads of the search-control notes above.
+- The first transmission-gate latch clocked only the keeper's NMOS, to hold KEYEN to
+  0.45 um. The key fought the keeper PMOS on every fall, and SL fell 356 ps after KEY at
+  slow (sl_path). A 0.5 um long keeper PMOS gave 266 ps and 1.2 fJ more per toggle. The
+  keeper PMOS was then clocked by KEYEN too.
+- With the SLB driver at 0.8/0.35, sized for a real column, the macro's typical cycle grew
+  from 2.44 to 2.55 ns (energy bench), because the dummy SLB also carries about 14 fF of
+  the control's sense gates.
