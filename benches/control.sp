@@ -4,7 +4,7 @@
 
 .param tedge=40p
 .param pmcode=0 lmcode=0 detects=1
-.param tclka=6.5n tearly=7.3n tlate=13.0n tclkb=14.0n tsplit=13.9n tstop=21.0n
+.param tclka=6.5n tearly=7.3n tlate=13.0n tclkb=14.0n
 
 * SUPPLY
 * VDD ramps up from 0, because the operating point at slow does not converge with
@@ -148,28 +148,36 @@ foreach run 0 1 2 3
     set det = 0
   end
   set case = c$pm$lm
+  let tsplit = 13.9n
+  let tend = 20.9n
+  let tstop = 21n
+  let tclkb = 14n
   if $det = 0
     set case = never_detects
+    let tsplit = 15.9n
+    let tend = 26.9n
+    let tstop = 27n
+    let tclkb = 16n
   end
   alterparam pmcode = $pm
   alterparam lmcode = $lm
   alterparam detects = $det
+  alterparam tclkb = $&tclkb
   reset
-  tran 5p 21n 0 20p
+  tran 5p $&tstop 0 20p
 
   let vfull = v(vdd)[length(time)-1]
   let vh = 0.5*vfull
   let vrunt = 0.1*vfull
   let tstart = 6.3n
-  let tsplit = 13.9n
-  let tend = 20.9n
 
   * PULSE EDGES
   * Each pulse's edges come from its width and centroid over the timed search's
   * window, so a missing or doubled pulse gives a wrong time and never a failed
   * measure. A missing or doubled pulse is caught by the counts below.
   let clk_lo = v(clk) lt vh
-  meas tran w_clk integ clk_lo from=$&tsplit to=14.4n
+  let tclk_end = tsplit + 0.5n
+  meas tran w_clk integ clk_lo from=$&tsplit to=$&tclk_end
   let t_clk = tsplit + w_clk
 
   let dslb_lo = v(xdut.dummy_slb) lt vh
@@ -268,8 +276,9 @@ foreach run 0 1 2 3
   meas tran match_b2 find v(match4) at=$&tend
   let capture_errors = (match_a1 lt vh) + (match_b1 gt vh) + (match_a2 gt vh) + (match_b2 lt vh)
 
-  * A regular search must end before the watchdog expires.
-  meas tran expired_max max v(xdut.expired) from=$&tstart to=$&tend
+  * The timed search must end before the watchdog expires. The first search is left
+  * out, because the held CLK keeps READY low long enough for an expiry in idle.
+  meas tran expired_max max v(xdut.expired) from=$&tsplit to=$&tend
   let watchdog_errors = (expired_max gt vh)*$det
   let errors = latch_errors + early_clk_errors + powerup_errors + capture_errors + watchdog_errors
   let control_errors = control_errors + errors
