@@ -154,10 +154,10 @@ foreach run 0 1 2 3
   let tclkb = 14n
   if $det = 0
     set case = never_detects
-    let tsplit = 15.9n
-    let tend = 26.9n
-    let tstop = 27n
-    let tclkb = 16n
+    let tsplit = 17.9n
+    let tend = 29.9n
+    let tstop = 30n
+    let tclkb = 18n
   end
   alterparam pmcode = $pm
   alterparam lmcode = $lm

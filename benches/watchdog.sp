@@ -130,6 +130,9 @@ foreach case 0 1 2 3 4 5 6 7 8 9
     alterparam latchedbit = 0
     set name = never_precharges
     let expect = 1
+    let gob = 0
+    let pcb = 0
+    let ltb = 0
   end
   if $case = 1
     alterparam stuckhigh = 0
@@ -179,9 +182,12 @@ foreach case 0 1 2 3 4 5 6 7 8 9
   meas tran expired_next max v(xdut.expired) from=17.1n to=27.4n
   meas tran go_seed find v(xdut.go) at=1n
 
-  let errors = (ready_first lt vh) + abs(latches_first - expect)
+  * A power-up state that is already precharged may make its one LATCH while VDD
+  * still ramps, before the count starts, so the first window allows one LATCH less
+  * than expected there, but never more. Every counted excursion must be a strobe.
+  let errors = (ready_first lt vh) + (latches_first gt expect) + (latches_first lt expect - pcb*gob*(1 - ltb))
   let next_errors = (ready_next lt vh) + abs(latches_next - 1) + (expired_next gt vh)
-  let next_errors = next_errors + abs(excursions - expect - 1)
+  let next_errors = next_errors + abs(excursions - latches_first - 1)
   let watchdog_errors = watchdog_errors + errors + next_errors
   let next_search_errors = next_search_errors + next_errors
   let seeded = go_seed gt vh

@@ -128,7 +128,8 @@ xdone latch_fast_n latch_slow_n latched arrived done_n VDD VSS ctl_nand4
 * WATCHDOG
 * Current-starved stages, alternately cleared by run low and by READY high, so the
 * line empties in one gate delay. Each stage's input ramps slowly, but its
-* crowbar current is held to the starved current.
+* crowbar current is held to the starved current. The long starving devices lose
+* mobility when hot, so the line is longest at fast, 125 C.
 xrun READY run VDD VSS ctl_inv
 xwd1 VDD run watch1 VDD VSS ctl_wd_nand
 xwd2 watch1 READY watch2 VDD VSS ctl_wd_nor
@@ -139,7 +140,5 @@ xwd6 watch5 READY watch6 VDD VSS ctl_wd_nor
 xwd7 watch6 run watch7 VDD VSS ctl_wd_nand
 xwd8 watch7 READY watch8 VDD VSS ctl_wd_nor
 xwd9 watch8 run watch9 VDD VSS ctl_wd_nand
-xwd10 watch9 READY watch10 VDD VSS ctl_wd_nor
-xwd11 watch10 run watch11 VDD VSS ctl_wd_nand
-xwd12 watch11 READY expired VDD VSS ctl_wd_nor
+xwd10 watch9 READY expired VDD VSS ctl_wd_nor
 .ends
