@@ -4,7 +4,7 @@
 
 .param tedge=40p
 .param pmcode=0 lmcode=0 detects=1
-.param tclka=6.5n tearly=7.3n tlate=13.0n tclkb=14.0n
+.param tclka=6.5n tearly=7.3n tlate=13.0n tclkb=14.0n tflip=13.5n
 
 * SUPPLY
 * VDD ramps up from 0, because the operating point at slow does not converge with
@@ -104,9 +104,11 @@ cmlrst mlrst 0 5.4f
 
 * LATCH: eight match latches and their wire. Half of them see a match in the first
 * search and a miss in the second, the other half the reverse, so every latch must
-* flip in each strobe.
-vmla mlasrc 0 pwl(0 0 13.5n 0 13.55n {vdd})
-vmlb mlbsrc 0 pwl(0 {vdd} 13.5n {vdd} 13.55n 0)
+* flip in each strobe. The inputs change just before the timed search, after the
+* first search's strobe, which the watchdog makes late when the reference never
+* detects.
+vmla mlasrc 0 pwl(0 0 {tflip} 0 {tflip+50p} {vdd})
+vmlb mlbsrc 0 pwl(0 {vdd} {tflip} {vdd} {tflip+50p} 0)
 rmla mlasrc mlout_a 1k
 rmlb mlbsrc mlout_b 1k
 xml0 mlout_a latch match0 vdd vss match_latch
@@ -163,6 +165,8 @@ foreach run 0 1 2 3
   alterparam lmcode = $lm
   alterparam detects = $det
   alterparam tclkb = $&tclkb
+  let tflip = tclkb - 0.5n
+  alterparam tflip = $&tflip
   reset
   tran 5p $&tstop 0 20p
 
