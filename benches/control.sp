@@ -4,7 +4,7 @@
 
 .param tedge=40p
 .param pmcode=0 lmcode=0 detects=1
-.param tclka=6.5n tearly=7.3n tlate=13.0n tclkb=14.0n tsplit=13.9n tstop=21.0n
+.param tclka=6.5n tearly=7.3n tlate=13.0n tclkb=15.5n tsplit=15.4n tstop=26.0n
 
 * SUPPLY
 * VDD ramps up from 0, because the operating point at slow does not converge with
@@ -15,7 +15,8 @@ vss vss 0 0
 * CLOCK
 * The second edge comes while READY is low and CLK stays high until after the first
 * search has ended, so neither the edge nor the held level may start a search, and
-* READY must wait for CLK to fall. The third edge starts the timed search.
+* READY must wait for CLK to fall. The third edge starts the timed search, late enough
+* for a first search that only the watchdog ends.
 vclk clksrc 0 pwl(0 0 {tclka} 0 {tclka+tedge} {vdd} {tclka+0.5n} {vdd} {tclka+0.5n+tedge} 0
 + {tearly} 0 {tearly+tedge} {vdd} {tlate} {vdd} {tlate+tedge} 0
 + {tclkb} 0 {tclkb+tedge} {vdd} {tclkb+0.5n} {vdd} {tclkb+0.5n+tedge} 0)
@@ -105,8 +106,8 @@ cmlrst mlrst 0 5.4f
 * LATCH: eight match latches and their wire. Half of them see a match in the first
 * search and a miss in the second, the other half the reverse, so every latch must
 * flip in each strobe.
-vmla mlasrc 0 pwl(0 0 13.5n 0 13.55n {vdd})
-vmlb mlbsrc 0 pwl(0 {vdd} 13.5n {vdd} 13.55n 0)
+vmla mlasrc 0 pwl(0 0 15.0n 0 15.05n {vdd})
+vmlb mlbsrc 0 pwl(0 {vdd} 15.0n {vdd} 15.05n 0)
 rmla mlasrc mlout_a 1k
 rmlb mlbsrc mlout_b 1k
 xml0 mlout_a latch match0 vdd vss match_latch
@@ -155,21 +156,21 @@ foreach run 0 1 2 3
   alterparam lmcode = $lm
   alterparam detects = $det
   reset
-  tran 5p 21n 0 20p
+  tran 5p 26n 0 20p
 
   let vfull = v(vdd)[length(time)-1]
   let vh = 0.5*vfull
   let vrunt = 0.1*vfull
   let tstart = 6.3n
-  let tsplit = 13.9n
-  let tend = 20.9n
+  let tsplit = 15.4n
+  let tend = 25.9n
 
   * PULSE EDGES
   * Each pulse's edges come from its width and centroid over the timed search's
   * window, so a missing or doubled pulse gives a wrong time and never a failed
   * measure. A missing or doubled pulse is caught by the counts below.
   let clk_lo = v(clk) lt vh
-  meas tran w_clk integ clk_lo from=$&tsplit to=14.4n
+  meas tran w_clk integ clk_lo from=$&tsplit to=15.9n
   let t_clk = tsplit + w_clk
 
   let dslb_lo = v(xdut.dummy_slb) lt vh
@@ -268,9 +269,21 @@ foreach run 0 1 2 3
   meas tran match_b2 find v(match4) at=$&tend
   let capture_errors = (match_a1 lt vh) + (match_b1 gt vh) + (match_a2 gt vh) + (match_b2 lt vh)
 
-  * A regular search must end before the watchdog expires.
-  meas tran expired_max max v(xdut.expired) from=$&tstart to=$&tend
-  let watchdog_errors = (expired_max gt vh)*$det
+  * A regular search must end before the watchdog expires. In the first search the
+  * held CLK keeps READY low after the reset, and the watchdog may then expire
+  * harmlessly, so that search is checked only up to its LATCH fall.
+  let in_first = (time gt tstart)*(time lt tsplit)
+  let lat_hi_first = lat_hi*in_first
+  let lat_hit_first = lat_hi_first*time
+  meas tran w_lat_first integ lat_hi_first from=$&tstart to=$&tsplit
+  meas tran m_lat_first integ lat_hit_first from=$&tstart to=$&tsplit
+  let t_lat_f_first = m_lat_first/(w_lat_first + 1e-15) + w_lat_first/2
+  if t_lat_f_first lt tstart + 0.1n
+    let t_lat_f_first = tstart + 0.1n
+  end
+  meas tran expired_first max v(xdut.expired) from=$&tstart to=$&t_lat_f_first
+  meas tran expired_max max v(xdut.expired) from=$&tsplit to=$&tend
+  let watchdog_errors = ((expired_first gt vh) + (expired_max gt vh))*$det
   let errors = latch_errors + early_clk_errors + powerup_errors + capture_errors + watchdog_errors
   let control_errors = control_errors + errors
 

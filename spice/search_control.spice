@@ -5,7 +5,7 @@
 * dummy line is back down. READY is high from the arming edge on, so a CLK raised as
 * READY rises always finds the latch armed.
 xclkn CLK clk_n VDD VSS ctl_inv
-xarm dummy_slb go_n clk_n arm_set_n VDD VSS ctl_nand3_x2
+xarm dummy_slb go_n clk_n arm_set_n VDD VSS ctl_nand3
 xacc arm_set_n accept_n accept VDD VSS ctl_nand2
 xaccn go_n accept accept_n VDD VSS ctl_nand2
 xready arm_set_n accept_n READY VDD VSS ctl_nand2_x2
@@ -60,6 +60,11 @@ xlaunch go dummy_slb launch_n VDD VSS ctl_nand2
 * MATCH-LINE RESET
 xmlrst arrived done_n MLRST VDD VSS ctl_drv_nand2
 
+* REFERENCE INPUT
+* RMLOUT drives only the PRE_N driver, the fast strobe, the precharge-end latch and
+* this inverter, which feeds both margin lines.
+xrmln RMLOUT rml_n VDD VSS ctl_inv
+
 * MARGIN DECODE
 * The codes are static, so these gates never switch during a search.
 xpmzero PM0 PM1 pm_zero VDD VSS ctl_nor2
@@ -68,15 +73,15 @@ xlmzero LM0 LM1 lm_zero VDD VSS ctl_nor2
 xlmany lm_zero lm_any VDD VSS ctl_inv
 
 * PRECHARGE MARGIN
-* At code 0 pm_in stays low and the line stays still.
-xpmin RMLOUT pm_zero pm_in VDD VSS ctl_nor2
-xpmd1 pm_in pm_delay1 VDD VSS ctl_inv
-xpmt1 pm_delay1 pm_tap1 VDD VSS ctl_inv
-xpmd2 pm_tap1 pm_delay2 VDD VSS ctl_inv
-xpmt2 pm_delay2 pm_tap2 VDD VSS ctl_inv
-xpmd3 pm_tap2 pm_delay3 VDD VSS ctl_inv
-xpmt3 pm_delay3 pm_tap3 VDD VSS ctl_inv
-xpmsel pm_in pm_tap1 pm_tap2 pm_tap3 PM0 PM1 pm_done VDD VSS ctl_mux4
+* At code 0 pm_in_n stays high and the line stays still. Input 0 of the selector is
+* tied low, because code 0 never uses the line.
+xpmin rml_n pm_any pm_in_n VDD VSS ctl_nand2
+xpmt1 pm_in_n pm_tap1 VDD VSS ctl_inv
+xpmd1 pm_tap1 pm_delay1 VDD VSS ctl_inv
+xpmt2 pm_delay1 pm_tap2 VDD VSS ctl_inv
+xpmd2 pm_tap2 pm_delay2 VDD VSS ctl_inv
+xpmt3 pm_delay2 pm_tap3 VDD VSS ctl_inv
+xpmsel VSS pm_tap1 pm_tap2 pm_tap3 PM0 PM1 pm_done VDD VSS ctl_mux4
 
 * PRECHARGE END LATCH
 * At code 0 RMLOUT sets it directly, one gate after PRE_N has risen, and it holds
@@ -93,9 +98,8 @@ xpren arrived precharged_n RMLOUT pm_any PRE_N VDD VSS ctl_drv_oai211
 * LATCH MARGIN
 * The line input is gated by the enable, so the idle-high RMLOUT never sits inside
 * the line when the enable arms. At code 0 the whole line stays still.
-xrmlg RMLOUT lm_any rml_gated_n VDD VSS ctl_nand2
 xenable precharged latched_n lm_any enable_n VDD VSS ctl_nand3
-xlmin rml_gated_n enable_n lm_in VDD VSS ctl_nor2
+xlmin rml_n enable_n lm_in VDD VSS ctl_nor2
 xlmd1 lm_in lm_delay1 VDD VSS ctl_inv
 xlmt1 lm_delay1 lm_tap1 VDD VSS ctl_inv
 xlmd2 lm_tap1 lm_delay2 VDD VSS ctl_inv
@@ -108,7 +112,7 @@ xlmsel lm_in lm_tap1 lm_tap2 lm_tap3 LM0 LM1 lm_done VDD VSS ctl_mux4
 * Code 0 fires from RMLOUT through one gate. The slow input takes the margin line
 * and the watchdog.
 xfasten precharged_n lm_any fast_en VDD VSS ctl_nor2
-xlatfast RMLOUT fast_en latched_n latch_fast_n VDD VSS ctl_nand3_x2
+xlatfast RMLOUT fast_en latched_n latch_fast_n VDD VSS ctl_nand3_strobe
 xlatslow precharged latched_n lm_done expired latch_slow_n VDD VSS ctl_oai211
 xlatch latch_fast_n latch_slow_n LATCH VDD VSS ctl_drv_nand2
 
@@ -127,8 +131,9 @@ xdone latch_fast_n latch_slow_n latched arrived done_n VDD VSS ctl_nand4
 
 * WATCHDOG
 * Current-starved stages, alternately cleared by run low and by READY high, so the
-* line empties in one gate delay. Each stage's input ramps slowly, but its
-* crowbar current is held to the starved current.
+* line empties in one gate delay. The device that opposes each running edge is
+* starved as well, so every stage switches away from the rail and the delay holds
+* at 125 C, and the crowbar current stays at the starved current.
 xrun READY run VDD VSS ctl_inv
 xwd1 VDD run watch1 VDD VSS ctl_wd_nand
 xwd2 watch1 READY watch2 VDD VSS ctl_wd_nor
@@ -141,5 +146,11 @@ xwd8 watch7 READY watch8 VDD VSS ctl_wd_nor
 xwd9 watch8 run watch9 VDD VSS ctl_wd_nand
 xwd10 watch9 READY watch10 VDD VSS ctl_wd_nor
 xwd11 watch10 run watch11 VDD VSS ctl_wd_nand
-xwd12 watch11 READY expired VDD VSS ctl_wd_nor
+xwd12 watch11 READY watch12 VDD VSS ctl_wd_nor
+xwd13 watch12 run watch13 VDD VSS ctl_wd_nand
+
+* The last stage is a plain gate, because expired loads the precharge-end latch and
+* the slow strobe and a starved stage would crawl into them. READY still clears it
+* in one gate.
+xexpire watch13 READY expired VDD VSS ctl_nor2
 .ends

@@ -11,13 +11,19 @@ C {devices/opin.sym} -400 -140 0 0 {name=p3 lab=Y}
 C {devices/iopin.sym} -400 -110 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -400 -80 0 0 {name=p5 lab=VSS}
 
-T {FAST PULL-DOWN, CLEARS WHILE R IS HIGH} 0 -200 0 0 0.3 0.3 {}
+T {PULL-DOWN, CLEARS FAST WHILE R IS HIGH} 0 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNA w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {minimum} 0 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=Y}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=XQ}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MNQ w=0.15u l=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gate at VDD. A starved pull-down holds the stage threshold off the rail, so the delay does not grow at 125 C} 0 100 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 130 0 0 {name=l21 lab=XQ}
+C {devices/lab_pin.sym} -20 160 0 0 {name=l22 lab=VDD}
+C {devices/lab_pin.sym} 20 190 0 0 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 20 160 0 0 {name=l24 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNR w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {clears the stage in one gate delay} 300 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=Y}

@@ -13,8 +13,8 @@ C {devices/iopin.sym} -400 -80 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -400 -50 0 0 {name=p6 lab=VSS}
 
 T {PULL-UP} 0 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPA w=1.8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {the rising edge ends the LATCH strobe} 0 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPA w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {A is RMLOUT, which only ever fires the strobe. Minimum, to keep the reference output load down} 0 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=Y}
@@ -25,6 +25,7 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=B}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=Y}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPC w=1.8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {the rising edge on C ends the LATCH strobe} 600 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=C}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=Y}
