@@ -66,7 +66,7 @@ CROSSING_CORNERS := $(shell awk -F'"' '/^\[\[corner\]\]/ {c = 1} c && /^name/ {p
 crossings: all
 	@mkdir -p build/crossings
 	@for corner in $(CROSSING_CORNERS); do \
-	  signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+	  signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
 	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
 	  echo $$? > build/crossings/$$corner.status; \
 	  echo "$$corner: exit $$(cat build/crossings/$$corner.status)"; \

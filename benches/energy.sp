@@ -4,8 +4,11 @@ vdd vdd 0 {vdd}
 .include macro_dut.inc
 .include ../build/stimulus/energy.inc
 
-* The energy window runs from the first LATCH fall to the last, so it holds whole
-* searches whatever the cycle, and macro_check splits it by supply branch.
+.include ready_clock.inc
+
+* Searches follow READY, so the energy is that of back-to-back searches at each corner's
+* own cycle. The energy window runs from the first LATCH fall to the last, so it holds
+* whole searches, and macro_check splits it by supply branch.
 .control
 set num_threads=1
 save v(vdd) i(vdd) @r.xdut.rsl[i] @r.xdut.rarray[i] @r.xdut.rctl[i] v(clk) v(ready) v(xdut.latch)

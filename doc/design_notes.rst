@@ -134,6 +134,17 @@ Benches
   writer now uses 10 ps.
 - KLU ran the same 3.5 ns of the whole macro in 2.0 minutes against 1.7 for the default
   sparse solver, so the default stays.
+- The energy bench at slow gave 2 LATCH errors and one search in its window, because its
+  clock period of 3.0 ns was shorter than the slow cycle (energy bench at the three
+  corners, circuits of commit 30add65). Its searches now follow READY, through the same
+  clock gate and key toggle as the cycle bench (benches/ready_clock.inc), so each corner
+  runs at its own cycle. Those bench gates first drew from the macro's supply source and
+  added 156 fJ per search to the total at typical; they now have their own source. The
+  typical figure went from 25.0 to 24.5 fJ per bit, since the idle time between searches
+  is gone and the keys now come from the toggle.
+- The write bench ran for 8 minutes at typical with a 2 ps largest step, and did not end
+  in 50 minutes at the slow crossing. A 10 ps step gives the same write times within 2 ps
+  at typical in 4 minutes (scratch runs of the typical deck).
 
 Second circuit, sense amplifier and reference
 ---------------------------------------------
