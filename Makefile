@@ -57,22 +57,30 @@ energy-corners: all
 	  --out build/energy_corners | tee build/energy_corners.log
 
 # CROSSINGS, OUTSIDE CI
-# Each block's shortest bench once at every crossing corner. A failing run is recorded,
-# not stopped on, so its status goes into the report.
+# Each block's shortest bench once at every crossing corner, the six benches of a corner side
+# by side, then the cycle bench at the fast crossing, where a CLK raised as READY rises has
+# the least time. A failing run is recorded, not stopped on, so its status goes into the
+# report.
 CROSSING_CONFIG := crossings/wicketmatch_crossings.toml
 CROSSING_BENCHES := sa_loop detect control watchdog write sl_path
 CROSSING_CORNERS := $(shell awk -F'"' '/^\[\[corner\]\]/ {c = 1} c && /^name/ {print $$2; c = 0}' $(CROSSING_CONFIG))
+CROSSING_FAST := ff_1p32V_m40C
 
 crossings: all
 	@mkdir -p build/crossings
 	@for corner in $(CROSSING_CORNERS); do \
-	  signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
+	  signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 6 \
 	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
 	  echo $$? > build/crossings/$$corner.status; \
 	  echo "$$corner: exit $$(cat build/crossings/$$corner.status)"; \
 	done
+	@signoff sim $(CROSSING_CONFIG) cycle --corner $(CROSSING_FAST) --samples 0 \
+	  --out build/crossings/cycle_$(CROSSING_FAST) > build/crossings/cycle_$(CROSSING_FAST).log 2>&1; \
+	  echo $$? > build/crossings/cycle_$(CROSSING_FAST).status; \
+	  echo "cycle at $(CROSSING_FAST): exit $$(cat build/crossings/cycle_$(CROSSING_FAST).status)"
 	python3 scripts/crossings_report.py $(CROSSING_CONFIG) build/crossings doc/crossings.rst \
-	  --command "signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner CORNER --samples 0"
+	  --command "signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner CORNER --samples 0" \
+	  --extra cycle_$(CROSSING_FAST) "signoff sim $(CROSSING_CONFIG) cycle --corner $(CROSSING_FAST) --samples 0"
 
 clean:
 	rm -rf build

@@ -108,7 +108,8 @@ let x = v(mlout2)
 set ml2_mlout = "$&x"
 
 * INVERTER THRESHOLDS
-dc vsweep 0 $vsupply 5m
+* 10 mV steps moved VM(I1) by 0.3 mV against 5 mV steps at slow.
+dc vsweep 0 $vsupply 10m
 let i1_gap = v(xtf.cs) - v(sweep)
 let i2_gap = v(mlout_tf) - v(sweep)
 let ref_i2_gap = v(xtfref.snb) - v(sweep)
@@ -127,7 +128,7 @@ alter vleak dc = $vm_i1
 * are read at CS = VDD (N1) and CS = 0 (keeper).
 let cs_top = $vsupply + 1.0
 set cs_top = "$&cs_top"
-dc vn1cs 0 $cs_top 10m
+dc vn1cs 0 $cs_top 20m
 let sweep_cs = v(xn1.cs)
 let id_n1 = -i(vn1sn)
 let i_keeper = i(vn1ml)

@@ -338,7 +338,9 @@ foreach r 0 1 2 3 4 5 6 7
   end
 end
 * A 10 ps step gives the same write times as 2 ps within 2 ps (typical) in half the run time.
-tran 5p 5.4n 0 10p
+* The run starts from the initial conditions (uic): the operating point with every cell
+* forced did not converge in 30 minutes at slow. The drivers settle before WE first rises.
+tran 5p 5.4n 0 10p uic
 
 let vh = 0.5*v(vpwr)[0]
 let vhi = 0.9*v(vpwr)[0]

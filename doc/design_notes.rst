@@ -134,6 +134,18 @@ Benches
   writer now uses 10 ps.
 - KLU ran the same 3.5 ns of the whole macro in 2.0 minutes against 1.7 for the default
   sparse solver, so the default stays.
+- The sign-off run of commit 2fbf774 took 321 CPU minutes (1 h 9 min on 8 cores), against
+  200. Whole-macro runs with a 10 ps largest step are bound by that step, so a relative
+  tolerance of 1e-3 instead of 1e-4 gave the same slow cycle within 0.01 ps, while a
+  20 ps step with 1e-3 halved the run (326 to 167 s) and moved the slow cycle by 16 ps
+  (scratch runs of that sign-off's cycle deck). The detect deck at typical ran 1.5 times
+  faster with 1e-3, and its detect time moved by 0.8 ps. The tolerance is now 1e-3, and
+  the benches that judge only MATCH and the strobes (function, function_full, margin,
+  leakage, ripple, the stuck-reference runs) allow a 20 ps step through the pattern's
+  max_step. cycle and energy keep 10 ps.
+- The write bench at slow had not finished after 30 minutes in that sign-off run: the
+  operating point with every cell forced by .ic went into gmin stepping and stayed there.
+  The run now starts from the initial conditions (uic), as the whole-macro runs do.
 - The energy bench at slow gave 2 LATCH errors and one search in its window, because its
   clock period of 3.0 ns was shorter than the slow cycle (energy bench at the three
   corners, circuits of commit 30add65). Its searches now follow READY, through the same

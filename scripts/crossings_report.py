@@ -8,10 +8,11 @@ HEADER = """Crossings
 =========
 
 This file is written by ``make crossings`` (scripts/crossings_report.py) from the runs
-it makes. Every figure here comes from the schematic view: each block's shortest bench
-is run once, without mismatch, at the corners below, which cross the specification's
-supply, temperature and process ranges and set the resistor and capacitor corners
-against the MOS corners. The configuration is crossings/wicketmatch_crossings.toml,
+it makes. Each block's shortest bench is run once, without mismatch, at the corners
+below, which cross the specification's supply, temperature and process ranges and set
+the resistor and capacitor corners against the MOS corners. Where a bench holds a data
+row (ml_row), that row is the extracted drawn row; every other block is schematic, and
+each run's last line names the blocks that it simulated from the schematic. The configuration is crossings/wicketmatch_crossings.toml,
 which adds these corners to the sign-off configuration. The runs are outside CI.
 
 """
@@ -44,6 +45,8 @@ def main():
     parser.add_argument("folder")
     parser.add_argument("output")
     parser.add_argument("--command", required=True, help="the command line that made each run")
+    parser.add_argument("--extra", nargs=2, action="append", default=[], metavar=("NAME", "COMMAND"),
+                        help="a further run, NAME.log and NAME.status in the folder, made by COMMAND")
     args = parser.parse_args()
     folder = pathlib.Path(args.folder)
     try:
@@ -52,6 +55,8 @@ def main():
         if not names:
             raise KeyError("the configuration has no corner")
         text += "".join(section(name, folder) for name in names)
+        for name, command in args.extra:
+            text += f"Further run {name}, made as ``{command}``.\n\n" + section(name, folder)
     except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"crossings_report: {error}", file=sys.stderr)
         return 1

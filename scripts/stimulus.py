@@ -31,6 +31,7 @@ class Search:
 class Schedule:
     stop_ns: float
     clocking: str = "schedule"
+    max_step_ps: float = 10.0
     first_key: str = ""
     searches: list = field(default_factory=list)
     presets: dict = field(default_factory=dict)
@@ -73,7 +74,8 @@ class Wave:
 
 def parse(path):
     text = pathlib.Path(path).read_text()
-    settings = {"period": 2.5, "write_slot": 1.5, "start": 1.0, "tail": 1.0, "clocking": "schedule"}
+    settings = {"period": 2.5, "write_slot": 1.5, "start": 1.0, "tail": 1.0, "clocking": "schedule",
+                "max_step": 10.0}
     steps = []
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.split("#", 1)[0].split()
@@ -110,6 +112,8 @@ def parse(path):
         raise PatternError(f"{path}: no search")
     if settings["clocking"] == "ready":
         check_ready_clocked(searches)
+    if not 10.0 <= settings["max_step"] <= 50.0:
+        raise PatternError(f"{path}: max_step {settings['max_step']} ps lies outside 10 to 50 ps")
     return settings, steps
 
 
@@ -131,7 +135,8 @@ def schedule(path):
              + [f"wm{i}" for i in range(BITS)])
     waves = {name: Wave() for name in names}
     contents = {}
-    result = Schedule(stop_ns=0.0, waves=waves, clocking=settings["clocking"])
+    result = Schedule(stop_ns=0.0, waves=waves, clocking=settings["clocking"],
+                      max_step_ps=settings["max_step"])
     ready_clocked = settings["clocking"] == "ready"
     if ready_clocked:
         for name in ["clk"] + [f"key{i}" for i in range(BITS)]:
@@ -232,8 +237,12 @@ def render(path):
     # the latches forced, so the run starts from the initial conditions and settles before
     # the first event.
     # ngspice caps the time step at the print step, and 10 ps moves edges by about 3 ps
-    # against 5 ps while the whole macro runs 1.5 times faster.
-    lines.append(f".tran 10p {plan.stop_ns:.3f}n uic")
+    # against 5 ps while the whole macro runs 1.5 times faster. Benches that judge only
+    # MATCH and the count of strobes may allow a longer largest step (max_step).
+    if plan.max_step_ps == 10.0:
+        lines.append(f".tran 10p {plan.stop_ns:.3f}n uic")
+    else:
+        lines.append(f".tran 10p {plan.stop_ns:.3f}n 0 {plan.max_step_ps:g}p uic")
     return "\n".join(lines) + "\n"
 
 

@@ -18,11 +18,17 @@ res = "bcs"
 """
 
 
-def run(tmp_path, config=CONFIG):
+def run(tmp_path, config=CONFIG, extra=()):
     (tmp_path / "c.toml").write_text(config)
     return subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "c.toml"), str(tmp_path),
-                           str(tmp_path / "out.rst"), "--command", "signoff sim X"],
+                           str(tmp_path / "out.rst"), "--command", "signoff sim X", *extra],
                           capture_output=True, text=True)
+
+
+def write_corners(tmp_path):
+    for name in ("ss_cold", "ff_hot"):
+        (tmp_path / f"{name}.log").write_text(f"sa_loop {name}: phase_margin_deg=60\n")
+        (tmp_path / f"{name}.status").write_text("0\n")
 
 
 def test_report_holds_every_corner_and_its_status(tmp_path):
@@ -48,4 +54,21 @@ def test_missing_run_fails(tmp_path):
 
 def test_garbled_configuration_fails(tmp_path):
     result = run(tmp_path, "[[corner]\nname = ")
+    assert result.returncode == 1 and not (tmp_path / "out.rst").exists()
+
+
+def test_further_run_is_reported_with_its_command(tmp_path):
+    write_corners(tmp_path)
+    (tmp_path / "cycle_ff.log").write_text("cycle ff_cold: errors=1\n")
+    (tmp_path / "cycle_ff.status").write_text("1\n")
+    result = run(tmp_path, extra=("--extra", "cycle_ff", "signoff sim X cycle --corner ff_cold"))
+    assert result.returncode == 0
+    text = (tmp_path / "out.rst").read_text()
+    assert "cycle_ff (signoff sim exit status 1)" in text
+    assert "``signoff sim X cycle --corner ff_cold``" in text and "errors=1" in text
+
+
+def test_missing_further_run_fails(tmp_path):
+    write_corners(tmp_path)
+    result = run(tmp_path, extra=("--extra", "cycle_ff", "signoff sim X cycle"))
     assert result.returncode == 1 and not (tmp_path / "out.rst").exists()

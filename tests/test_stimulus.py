@@ -98,3 +98,18 @@ def test_period_can_change_between_searches(tmp_path):
     clocks = [s.clock_ns for s in stimulus.schedule(path).searches]
     assert clocks[1] - clocks[0] == pytest.approx(2.0)
     assert clocks[2] - clocks[1] == pytest.approx(5.0)
+
+
+def test_max_step_sets_the_largest_step(tmp_path):
+    presets = "".join(f"preset {w} {'0' * 16}\n" for w in range(8))
+    plain = stimulus.render(write_pattern(tmp_path, presets + "search 0000000000000000\n"))
+    assert ".tran 10p 4.500n uic" in plain
+    longer = stimulus.render(write_pattern(tmp_path, "max_step 20\n" + presets + "search 0000000000000000\n"))
+    assert ".tran 10p 4.500n 0 20p uic" in longer
+
+
+@pytest.mark.parametrize("step", ["5", "80", "fast"])
+def test_max_step_outside_its_range_fails(tmp_path, step):
+    presets = "".join(f"preset {w} {'0' * 16}\n" for w in range(8))
+    with pytest.raises(stimulus.PatternError):
+        stimulus.schedule(write_pattern(tmp_path, f"max_step {step}\n" + presets + "search 0000000000000000\n"))
