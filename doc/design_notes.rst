@@ -276,3 +276,19 @@ Key path
 - With the SLB driver at 0.8/0.35, sized for a real column, the macro's typical cycle grew
   from 2.44 to 2.55 ns (energy bench), because the dummy SLB also carries about 14 fF of
   the control's sense gates.
+
+Crossings
+---------
+
+Figures in this section are from ``make crossings`` on the circuits of commit 06de383
+(doc/crossings.rst holds every run's output).
+
+- At ss, 1.08 V and 125 C the control bench's never-detects case left READY at 0.31 V at
+  15.4 ns, 8.9 ns after its CLK edge, where the bench expects the watchdog to have ended
+  the search; the watchdog's expired signal peaked at 14.55 ns. The current-starved
+  watchdog is slowest hot at the low supply. It was not resized in this session and
+  stands on the pending list.
+- The power-up case 100 of the watchdog bench misses at ss, 1.08 V and -40 C with both
+  the typical and the best-case resistor and capacitor corners, as at slow, and stands on
+  the pending list. Every other row of the six benches is met at all six crossings, and
+  the cycle bench at ff, 1.32 V and -40 C gave no error with a 1.65 ns cycle.
