@@ -1,10 +1,12 @@
 Wicketmatch Sense: supply ripple edges in the precharge phase
 .param vlogic={vripple}
-* The middle of the precharge phase after the accepted CLK edge at each corner, which the
-* ripple centre vripple tells apart. The times are the phase midpoints of the cycle bench
-* run at each corner's ripple centre (commit f12622e, drawn row), and macro_check
-* --ripple checks that each edge lands in its phase.
-.param ripple_offset={vripple < 1.16 ? 1.02n : (vripple > 1.24 ? 0.58n : 0.74n)}
+* The middle of the precharge phase after each accepted CLK edge, for the first search at the
+* low ripple level and the second at the high one, at each corner's ripple centre. The
+* times are the phase midpoints of the sign-off run of commit 36af76f plus the 28 ps by
+* which an edge's midpoint precedes its nominal time, and macro_check --ripple checks
+* that each edge lands in its phase.
+.param ripple_rise_offset={vripple < 1.16 ? 1.075n : (vripple > 1.24 ? 0.62n : 0.78n)}
+.param ripple_fall_offset={vripple < 1.16 ? 0.965n : (vripple > 1.24 ? 0.6n : 0.74n)}
 .include macro_dut.inc
 .include ../build/stimulus/ripple.inc
 .include ripple_supply.inc

@@ -292,3 +292,10 @@ Figures in this section are from ``make crossings`` on the circuits of commit 06
   the typical and the best-case resistor and capacitor corners, as at slow, and stands on
   the pending list. Every other row of the six benches is met at all six crossings, and
   the cycle bench at ff, 1.32 V and -40 C gave no error with a 1.65 ns cycle.
+- The sign-off run of commit 36af76f gave a ripple phase error in ripple_latch at slow:
+  the rising edge sat 4 ps before LATCH rose. The two searches of a ripple run see
+  different supplies, the first the low level and the second the high one, and at slow
+  their latch phases lay 2.66 and 2.18 ns after CLK, while one offset of 2.44 ns served
+  both. Each edge now has its own offset, at its own search's phase midpoint, and every
+  edge lies at least 145 ps inside its phase at the three corners (ripple benches, signoff
+  sim of the following commit's benches).
