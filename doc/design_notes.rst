@@ -146,6 +146,13 @@ Benches
 - The write bench at slow had not finished after 30 minutes in that sign-off run: the
   operating point with every cell forced by .ic went into gmin stepping and stayed there.
   The run now starts from the initial conditions (uic), as the whole-macro runs do.
+- The sign-off run of commit 36af76f gave a ripple phase error in ripple_latch at slow:
+  the rising edge sat 4 ps before LATCH rose. The two searches of a ripple run see
+  different supplies, the first the low level and the second the high one, and at slow
+  their latch phases lay 2.66 and 2.18 ns after CLK, while one offset of 2.44 ns served
+  both. Each edge now has its own offset, at its own search's phase midpoint, and every
+  edge lies at least 145 ps inside its phase at the three corners (ripple benches, signoff
+  sim of commit 221e4ad's benches).
 - The energy bench at slow gave 2 LATCH errors and one search in its window, because its
   clock period of 3.0 ns was shorter than the slow cycle (energy bench at the three
   corners, circuits of commit 30add65). Its searches now follow READY, through the same
@@ -292,10 +299,3 @@ Figures in this section are from ``make crossings`` on the circuits of commit 06
   the typical and the best-case resistor and capacitor corners, as at slow, and stands on
   the pending list. Every other row of the six benches is met at all six crossings, and
   the cycle bench at ff, 1.32 V and -40 C gave no error with a 1.65 ns cycle.
-- The sign-off run of commit 36af76f gave a ripple phase error in ripple_latch at slow:
-  the rising edge sat 4 ps before LATCH rose. The two searches of a ripple run see
-  different supplies, the first the low level and the second the high one, and at slow
-  their latch phases lay 2.66 and 2.18 ns after CLK, while one offset of 2.44 ns served
-  both. Each edge now has its own offset, at its own search's phase midpoint, and every
-  edge lies at least 145 ps inside its phase at the three corners (ripple benches, signoff
-  sim of the following commit's benches).

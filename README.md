@@ -21,44 +21,98 @@ LATCH strobe, so the macro is self-timed from one CLK edge.
 
 ## Results
 
-Every figure below comes from the schematic view (xschem leaves with estimated wire loads,
-no layout is drawn yet) and from one `signoff run` of commit 12884ad, made by `.ci/run` on a
-clean clone. Rows that the specification holds on extracted layout are judged on the
-schematic until ml_row is drawn.
+Every figure below names the run that made it and its view. The rows are those of the
+sign-off run of commit 221e4ad on a clean clone with an empty HOME (`.ci/run`, 2026-12-22).
+row_detect_spread is judged on the extracted drawn row alone. In every other row the eight
+data rows are the extracted drawn row, and the reference row, control and drivers are
+schematic, with estimated wire loads; control and watchdog use a replica reference. A
+status of "missed, pending" means the row stands in signoff/pending with its figure and
+reason; the cycle and energy rows carry three recorded attempts (doc/design_notes.rst),
+watchdog_recovery does not yet, and the model, sequencer and flow rows belong to parts not
+built yet. That run took 36 minutes on 8 cores and 205 CPU minutes (user and
+system time of `.ci/run`), over the 200 CPU minutes that the project allows, which the
+pending list records; `.ci/run` prints each bench run's time.
 
-| Row | Limit | Figure | Corner | Status |
+| Row | Limit | Figure | Status | View |
 |---|---|---|---|---|
-| function_typical (function_full.errors) | 0 | 0 | typical | met |
-| function_corners (function.errors) | 0 | 0 | every corner | met |
-| leakage (leakage.errors) | 0 | 0 | fast, 1.32 V, 125 C | met |
-| search_cycle (cycle.search_cycle_ns) | at most 3.0 ns | 3.72 ns | slow, 1.08 V, -40 C | missed, pending |
-| search_cycle_stretch | at most 2.0 ns | 3.72 ns | slow | stretch, missed |
-| detect_spread (sigma over mean, 30 samples) | at most 0.10 | 0.070 to 0.102 | every corner, worst at typical | missed, pending |
-| energy (energy_fj_per_bit) | at most 12 fJ | 24.3 fJ | typical | missed, pending |
-| ripple_precharge, ripple_evaluate, ripple_latch (errors) | 0 | 0 | every corner | met |
-| margin_tightest (margin.errors) | 0 | 0 | every corner | met |
-| sa_loop_stability (phase_margin_deg) | at least 45 deg | 56.9 / 68.0 / 57.7 deg | typical / slow / fast | met |
-| model_agreement and the sequencer rows | | not built | | pending |
+| row_detect_spread | at most 0.1 | 0.03365433 (at most 0.1) at slow_1p08V_m40C, sigma/mean of 30 samples; 3 values from 0.019904 to 0.033654 | met | extracted ml_row |
+| function_typical | at most 0 | 0 (at most 0) at typ_1p20V_27C | met | data rows extracted, rest schematic |
+| function_corners | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | data rows extracted, rest schematic |
+| leakage | at most 0 | 0 (at most 0) at fast_1p32V_125C | met | data rows extracted, rest schematic |
+| search_cycle | at most 3.0 ns | 3.66936 ns (at most 3) at slow_1p08V_m40C | missed, pending | data rows extracted, rest schematic |
+| detect_spread | at most 0.1 | 0.06676473 (at most 0.1) at slow_1p08V_m40C, sigma/mean of 30 samples; 3 values from 0.047123 to 0.066765 | met | data rows extracted, rest schematic |
+| energy | at most 12 fJ | 24.5024 fJ (at most 12) at typ_1p20V_27C | missed, pending | data rows extracted, rest schematic |
+| ripple_precharge | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | data rows extracted, rest schematic |
+| ripple_evaluate | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | data rows extracted, rest schematic |
+| ripple_latch | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | data rows extracted, rest schematic |
+| margin_tightest | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | data rows extracted, rest schematic |
+| model_agreement | at most 10 % | there is no [[bench]] named model yet | missed, pending | - |
+| sa_loop_stability | at least 45 deg | 55.619 deg (at least 45) at typ_1p20V_27C; 3 values from 55.619 to 64.226 | met | amplifiers schematic, data rows extracted |
+| logic_bench | at most 0 | there is no [[bench]] named logic_bench yet | missed, pending | - |
+| logic_reset | at most 0 | there is no [[bench]] named logic_reset yet | missed, pending | - |
+| flow_routed | at most 0 | there is no [[bench]] named logic_flow yet | missed, pending | - |
+| flow_setup_slack | at least 0 ns | there is no [[bench]] named logic_flow yet | missed, pending | - |
+| flow_hold_slack | at least 0 ns | there is no [[bench]] named logic_flow yet | missed, pending | - |
+| flow_period | at most 3.0 ns | there is no [[bench]] named logic_flow yet | missed, pending | - |
+| watchdog_recovery | at most 0 | 1 (at most 0) at slow_1p08V_m40C; 3 values from 0 to 1, 1 outside | missed, pending | schematic, replica reference |
+| watchdog_stuck_miss | at most 0 | 0 (at most 0) at slow_1p08V_m40C; 2 values from 0 to 0 | met | data rows extracted, rest schematic |
+| watchdog_stuck_match | at most 0 | 0 (at most 0) at slow_1p08V_m40C; 2 values from 0 to 0 | met | data rows extracted, rest schematic |
+| detect_sequence | at most 0 | 0 (at most 0) at typ_1p20V_27C sample 1; 90 values from 0 to 0 | met | data rows extracted, rest schematic |
+| latch_slack | at least 0 ns | 0.151229 ns (at least 0) at fast_1p32V_125C sample 30; 90 values from 0.15123 to 0.34554 | met | data rows extracted, rest schematic |
+| latch_slack_sigma | at most 0.25 | 0.01613105 (at most 0.25) at slow_1p08V_m40C, sigma/mean of 30 samples; 3 values from 0.015037 to 0.016131 | met | data rows extracted, rest schematic |
+| write_path | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | data rows extracted, drivers schematic |
+| control_sequence | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | schematic, replica reference |
+| back_to_back | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | data rows extracted, rest schematic |
+| energy_sequence | at most 0 | 0 (at most 0) at typ_1p20V_27C | met | data rows extracted, rest schematic |
+| reset_residue | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | data rows extracted, rest schematic |
+| sa_headroom | at least 150 mV | 225.513 mV (at least 150) at slow_1p08V_m40C | met | amplifiers schematic, data rows extracted |
+| n1_current_ratio | at least 2 | 2.43339 (at least 2) at slow_1p08V_m40C; 3 values from 2.4334 to 7.4532 | met | amplifiers schematic, data rows extracted |
+| sn_above_vm_i2 | at least 0 mV | 398.15 mV (at least 0) at fast_1p32V_125C; 3 values from 398.15 to 427.56 | met | amplifiers schematic, data rows extracted |
+| i2_above_i1 | at least 0 mV | 169.204 mV (at least 0) at slow_1p08V_m40C; 3 values from 169.2 to 431.13 | met | amplifiers schematic, data rows extracted |
+| keeper_leak_ratio | at least 3 | 258.432 (at least 3) at fast_1p32V_125C; 3 values from 258.43 to 1.5559e+06 | met | amplifiers schematic, data rows extracted |
+| keeper_miss_ratio | at least 3 | 6.68592 (at least 3) at slow_1p08V_m40C; 3 values from 6.6859 to 8.8551 | met | amplifiers schematic, data rows extracted |
 
-Rows of our own:
+### Search timing by step
 
-| Row | Limit | Figure | Status |
-|---|---|---|---|
-| back_to_back (searches launched as READY rises) | 0 errors | 0 | met |
-| reset_residue (ML and SN at the next MLRST release) | 0 errors | 0, worst 7.2 % of VDD at fast | met |
-| detect_sequence | 0 errors | 0 | met |
-| latch_slack (MLOUT to LATCH falling at code 0, every sample) | at least 0 | 0.34 ns worst, at fast | met |
-| latch_slack_sigma | at most 0.25 | 0.046 worst, at fast | met |
-| control_sequence | 0 errors | 0 | met |
-| write_path | 0 errors | 0 | met |
-| watchdog_recovery (search_control alone) | 0 errors | 0 | met |
-| watchdog_stuck_miss (whole macro, two-bit-miss reference) | 0 errors | 0 | met |
-| watchdog_stuck_match (whole macro, reference that never detects) | 0 errors | 3 at slow, 6 at fast | missed, listed |
+The plan's seven steps at code 0, from the cycle bench (`signoff sim
+signoff/wicketmatch.toml cycle --corner NAME`, circuits of commit 30add65, relative
+tolerance 1e-4). The data rows are the extracted drawn row, and the reference row, control
+and drivers are schematic. The budget is the plan's, for slow on the schematic. Steps are
+in ps.
 
-The search cycle from the same run is 2.35 ns at typical and 1.87 ns at fast. The one-bit
-miss detect time is 0.18, 0.23 and 0.27 ns at typical, slow and fast, without mismatch.
-The run took 36.5 minutes on 8 cores (238 CPU minutes), and `.ci/run` prints the time of
-every bench run.
+| Step | Typical | Slow | Fast | Budget (slow) |
+|---|---|---|---|---|
+| launch, CLK to MLRST release and PRE_N low | 416 | 654 | 312 | 550 |
+| reference precharge, PRE_N low to RMLOUT falling | 533 | 816 | 392 | 550 |
+| precharge end, RMLOUT falling to PRE_N rising | 118 | 185 | 85 | 150 |
+| reference detect, PRE_N rising to RMLOUT rising | 457 | 607 | 526 | 330 |
+| LATCH, RMLOUT rising to LATCH falling | 364 | 570 | 266 | 450 |
+| reset, LATCH falling to every ML and SN below 10 % of VDD | 327 | 500 | 258 | 250 |
+| READY, reset done to READY rising | 215 | 344 | 149 | 300 |
+| search cycle, CLK to READY | 2426 | 3669 | 1984 | 2580 |
+
+The cycle misses its 3.0 ns limit at slow by 0.67 ns and stands on the pending list with
+its attempts. The reference detect is slower at fast than at typical. Its cause was not
+traced.
+
+### Energy by part
+
+The costliest search (every column toggles, every data row misses eight bits), searches
+clocked from READY, from the energy bench (`signoff sim signoff/wicketmatch.toml energy
+--corner NAME`, the bench and circuits of commit 2fbf774), in fJ per search.
+The parts are the macro's three supply branches over whole searches, from one LATCH fall
+to the last. The data rows are the extracted drawn row, the rest is schematic. The limit
+of 12 fJ per bit holds at typical only, and the budget is the plan's, for typical.
+
+| Part | Typical | Slow | Fast | Budget (typical) |
+|---|---|---|---|---|
+| key path: search lines, their drivers and key latches | 844 | 682 | 1106 | 350 |
+| array: data and reference rows with their amplifiers | 1374 | 1122 | 1678 | 650 |
+| control: search_control, its nets, match latches, READY | 918 | 715 | 1180 | 300 |
+| total | 3136 | 2519 | 3964 | 1300 |
+| fJ per bit (128 bits) | 24.5 | 19.7 | 31.0 | 10.2 |
+
+The energy is about twice its limit and stands on the pending list with its attempts.
 
 ## Ports
 
@@ -93,27 +147,50 @@ Run the tests of our own scripts alone:
 
 `make check` netlists the xschem leaves into build/, writes the bench stimuli from
 tests/cases/, runs the tests and then `signoff run` on each configuration in signoff/.
-It needs ngspice, xschem, Python 3 with pytest and the IHP SG13G2 kit under `PDK_ROOT`.
+It needs ngspice, xschem, Magic, KLayout, Python 3 (pytest goes into a virtual environment
+under build/) and the IHP SG13G2 kit under `PDK_ROOT`. `make crossings` and
+`make energy-corners` run the longer records outside CI; doc/crossings.rst is the
+last record of `make crossings`.
 
 ## Design departures
 
-- P1 is sized for a short precharge, so a multi-bit miss may pull MLOUT low for a while
-  during precharge. Its ML is already low when PRE_N rises, so it detects before any
-  one-bit miss, and the detect bench checks that.
+- P1 stays at 1.2/0.13 um. A narrower P1 lowers the energy of every multi-bit miss but
+  lengthens the reference precharge at slow (0.8 um gave 905 ps, 1.2 um 674 ps), which is
+  already over its step. A multi-bit miss may pull MLOUT low for a while during
+  precharge. Its ML is already low when PRE_N rises, so it detects before any one-bit
+  miss, and the detect bench checks that.
+- The reference row does not use the drawn ml_row. It builds its sixteen cells and its
+  own amplifier (srss_ref, with a 4x I2 of the same skew and a two-stage buffer that
+  drives RMLOUT) directly, with estimated ML and WL wire loads, so it stays schematic.
+- The drawn cell pitch is 5.56 by 6.78 um, not 4.8 by 4.0 um. The drawn ML carries 27 fF
+  and WL 31 fF against the estimated 19 and 12 fF.
 - READY rises only while CLK is low. It is taken from the armed accept latch, so a CLK
   edge raised as READY rises is always accepted.
-- benches/sl_path.sp (the key driver on a loaded column) was used to size sl_driver and is
-  run by hand with `signoff sim`. It is not part of the sign-off, because the whole-macro
+- The key driver is the first circuit's. A transmission-gate latch halved the key path's
+  energy but disturbed the held key in the whole macro (doc/design_notes.rst).
+- benches/sl_path.sp (the key driver on a loaded column) sizes sl_driver. It is run by
+  `make crossings` and by hand, and is not part of the sign-off, because the whole-macro
   benches cover the key path.
+
+## Layout
+
+ml_row is drawn by layout/ml_row.tcl, a Magic script that draws the TCAM cell once,
+places 16 copies at a 5.56 um pitch and the amplifier at the east end. ML runs in Metal2
+between VSS shields, the search lines and bitlines in Metal3 and WL in Metal1. `make
+layout` draws it and `make layout-png` redraws the picture below from the GDS.
+
+![ml_row](doc/ml_row_layout.png)
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
-| xschem/ | leaf cells (tcam_cell, srss_sa, drivers, match_latch, control gates) |
+| xschem/ | leaf cells (tcam_cell, srss_sa, srss_ref, drivers, match_latch, control gates) |
 | spice/ | levels above the leaves (ml_row, ref_row, tcam_array, search_control, wicketmatch) |
+| layout/ | the Magic script of ml_row, its make fragment and the picture script |
 | benches/ | ngspice testbenches |
-| tests/cases/ | search patterns and the tests of the scripts |
-| scripts/ | stimulus writer and the raw-file checks used by the benches |
-| signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review and design notes |
+| tests/cases/ | search patterns; tests/faults/ the planted faults; tests/ the tests of the scripts |
+| scripts/ | stimulus writer and the raw-file checks used by the benches, crossing report |
+| signoff/ | configurations, locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners, run by `make crossings` |
+| doc/ | design review, design notes, crossings and the layout picture |
