@@ -339,7 +339,8 @@ foreach r 0 1 2 3 4 5 6 7
 end
 * A 10 ps step gives the same write times as 2 ps within 2 ps (typical) in half the run time.
 * The run starts from the initial conditions (uic): the operating point with every cell
-* forced did not converge in 30 minutes at slow. The drivers settle before WE first rises.
+* forced did not converge in 30 minutes at slow. At typical the uic run gave the write times
+* of the run from the operating point within 2 ps.
 tran 5p 5.4n 0 10p uic
 
 let vh = 0.5*v(vpwr)[0]

@@ -140,9 +140,10 @@ Benches
   20 ps step with 1e-3 halved the run (326 to 167 s) and moved the slow cycle by 16 ps
   (scratch runs of that sign-off's cycle deck). The detect deck at typical ran 1.5 times
   faster with 1e-3, and its detect time moved by 0.8 ps. The tolerance is now 1e-3, and
-  the benches that judge only MATCH and the strobes (function, function_full, margin,
-  leakage, ripple, the stuck-reference runs) allow a 20 ps step through the pattern's
-  max_step. cycle and energy keep 10 ps.
+  the benches whose checks hold far more than 10 ps of margin allow a 20 ps step through
+  the pattern's max_step: function, function_full, margin and leakage (MATCH and
+  strobes), ripple (edges at least 145 ps inside their phases) and the stuck-reference
+  runs (READY 0.45 ns inside its 9.0 ns bound at slow). cycle and energy keep 10 ps.
 - The write bench at slow had not finished after 30 minutes in that sign-off run: the
   operating point with every cell forced by .ic went into gmin stepping and stayed there.
   The run now starts from the initial conditions (uic), as the whole-macro runs do.

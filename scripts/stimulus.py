@@ -237,8 +237,8 @@ def render(path):
     # the latches forced, so the run starts from the initial conditions and settles before
     # the first event.
     # ngspice caps the time step at the print step, and 10 ps moves edges by about 3 ps
-    # against 5 ps while the whole macro runs 1.5 times faster. Benches that judge only
-    # MATCH and the count of strobes may allow a longer largest step (max_step).
+    # against 5 ps while the whole macro runs 1.5 times faster. Benches whose checks hold
+    # far more than 10 ps of margin may allow a longer largest step (max_step).
     if plan.max_step_ps == 10.0:
         lines.append(f".tran 10p {plan.stop_ns:.3f}n uic")
     else:

@@ -23,9 +23,10 @@ LATCH strobe, so the macro is self-timed from one CLK edge.
 
 Every figure below names the run that made it and its view. The rows are those of the
 sign-off run of commit 221e4ad on a clean clone with an empty HOME (`.ci/run`, 2026-12-22).
-row_detect_spread is judged on the extracted drawn row alone. In every other row the eight
-data rows are the extracted drawn row, and the reference row, control and drivers are
-schematic, with estimated wire loads; control and watchdog use a replica reference. A
+row_detect_spread is judged on the extracted drawn row alone. In every other row, wherever a
+bench holds data rows they are the extracted drawn row, and the reference row, amplifier
+sweeps, control and drivers are schematic, with estimated wire loads; control and
+watchdog use a replica reference. A
 status of "missed, pending" means the row stands in signoff/pending with its figure and
 reason; the cycle and energy rows carry three recorded attempts (doc/design_notes.rst),
 watchdog_recovery does not yet, and the model, sequencer and flow rows belong to parts not
