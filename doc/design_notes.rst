@@ -165,6 +165,14 @@ Benches
 - The write bench ran for 8 minutes at typical with a 2 ps largest step, and did not end
   in 50 minutes at the slow crossing. A 10 ps step gives the same write times within 2 ps
   at typical in 4 minutes (scratch runs of the typical deck).
+- The sign-off run of commit 221e4ad took 205 CPU minutes. Its slow sa_loop took 11.6
+  minutes (and 7.6 more in the keeper fault), nearly all in the four operating points,
+  which went into gmin stepping on the rows held by leakage alone. With KLU the same slow
+  deck took 34 s and printed the same figures to the last digit, and the slow cycle deck
+  of that run took 197 s against 264 s with the same step figures (scratch runs of both
+  decks). This reverses the earlier KLU run above, which had a relative tolerance of
+  1e-4 and a 5 ps print step. Every simulation now uses KLU. No bench runs .noise, which
+  KLU breaks.
 
 Second circuit, sense amplifier and reference
 ---------------------------------------------
@@ -228,6 +236,17 @@ their replica reference, at the corner named, while designing.
   slow against 241 ps, 0.75 um gave 304 to 334 ps, and 0.75 um with the old output
   stages 292 to 334 ps with 6 % more charge per toggle, because a slower KB adds crowbar
   current in the search-line drivers (sl_path, scratch decks at slow).
+- The power-up case 100 of the watchdog bench (search latch set, the rest clear) counted
+  one LATCH excursion too many at slow. A scratch run of that case at ss, 1.08 V and
+  -40 C showed the precharge-end latch half set for 0.7 ns after the supply ramp while
+  RMLOUT was still high, so the latch margin line took a partial pulse through its
+  enable. At code 3 that pulse reached the slow strobe after precharged had settled high
+  and made a LATCH runt of 0.24 V before the search's own strobe. The enable now also
+  takes PRE_N, so the line is held empty for the whole precharge. The runt is gone, and
+  the watchdog bench meets watchdog_recovery at the three corners and at ss, 1.08 V and
+  -40 C with typical resistors, and control_sequence at the three corners (signoff sim
+  of the working tree after commit b9fc5c1, schematic). Code 0 does not use the line,
+  so its timing is unchanged.
 
 Drawn row
 ---------

@@ -97,8 +97,10 @@ xpren arrived precharged_n RMLOUT pm_any PRE_N VDD VSS ctl_drv_oai211
 
 * LATCH MARGIN
 * The line input is gated by the enable, so the idle-high RMLOUT never sits inside
-* the line when the enable arms. At code 0 the whole line stays still.
-xenable precharged latched_n lm_any enable_n VDD VSS ctl_nand3
+* the line when the enable arms. At code 0 the whole line stays still. PRE_N holds
+* the enable off for the whole precharge, which flushes the line: at power-up a
+* half-set precharged let a stale pulse through, and it strobed a LATCH runt.
+xenable precharged latched_n lm_any PRE_N enable_n VDD VSS ctl_nand4
 xlmin rml_n enable_n lm_in VDD VSS ctl_nor2
 xlmd1 lm_in lm_delay1 VDD VSS ctl_inv
 xlmt1 lm_delay1 lm_tap1 VDD VSS ctl_inv
