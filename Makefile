@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 PATTERNS := $(basename $(notdir $(wildcard tests/cases/*.pattern)))
 STIMULI := $(PATTERNS:%=build/stimulus/%.inc)
 
-.PHONY: all netlist stimulus test signoff check crossings energy-corners clean
+.PHONY: all netlist stimulus test signoff check crossings energy-corners datasheet plots waves run-named clean
 
 all: netlist stimulus layout
 
@@ -81,6 +81,47 @@ crossings: all
 	python3 scripts/crossings_report.py $(CROSSING_CONFIG) build/crossings doc/crossings.rst \
 	  --command "signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner CORNER --samples 0" \
 	  --extra cycle_$(CROSSING_FAST) "signoff sim $(CROSSING_CONFIG) cycle --corner $(CROSSING_FAST) --samples 0"
+
+# DATASHEET, OUTSIDE CI
+# Tables and plots of doc/datasheet.rst from the reports of a sign-off run, named by its commit
+# and day, for example
+#   make datasheet plots SIGNOFF_RUN=/tmp/ci/main/build/signoff RUN_COMMIT=221e4ad RUN_DATE=2026-12-22
+# The waveform plots come from short runs of the circuits checked out here, without mismatch.
+SIGNOFF_RUN ?= build/signoff
+SIGNOFF_NAME = sign-off run of commit $(RUN_COMMIT) ($(RUN_DATE))
+DATASHEET_CONFIG := datasheet/wicketmatch_datasheet.toml
+DATASHEET_CORNERS := typ_1p20V_27C slow_1p08V_m40C fast_1p32V_125C
+PLOTS_COMMIT := $(shell git describe --always --dirty 2>/dev/null)
+
+run-named:
+	@[ -n "$(RUN_COMMIT)" ] && [ -n "$(RUN_DATE)" ] || \
+	  { echo "name the sign-off run: RUN_COMMIT=COMMIT RUN_DATE=YYYY-MM-DD (reports in SIGNOFF_RUN=$(SIGNOFF_RUN))"; exit 1; }
+
+datasheet: run-named
+	python3 scripts/datasheet_tables.py $(SIGNOFF_RUN) --commit $(RUN_COMMIT) --date $(RUN_DATE) \
+	  --config signoff/wicketmatch.toml --config signoff/ml_row.toml --out doc
+
+waves: all
+	@mkdir -p build/datasheet
+	@for corner in $(DATASHEET_CORNERS); do \
+	  echo "datasheet_waves at $$corner"; \
+	  signoff sim $(DATASHEET_CONFIG) datasheet_waves --corner $$corner --samples 0 \
+	    --out build/datasheet/waves_$$corner > build/datasheet/waves_$$corner.log 2>&1 || \
+	    { cat build/datasheet/waves_$$corner.log; exit 1; }; \
+	done
+
+plots: run-named waves
+	@[ -n "$(PLOTS_COMMIT)" ] || { echo "no git commit to name the waveform runs"; exit 1; }
+	python3 scripts/datasheet_plots.py timing --waves typ_1p20V_27C build/datasheet/waves_typ_1p20V_27C \
+	  --label "make plots at commit $(PLOTS_COMMIT)" --out doc/datasheet_timing.png
+	python3 scripts/datasheet_plots.py ml $(foreach corner,$(DATASHEET_CORNERS),--waves $(corner) build/datasheet/waves_$(corner)) \
+	  --label "make plots at commit $(PLOTS_COMMIT)" --out doc/datasheet_ml.png
+	python3 scripts/datasheet_plots.py spread --macro $(SIGNOFF_RUN)/wicketmatch --row $(SIGNOFF_RUN)/ml_row \
+	  --config signoff/wicketmatch.toml --run "$(SIGNOFF_NAME)" --out doc/datasheet_detect_spread.png
+	python3 scripts/datasheet_plots.py steps --macro $(SIGNOFF_RUN)/wicketmatch \
+	  --config signoff/wicketmatch.toml --run "$(SIGNOFF_NAME)" --out doc/datasheet_steps.png
+	python3 scripts/datasheet_plots.py energy --macro $(SIGNOFF_RUN)/wicketmatch \
+	  --config signoff/wicketmatch.toml --run "$(SIGNOFF_NAME)" --out doc/datasheet_energy.png
 
 clean:
 	rm -rf build
