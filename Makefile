@@ -95,7 +95,7 @@ PLOTS_COMMIT := $(shell git describe --always --dirty 2>/dev/null)
 
 run-named:
 	@[ -n "$(RUN_COMMIT)" ] && [ -n "$(RUN_DATE)" ] || \
-	  { echo "name the sign-off run: RUN_COMMIT=COMMIT RUN_DATE=YYYY-MM-DD (reports in SIGNOFF_RUN=$(SIGNOFF_RUN))"; exit 1; }
+	  { echo "name the sign-off run: RUN_COMMIT=COMMIT RUN_DATE=YYYY-MM-DD, reports in SIGNOFF_RUN"; exit 1; }
 
 datasheet: run-named
 	python3 scripts/datasheet_tables.py $(SIGNOFF_RUN) --commit $(RUN_COMMIT) --date $(RUN_DATE) \
@@ -114,7 +114,8 @@ plots: run-named waves
 	@[ -n "$(PLOTS_COMMIT)" ] || { echo "no git commit to name the waveform runs"; exit 1; }
 	python3 scripts/datasheet_plots.py timing --waves typ_1p20V_27C build/datasheet/waves_typ_1p20V_27C \
 	  --label "make plots at commit $(PLOTS_COMMIT)" --out doc/datasheet_timing.png
-	python3 scripts/datasheet_plots.py ml $(foreach corner,$(DATASHEET_CORNERS),--waves $(corner) build/datasheet/waves_$(corner)) \
+	python3 scripts/datasheet_plots.py ml \
+	  $(foreach corner,$(DATASHEET_CORNERS),--waves $(corner) build/datasheet/waves_$(corner)) \
 	  --label "make plots at commit $(PLOTS_COMMIT)" --out doc/datasheet_ml.png
 	python3 scripts/datasheet_plots.py spread --macro $(SIGNOFF_RUN)/wicketmatch --row $(SIGNOFF_RUN)/ml_row \
 	  --config signoff/wicketmatch.toml --run "$(SIGNOFF_NAME)" --out doc/datasheet_detect_spread.png

@@ -6,7 +6,8 @@ import statistics
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from datasheet_runs import RunError, bench_runs, figure_at, limit_text, load_config, read_report, read_values  # noqa: E402
+from datasheet_runs import (RunError, bench_runs, figure_at, limit_text, load_config, read_report,  # noqa: E402
+                            read_values)
 
 # VIEWS BY BENCH
 MACRO_VIEW = "data rows extracted, rest schematic"
