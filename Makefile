@@ -82,5 +82,18 @@ crossings: all
 	  --command "signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner CORNER --samples 0" \
 	  --extra cycle_$(CROSSING_FAST) "signoff sim $(CROSSING_CONFIG) cycle --corner $(CROSSING_FAST) --samples 0"
 
+# MARGIN SEQUENCER
+# The sign-off runs these three as command benches. The targets run them alone.
+.PHONY: logic-bench logic-reset logic-flow
+
+logic-bench:
+	python3 scripts/logic_sim.py bench --work build/logic_bench
+
+logic-reset:
+	python3 scripts/logic_sim.py reset --work build/logic_reset
+
+logic-flow:
+	python3 flow/logic_flow.py --work build/logic_flow
+
 clean:
 	rm -rf build
