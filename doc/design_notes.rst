@@ -300,3 +300,49 @@ Figures in this section are from ``make crossings`` on the circuits of commit 06
   the typical and the best-case resistor and capacitor corners, as at slow, and stands on
   the pending list. Every other row of the six benches is met at all six crossings, and
   the cycle bench at ff, 1.32 V and -40 C gave no error with a 1.65 ns cycle.
+
+Margin sequencer
+----------------
+
+The sequencer (rtl/margin_sequencer.sv) runs on its own 2.5 ns clock. After reset it waits
+for READY, writes the eight words of its pattern and then makes 19 searches at each code
+from 0 to 3, with PM = LM = code. The pattern holds six fully cared words, one word with
+its upper byte X and one copy of word 0 with bit 3 invalid. The keys match each word,
+give every word a one-bit miss and miss most words in several bits. MATCH is compared
+with the ternary compare of the sequencer's own word table.
+
+A search is launched in three cycles. The READY-fall flag is cleared, then released, and
+CLK is raised for one cycle. The flag is set by READY falling, with no clock, and it and
+READY each pass a two-stage synchroniser. The search is counted as made once the
+synchronised flag has been seen and synchronised READY is high on a later cycle, and only
+then is MATCH checked and KEY changed. A search whose READY fall is not seen within 6
+cycles fails its code. If READY is not back within 24 cycles of CLK the test ends, and no
+later code passes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - done
+     - high once the test has ended
+   * - code_passed[3:0]
+     - bit N high when every search at code N was correct
+   * - passed
+     - at least one code passed
+   * - tightest[1:0]
+     - the lowest passing code, valid while passed is high
+
+READY is not declared as a clock in the flow's SDC, so the flag's register and its path
+into the first synchroniser stage are not timed. Every other path is timed with the 5 %
+derate, which the flow carries into the SDC that it writes.
+
+- The first bench selected its case with a ``case`` statement on a string plusarg, which
+  Icarus 13 does not run. vvp printed ``VVP ERROR`` lines, carried on and reported no
+  failure for every case. The bench now sets flags in an if-chain, and the bench runner
+  voids a run whose output holds any error or fatal line of the simulator.
+- The first compare of MATCH was an inequality, which is unknown when MATCH is. With a
+  model that returned MATCH unknown, the bench reported every code as passed in one case
+  and unknown codes in another. The compare is now an if statement that fails the search
+  unless MATCH equals the expected value, so an unknown MATCH fails the code in
+  simulation. Synthesis gives the same logic.

@@ -50,8 +50,9 @@ module margin_sequencer #(
     endcase
   endfunction
 
-  // Keys 0 to 6 match their own word, 7 to 15 are one-bit misses of words 0 to 7 and the
-  // last three miss every cared word in several bits.
+  // Keys 0 to 6 match their own word. Keys 7 to 15 give every word a one-bit miss, and
+  // word 7's invalid bit is the one miss of keys 0 and 7. The last three keys miss words
+  // 0 to 5 in several bits, and FFFF matches word 6.
   function automatic logic [15:0] search_key(input logic [4:0] index);
     case (index)
       5'd0:  search_key = 16'hA5C3;
