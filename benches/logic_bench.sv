@@ -8,7 +8,9 @@ module logic_bench;
   // edge never reaches the model) or stuck (READY never falls at the sequencer).
   localparam int SEARCHES = 19;
   localparam int LIMIT_CYCLES = 20000;
-  localparam int DROPPED_EDGE = 10;  // code 0, search 9, a miss everywhere like search 8
+  // The dropped edge is search 9 of code 0. Search 8 also misses every word, so the MATCH
+  // left from it reads right and only the missing READY fall can fail the code.
+  localparam int DROPPED_EDGE = 10;
 
   real   period_ps;
   string case_name;
