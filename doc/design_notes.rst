@@ -333,13 +333,43 @@ later code passes.
    * - tightest[1:0]
      - the lowest passing code, valid while passed is high
 
-READY is not declared as a clock in the flow's SDC, so the flag's register and its path
-into the first synchroniser stage are not timed. Every other path is timed with the 5 %
+The sequencer's rows were run with ``signoff sim signoff/wicketmatch.toml BENCH --corner
+typ_1p20V_27C``, logic_bench and logic_reset at commit efcb5a8 and logic_flow at commit
+ca1790d, which has the same sequencer and flow files. logic_bench runs the sequencer
+around the real-number model, and logic_flow times the routed sequencer with the
+parasitics that the flow extracted. CPU time is user plus system time of the whole
+``signoff sim`` run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Result
+     - CPU time
+   * - logic_bench
+     - 0 failures over seven runs: the good macro (code 0) and the dropped CLK edge
+       (code 1) and the stuck READY (no code) with the slow and the fast model file, and
+       the late one-bit miss (code 2)
+     - 2.2 s
+   * - logic_reset
+     - 0 unknown outputs
+     - 1.9 s
+   * - logic_flow
+     - 0 route violations, setup slack 0.263 ns (slow), hold slack 0.073 ns (fast),
+       period 2.5 ns
+     - 161 s on one thread
+
+The planted fault (tests/faults/sequencer_flag_kept.patch) was applied to a copy of commit
+efcb5a8, and ``python3 scripts/logic_sim.py bench`` printed 4 failures there, 2 in each
+dropped-edge run, against 0 on the clean copy.
+
+READY is not declared as a clock in the flow's SDC, so the paths into and out of the
+flag's register are not timed. Every other path is timed with the 5 %
 derate, which the flow carries into the SDC that it writes.
 
 - The first bench selected its case with a ``case`` statement on a string plusarg, which
-  Icarus 13 does not run. vvp printed ``VVP ERROR`` lines, carried on and reported no
-  failure for every case. The bench now sets flags in an if-chain, and the bench runner
+  Icarus 13 does not run. vvp printed ``VVP ERROR`` lines and carried on, and the drop
+  and stuck runs ran as the good macro and reported no failure. The bench now sets flags in an if-chain, and the bench runner
   voids a run whose output holds any error or fatal line of the simulator.
 - The first compare of MATCH was an inequality, which is unknown when MATCH is. With a
   model that returned MATCH unknown, the bench reported every code as passed in one case
