@@ -124,5 +124,18 @@ plots: run-named waves
 	python3 scripts/datasheet_plots.py energy --macro $(SIGNOFF_RUN)/wicketmatch \
 	  --config signoff/wicketmatch.toml --run "$(SIGNOFF_NAME)" --out doc/datasheet_energy.png
 
+# MARGIN SEQUENCER
+# The sign-off runs these three as command benches. The targets run them alone.
+.PHONY: logic-bench logic-reset logic-flow
+
+logic-bench:
+	python3 scripts/logic_sim.py bench --work build/logic_bench
+
+logic-reset:
+	python3 scripts/logic_sim.py reset --work build/logic_reset
+
+logic-flow:
+	python3 flow/logic_flow.py --work build/logic_flow
+
 clean:
 	rm -rf build
