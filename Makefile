@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 PATTERNS := $(basename $(notdir $(wildcard tests/cases/*.pattern)))
 STIMULI := $(PATTERNS:%=build/stimulus/%.inc)
 
-.PHONY: all netlist stimulus test signoff check crossings energy-corners clean
+.PHONY: all netlist stimulus test signoff check crossings energy-corners model-records clean
 
 all: netlist stimulus layout
 
@@ -81,6 +81,22 @@ crossings: all
 	python3 scripts/crossings_report.py $(CROSSING_CONFIG) build/crossings doc/crossings.rst \
 	  --command "signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner CORNER --samples 0" \
 	  --extra cycle_$(CROSSING_FAST) "signoff sim $(CROSSING_CONFIG) cycle --corner $(CROSSING_FAST) --samples 0"
+
+# MODEL RECORDS, OUTSIDE CI
+# The model bench at the three corners, two at a time, then 1,000 random searches of the
+# model from each corner's parameter file. The run's exit status goes into the record, and
+# a corner whose bench wrote no parameter file is recorded as failed.
+comma := ,
+MODEL_CORNER_LIST := typ_1p20V_27C,slow_1p08V_m40C,fast_1p32V_125C
+MODEL_RECORDS_RUN := signoff sim signoff/wicketmatch.toml model --corner $(MODEL_CORNER_LIST) -j 2
+
+model-records: all
+	@rm -rf build/model_records
+	$(MODEL_RECORDS_RUN) --out build/model_records > build/model_records.log 2>&1; \
+	  echo $$? > build/model_records.status
+	python3 scripts/model_records.py build/model_records doc/model_records.rst \
+	  --corners $(subst $(comma), ,$(MODEL_CORNER_LIST)) --command "$(MODEL_RECORDS_RUN)" \
+	  --status $$(cat build/model_records.status)
 
 clean:
 	rm -rf build

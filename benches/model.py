@@ -71,8 +71,11 @@ def main():
 
     try:
         # BLOCKS
+        row_sl_cap, row_slb_cap = model_blocks.row_line_capacitance(
+            pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace"))
         blocks = ngspice(directory, "blocks", f"Wicketmatch Sense model bench: blocks at {corner}",
-                         [f".include {ROOT / 'benches' / 'model_blocks.inc'}"])
+                         [f".param row_sl_cap={row_sl_cap:.6e} row_slb_cap={row_slb_cap:.6e}",
+                          f".include {ROOT / 'benches' / 'model_blocks.inc'}"])
         params, missing = model_blocks.measure(blocks)
         for label in missing:
             note(f"the block run has no edge for {label}")

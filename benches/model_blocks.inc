@@ -72,7 +72,9 @@ cslb_lo slb_lo 0 5f
 
 * TOGGLING KEY COLUMN
 * One key driver on a column of eight cells with its wire share, on its own branch. KEY
-* changes 0.3 ns before the second search only.
+* changes 0.3 ns before the second search only. The cells are schematic, so each line also
+* carries eight times the drawn row's own capacitance on a search line (row_sl_cap and
+* row_slb_cap), which the bench reads from the extracted row.
 vkeyt keyt_src 0 pwl(0 0 {tclk2-0.3n} 0 {tclk2-0.3n+tedge} {vlogic})
 rkeyt keyt_src keyt 1k
 xslt keyt keyen sl_t slb_t vdd_key vss sl_driver
@@ -84,8 +86,8 @@ xcol4 vss sl_t slb_t vdd vss vss vdd vdd vdd vss tcam_cell
 xcol5 vss sl_t slb_t vdd vss vss vdd vdd vdd vss tcam_cell
 xcol6 vss sl_t slb_t vdd vss vss vdd vdd vdd vss tcam_cell
 xcol7 vss sl_t slb_t vdd vss vss vdd vdd vdd vss tcam_cell
-csl_t sl_t 0 4.8f
-cslb_t slb_t 0 4.8f
+csl_t sl_t 0 {4.8f + 8 * row_sl_cap}
+cslb_t slb_t 0 {4.8f + 8 * row_slb_cap}
 
 * REFERENCE ROW
 xref vdd_reference vss pre_n mlrst rmlout ref_row
@@ -108,8 +110,9 @@ xmiss1 vdd_miss1 vss pre_n mlrst vss mlout_miss1 sl_hi sl_lo sl_hi sl_lo sl_hi s
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd ml_row
 
-* TWO-BIT MISS ROW
-* Cells 0 and 1 miss, the multi-bit miss that detects last.
+* EIGHT-BIT MISS ROW
+* Cells 0 to 7 miss. Half a word is the miss of the costliest search, and a wide miss draws
+* P1's full current until PRE_N rises.
 xmulti vdd_multi vss pre_n mlrst vss mlout_multi sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo
 + sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi
 + slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo vdd vdd vdd vdd vdd vdd vdd vdd vdd
@@ -174,12 +177,12 @@ cmatch_multi match_multi 0 10f
 
 .ic v(xmulti.xc0_q0)=0 v(xmulti.xc0_q0b)={vdd} v(xmulti.xc0_q1)={vdd} v(xmulti.xc0_q1b)=0
 + v(xmulti.xc1_q0)={vdd} v(xmulti.xc1_q0b)=0 v(xmulti.xc1_q1)=0 v(xmulti.xc1_q1b)={vdd}
-+ v(xmulti.xc2_q0)={vdd} v(xmulti.xc2_q0b)=0 v(xmulti.xc2_q1)=0 v(xmulti.xc2_q1b)={vdd}
-+ v(xmulti.xc3_q0)=0 v(xmulti.xc3_q0b)={vdd} v(xmulti.xc3_q1)={vdd} v(xmulti.xc3_q1b)=0
-+ v(xmulti.xc4_q0)={vdd} v(xmulti.xc4_q0b)=0 v(xmulti.xc4_q1)=0 v(xmulti.xc4_q1b)={vdd}
-+ v(xmulti.xc5_q0)=0 v(xmulti.xc5_q0b)={vdd} v(xmulti.xc5_q1)={vdd} v(xmulti.xc5_q1b)=0
-+ v(xmulti.xc6_q0)={vdd} v(xmulti.xc6_q0b)=0 v(xmulti.xc6_q1)=0 v(xmulti.xc6_q1b)={vdd}
-+ v(xmulti.xc7_q0)=0 v(xmulti.xc7_q0b)={vdd} v(xmulti.xc7_q1)={vdd} v(xmulti.xc7_q1b)=0
++ v(xmulti.xc2_q0)=0 v(xmulti.xc2_q0b)={vdd} v(xmulti.xc2_q1)={vdd} v(xmulti.xc2_q1b)=0
++ v(xmulti.xc3_q0)={vdd} v(xmulti.xc3_q0b)=0 v(xmulti.xc3_q1)=0 v(xmulti.xc3_q1b)={vdd}
++ v(xmulti.xc4_q0)=0 v(xmulti.xc4_q0b)={vdd} v(xmulti.xc4_q1)={vdd} v(xmulti.xc4_q1b)=0
++ v(xmulti.xc5_q0)={vdd} v(xmulti.xc5_q0b)=0 v(xmulti.xc5_q1)=0 v(xmulti.xc5_q1b)={vdd}
++ v(xmulti.xc6_q0)=0 v(xmulti.xc6_q0b)={vdd} v(xmulti.xc6_q1)={vdd} v(xmulti.xc6_q1b)=0
++ v(xmulti.xc7_q0)={vdd} v(xmulti.xc7_q0b)=0 v(xmulti.xc7_q1)=0 v(xmulti.xc7_q1b)={vdd}
 + v(xmulti.xc8_q0)={vdd} v(xmulti.xc8_q0b)=0 v(xmulti.xc8_q1)=0 v(xmulti.xc8_q1b)={vdd}
 + v(xmulti.xc9_q0)=0 v(xmulti.xc9_q0b)={vdd} v(xmulti.xc9_q1)={vdd} v(xmulti.xc9_q1b)=0
 + v(xmulti.xc10_q0)={vdd} v(xmulti.xc10_q0b)=0 v(xmulti.xc10_q1)=0 v(xmulti.xc10_q1b)={vdd}
@@ -197,7 +200,7 @@ set num_threads=1
 save v(vdd) v(clk) v(ready) v(keyen) v(pre_n) v(mlrst) v(rmlout) v(latch)
 + v(mlout_match) v(mlout_miss1) v(mlout_multi) v(match_match) v(match_miss1) v(match_multi)
 + v(xctl.pm_tap1) v(xctl.pm_tap2) v(xctl.pm_tap3) v(xctl.lm_tap1) v(xctl.lm_tap2) v(xctl.lm_tap3)
-+ v(xmatch.ml) v(xmatch.xsa_sn) v(xmiss1.ml) v(xmiss1.xsa_sn) v(xmulti.ml) v(xmulti.xsa_sn)
++ v(xmatch.ml) v(xmatch.xsa_sn) v(xmiss1.ml) v(xmiss1.xsa_sn) v(xmulti.ml) v(xmulti.xsa_sn) v(xmatch.xsa_cs)
 + v(xref.ml) v(xref.xsa.sn)
 + i(vsupply_control) i(vsupply_reference) i(vsupply_match) i(vsupply_miss1) i(vsupply_multi) i(vsupply_key)
 run

@@ -45,12 +45,13 @@ module wicketmatch_model (
   real reset_s;                 // LATCH falling to every ML and SN cleared
   real ready_s;                 // reset done to READY rising
   real arm_s;                   // CLK falling to READY rising, for a CLK held past the search
-  real match_precharge_s;       // PRE_N falling to MLOUT falling, match
+  real match_precharge_s;       // PRE_N falling to CS falling (ML past I1's threshold), match
   real miss1_precharge_s;       // PRE_N falling to MLOUT falling, one-bit miss
   real miss1_detect_s [2];      // PRE_N rising to MLOUT rising, one-bit miss, at PM 0 and 3
   real multi_detect_s [2];      // PRE_N rising to MLOUT rising, multi-bit miss, at PM 0 and 3
 
-  // ENERGY, per search; a row draws its energy plus its power over the precharge
+  // ENERGY PER SEARCH
+  // A row draws its energy plus its power times the time that PRE_N is low.
   real match_energy_j, match_power_w;
   real miss1_energy_j, miss1_power_w;
   real multi_energy_j, multi_power_w;
@@ -75,10 +76,9 @@ module wicketmatch_model (
   real         precharge_s;    // PRE_N low, last search
   int          searches;
   int          late_detects;   // misses detected after LATCH, stored as matches
-  int          late_precharges;// matches precharged after PRE_N rose, stored as misses
+  int          late_precharges;// matches still precharging as PRE_N rose, result unknown
   int          ignored_clocks; // CLK edges while a search runs
   event        strobe;         // LATCH falling
-  logic [7:0]  result;
 
   // PARAMETER FILE
   function automatic int find(string name);
@@ -220,6 +220,7 @@ module wicketmatch_model (
   task automatic search(input logic [15:0] key, input logic [1:0] pm, input logic [1:0] lm);
     real precharge_start, precharge_end, detect_start, latch_fall, ready_rise;
     real armed, energy;
+    logic [7:0] result;
     int count;
     logic [1:0] pm_code, lm_code;
     logic known;
@@ -253,12 +254,13 @@ module wicketmatch_model (
         result[word] = 1'bx;
         energy += multi_energy_j + multi_power_w * precharge_s;
       end else if (count == 0) begin
-        // A match that has not crossed I1's threshold when PRE_N rises keeps MLOUT high.
-        result[word] = match_precharge_s <= precharge_s;
+        // A match whose ML has not crossed I1's threshold when PRE_N rises may still be
+        // lifted past it by the keeper and SN, or read as a miss, so its result is unknown.
+        result[word] = match_precharge_s <= precharge_s ? 1'b1 : 1'bx;
         energy += match_energy_j + match_power_w * precharge_s;
-        if (!result[word]) begin
+        if (result[word] !== 1'b1) begin
           late_precharges++;
-          $display("wicketmatch_model: %0.1f ps: word %0d matches but precharges %0.1f ps after PRE_N rises",
+          $display("wicketmatch_model: %0.1f ps: word %0d matches but ends its precharge %0.1f ps after PRE_N rises",
                    $realtime, word, (match_precharge_s - precharge_s) * TICKS);
         end
       end else if (count == 1) begin

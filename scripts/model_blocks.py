@@ -151,8 +151,10 @@ def measure(waves):
     ns["arm_s"] = events.after("ready", True, clock_fall, until, "search 1: READY after CLK") - clock_fall
 
     # rows, precharge at code 0, detect at PM 0 and PM 3
+    # A match has ended its precharge once its ML crosses I1's threshold, where CS passes
+    # half VDD. Its MLOUT follows later, and completes even if PRE_N rises in between.
     precharge = first["precharge"]
-    ns["match_precharge_s"] = events.after("mlout_match", False, precharge, until,
+    ns["match_precharge_s"] = events.after("xmatch.xsa_cs", False, precharge, until,
                                            "search 1: match precharge") - precharge
     ns["miss1_precharge_s"] = events.after("mlout_miss1", False, precharge, until,
                                            "search 1: one-bit miss precharge") - precharge
@@ -187,6 +189,46 @@ def measure(waves):
     return {name: params[name] for name in NAMES}, events.missing
 
 
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+               "f": 1e-15, "a": 1e-18}
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
+
+
+def spice_value(text):
+    match = SPICE_NUMBER.match(text)
+    if not match:
+        raise ParameterError(f"'{text}' is not a SPICE number")
+    scale = SPICE_SCALE[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+def row_line_capacitance(netlist, bits=16):
+    """Mean capacitance in F that the ml_row subcircuit itself puts on one search line, SL
+    and SLB apart, from its capacitor elements (an extracted row's wire and coupling). A
+    schematic row has none and gives zero."""
+    lines, inside, found = [], False, False
+    for raw in netlist.splitlines():
+        words = raw.split()
+        if words[:2] and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == "ml_row":
+            inside = found = True
+        elif inside and words and words[0].lower() == ".ends":
+            inside = False
+        elif inside and words and words[0][0] in "cC":
+            lines.append(words)
+    if not found:
+        raise ParameterError("the netlist has no ml_row")
+    totals = {}
+    for words in lines:
+        if len(words) < 4:
+            raise ParameterError(f"capacitor line '{' '.join(words)}' has no value")
+        value = spice_value(words[3])
+        for node in {words[1].upper(), words[2].upper()}:
+            totals[node] = totals.get(node, 0.0) + value
+    sl = sum(totals.get(f"SL{bit}", 0.0) for bit in range(bits)) / bits
+    slb = sum(totals.get(f"SLB{bit}", 0.0) for bit in range(bits)) / bits
+    return sl, slb
+
+
 def write_parameters(path, params, source):
     missing = [name for name in NAMES if name not in params]
     if missing:
@@ -217,6 +259,8 @@ def read_parameters(path):
             raise ParameterError(f"{path} line {number}: '{text}' is not a number") from None
         if not math.isfinite(value):
             raise ParameterError(f"{path} line {number}: {name} is not finite")
+        if value < 0 and name.endswith("_s"):
+            raise ParameterError(f"{path} line {number}: {name} is negative")
         params[name] = value
     missing = [name for name in NAMES if name not in params]
     if missing:
