@@ -2,6 +2,7 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -118,6 +119,8 @@ def main():
     figures["macro_cycle_ns"] = measured[0]["cycle_ns"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    note(f"{sum(u.ru_utime + u.ru_stime for u in used):.0f} CPU seconds at {corner}")
     return 0
 
 
