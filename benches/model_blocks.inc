@@ -200,7 +200,7 @@ set num_threads=1
 save v(vdd) v(clk) v(ready) v(keyen) v(pre_n) v(mlrst) v(rmlout) v(latch)
 + v(mlout_match) v(mlout_miss1) v(mlout_multi) v(match_match) v(match_miss1) v(match_multi)
 + v(xctl.pm_tap1) v(xctl.pm_tap2) v(xctl.pm_tap3) v(xctl.lm_tap1) v(xctl.lm_tap2) v(xctl.lm_tap3)
-+ v(xmatch.ml) v(xmatch.xsa_sn) v(xmiss1.ml) v(xmiss1.xsa_sn) v(xmulti.ml) v(xmulti.xsa_sn) v(xmatch.xsa_cs)
++ v(xmatch.ml) v(xmatch.xsa_sn) v(xmiss1.ml) v(xmiss1.xsa_sn) v(xmulti.ml) v(xmulti.xsa_sn)
 + v(xref.ml) v(xref.xsa.sn)
 + i(vsupply_control) i(vsupply_reference) i(vsupply_match) i(vsupply_miss1) i(vsupply_multi) i(vsupply_key)
 run

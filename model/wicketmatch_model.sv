@@ -45,7 +45,7 @@ module wicketmatch_model (
   real reset_s;                 // LATCH falling to every ML and SN cleared
   real ready_s;                 // reset done to READY rising
   real arm_s;                   // CLK falling to READY rising, for a CLK held past the search
-  real match_precharge_s;       // PRE_N falling to CS falling (ML past I1's threshold), match
+  real match_precharge_s;       // PRE_N falling to MLOUT falling, match
   real miss1_precharge_s;       // PRE_N falling to MLOUT falling, one-bit miss
   real miss1_detect_s [2];      // PRE_N rising to MLOUT rising, one-bit miss, at PM 0 and 3
   real multi_detect_s [2];      // PRE_N rising to MLOUT rising, multi-bit miss, at PM 0 and 3
@@ -254,8 +254,8 @@ module wicketmatch_model (
         result[word] = 1'bx;
         energy += multi_energy_j + multi_power_w * precharge_s;
       end else if (count == 0) begin
-        // A match whose ML has not crossed I1's threshold when PRE_N rises may still be
-        // lifted past it by the keeper and SN, or read as a miss, so its result is unknown.
+        // A match whose MLOUT has not fallen when PRE_N rises may still complete before
+        // LATCH, lifted by the keeper and SN, or read as a miss, so its result is unknown.
         result[word] = match_precharge_s <= precharge_s ? 1'b1 : 1'bx;
         energy += match_energy_j + match_power_w * precharge_s;
         if (result[word] !== 1'b1) begin

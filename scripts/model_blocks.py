@@ -151,10 +151,11 @@ def measure(waves):
     ns["arm_s"] = events.after("ready", True, clock_fall, until, "search 1: READY after CLK") - clock_fall
 
     # rows, precharge at code 0, detect at PM 0 and PM 3
-    # A match has ended its precharge once its ML crosses I1's threshold, where CS passes
-    # half VDD. Its MLOUT follows later, and completes even if PRE_N rises in between.
+    # A row's precharge is timed to its MLOUT falling. Its CS passes half VDD only later,
+    # once the keeper lifts ML, because in a held precharge CS falls only far enough to
+    # turn N1 off.
     precharge = first["precharge"]
-    ns["match_precharge_s"] = events.after("xmatch.xsa_cs", False, precharge, until,
+    ns["match_precharge_s"] = events.after("mlout_match", False, precharge, until,
                                            "search 1: match precharge") - precharge
     ns["miss1_precharge_s"] = events.after("mlout_miss1", False, precharge, until,
                                            "search 1: one-bit miss precharge") - precharge

@@ -45,8 +45,7 @@ EDGES = {
     "pre_n": [1.9, 2.9, 6.7, 8.6, 11.8, 12.8],
     "rmlout": [2.7, 3.5, 7.5, 9.1, 12.6, 13.4],
     "latch": [3.8, 4.05, 9.5, 9.75, 14.4, 14.6],
-    "mlout_match": [2.5, 4.3, 7.3, 10.15, 12.4, 15.1],
-    "xmatch.xsa_cs": [2.4, 4.3, 7.2, 10.15, 12.3, 15.1],
+    "mlout_match": [2.4, 4.3, 7.2, 10.15, 12.3, 15.1],
     "mlout_miss1": [2.5, 3.3, 7.3, 8.9, 12.4, 13.2],
     "mlout_multi": [2.2, 3.05, 7.0, 8.7, 12.1, 12.9],
     "xctl.pm_tap1": [7.9, 10.2],
@@ -56,7 +55,7 @@ EDGES = {
     "xctl.lm_tap2": [14.1, 15.2],
     "xctl.lm_tap3": [14.3, 15.2],
 }
-HIGH_AT_START = {"ready", "pre_n", "rmlout", "mlout_match", "mlout_miss1", "mlout_multi", "xmatch.xsa_cs"}
+HIGH_AT_START = {"ready", "pre_n", "rmlout", "mlout_match", "mlout_miss1", "mlout_multi"}
 NODE_EDGES = [2.0, 4.3, 6.8, 10.15, 11.9, 15.1]
 # A node's 10 ps fall crosses 10 % of VDD 4 ps after the edge's midpoint.
 RESET_LAG_S = 0.4 * RAMP_NS * 1e-9
