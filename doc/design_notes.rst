@@ -300,3 +300,42 @@ Figures in this section are from ``make crossings`` on the circuits of commit 06
   the typical and the best-case resistor and capacitor corners, as at slow, and stands on
   the pending list. Every other row of the six benches is met at all six crossings, and
   the cycle bench at ff, 1.32 V and -40 C gave no error with a 1.65 ns cycle.
+
+Model
+-----
+
+Figures in this section come from the model bench (``signoff sim signoff/wicketmatch.toml
+model --corner NAME``), which compares the real-number model with the whole macro whose
+data rows are the extracted drawn row and the rest schematic.
+
+- The first version of the bench, before commit 7a4215b, gave a 14 % access error at fast in
+  the search at codes 2/1, with the model 0.29 ns late. The reference detects in 0.53 ns
+  after a code-0 precharge end but in 0.23 ns after a PM 3 one, because the longer
+  precharge end lets its ML settle, and the model took the code-0 detect at every code. The
+  block run now gives every detect time at PM 0 and PM 3, and the model interpolates in
+  the precharge-end delay. The error at fast fell to 1.1 %.
+- The energy error of the bench of commit 7a4215b was 20 % at slow and 16 % at fast, with
+  the model low. The key path came out at about 0.6 of the macro's, because the toggling
+  column was built of schematic cells, without the 1.47 fF that the drawn row puts on each
+  search line. The array error grew with the precharge time (-8 % at code 0, -29 % at PM 2
+  at slow), because a two-bit miss stands near I1's threshold and draws less of P1's
+  current than the wide misses of real keys. The column now carries the drawn row's own
+  search-line capacitance, read from the extracted netlist, and the multi-bit row misses
+  eight bits. The error fell to 4.9 % at slow and 3.9 % at fast.
+- Icarus 13 gives true for ``$isunknown`` of a concatenation inside a forked automatic task,
+  so every search came out unknown. The model tests KEY, PM and LM one at a time. Icarus
+  13 also has no associative arrays, so the parameter names are a list that the reader
+  searches.
+- In the first block run the third search (LM 3) at slow outlasted its CLK pulse, so READY
+  did not wait for CLK and the step from CLK falling to READY was not seen. CLK is now held
+  past the end of the first search, and the reset and READY steps come from the other two.
+- Timing a match's precharge to its CS passing half VDD gave 0.88 ns at slow against 0.54 ns
+  to its MLOUT falling (make model-records of commit 62fe779). In a held precharge CS falls
+  only far enough to turn N1 off, and it passes half VDD once the keeper lifts ML. The
+  match's precharge is timed to MLOUT.
+- With P1 drawn at twice its length (scratch copies after commit 7a4215b) no match finished
+  its precharge late at slow or typical, and at typical and fast the one-bit miss never
+  precharged, which still reads as a miss. At fast a match's MLOUT fell 9 ps after PRE_N
+  rose and the macro still stored a match. A match that finishes late therefore gets an
+  unknown MATCH in the model, not a miss, and the planted fault draws P1 at 0.5 um, where
+  the macro stores 5 of 8 matches at fast as misses.

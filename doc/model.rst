@@ -198,31 +198,54 @@ It prints these figures once a run:
    * - model_access_ns, model_cycle_ns, macro_access_ns, macro_cycle_ns
      - the first search, codes 0/0
 
-Results of the model bench, ``signoff sim signoff/wicketmatch.toml model`` at each corner
-on the circuits of commit 62fe779 (model against the whole macro with extracted data rows
-and the rest schematic):
+Results of the model bench, from the runs of ``make model-records`` at commit COMMIT (model
+against the whole macro, whose data rows are the extracted drawn row and the rest
+schematic). Times are in ns, errors in %, and CPU is the bench's own count of its
+processes' user and system time.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Search time error (%)
-     - Access error (%)
-     - Cycle error (%)
-     - Energy error (%)
-     - Model access / cycle, code 0 (ns)
-     - Macro access / cycle, code 0 (ns)
+     - Search time error
+     - Access error
+     - Cycle error
+     - Energy error
+     - Model access / cycle at code 0
+     - Macro access / cycle at code 0
      - CPU (s)
    * - typ_1p20V_27C
-     - FILL
-     - FILL
-     - FILL
-     - FILL
-     - FILL
-     - FILL
-     - FILL
+     - 1.41
+     - 1.41
+     - 0.58
+     - 4.3
+     - 1.856 / 2.407
+     - 1.878 / 2.415
+     - CPU_TYP
+   * - slow_1p08V_m40C
+     - 1.60
+     - 1.60
+     - 0.75
+     - 4.9
+     - 2.752 / 3.604
+     - 2.796 / 3.630
+     - CPU_SLOW
+   * - fast_1p32V_125C
+     - 1.14
+     - 1.14
+     - 0.77
+     - 3.9
+     - 1.568 / 1.982
+     - 1.585 / 1.990
+     - CPU_FAST
 
-Every run flagged no word and gave the right MATCH in the model and in the macro.
+Every run flagged no word, and the model and the macro gave the right MATCH in every
+search. A matching word's MLOUT fell 0.29, 0.43 and 0.21 ns before PRE_N rose at code 0
+(typical, slow, fast), which is the margin that the row model_match_precharge holds. With
+P1 of srss_sa drawn at 0.5 um (fault_model_circuit) the block run at fast gave no MLOUT
+fall for the match within its search and the model flagged all 8 matches, and at slow it
+gave 1.19 ns against a 1.03 ns precharge and flagged the 5 matches at code 0. The macro
+itself then stored 5 of its 8 matches as misses at fast and none at slow.
 
 The parameter files tests/cases/model_slow.params and tests/cases/model_fast.params come
 from these runs at slow and fast. ``make model-records`` runs the bench at the three

@@ -109,8 +109,12 @@ def summarise(planned, found, flags):
     record["match_errors"] = sum(1 for want, got in zip(planned, found)
                                  for word in range(stimulus.WORDS) if str(want["expected"][word]) != got["match"][word])
     energies = sorted(s["energy_j"] * 1e15 for s in found)
-    record["energy_fj"] = (energies[0], statistics.median(energies), statistics.fmean(energies), energies[-1]) \
-        if energies else None
+    if energies:
+        tenths = statistics.quantiles(energies, n=10) if len(energies) > 1 else [energies[0]] * 9
+        record["energy_fj"] = (energies[0], tenths[0], statistics.median(energies), statistics.fmean(energies),
+                               tenths[-1], energies[-1])
+    else:
+        record["energy_fj"] = None
     cycles = {}
     for want, got in zip(planned, found):
         cycles.setdefault((want["pm"], want["lm"]), []).append((got["access_ns"], got["cycle_ns"]))
@@ -158,7 +162,7 @@ def render(corners, results, command, status):
     out += ["", "Failures", "--------", "",
             "A match error is a word whose MATCH differs from the ternary compare. A late detect is a miss",
             "detected after LATCH (stored as a match), a late precharge a match still precharging when",
-            "PRE_N rises (stored as a miss).", ""]
+            "PRE_N rises (MATCH unknown).", ""]
     rows = [["Corner", "Searches", "Not made", "Match errors", "Late detects", "Late precharges",
              "Ignored CLK edges"]]
     for corner in corners:
@@ -169,16 +173,17 @@ def render(corners, results, command, status):
             rows.append([corner, str(record["searches"]), str(record["missing"]), str(record["match_errors"]),
                          str(record["late_detects"]), str(record["late_precharges"]), str(record["ignored_clocks"])])
     out += [table(rows), "", "Energy per search", "-----------------", "",
-            "Energy drawn from VDD per search, in fJ, over the searches that the model made.", ""]
-    rows = [["Corner", "Least", "Median", "Mean", "Most", "Mean per bit"]]
+            "Energy drawn from VDD per search, in fJ, over the searches that the model made, with the",
+            "10th and 90th percentiles.", ""]
+    rows = [["Corner", "Least", "10 %", "Median", "Mean", "90 %", "Most", "Mean per bit"]]
     for corner in corners:
         _, record, _ = results[corner]
         if record is None or record["energy_fj"] is None:
-            rows.append([corner, "-", "-", "-", "-", "-"])
+            rows.append([corner] + ["-"] * 7)
         else:
-            least, median, mean, most = record["energy_fj"]
-            rows.append([corner, f"{least:.0f}", f"{median:.0f}", f"{mean:.0f}", f"{most:.0f}",
-                         f"{mean / stimulus.BITS / stimulus.WORDS:.1f}"])
+            mean = record["energy_fj"][3]
+            rows.append([corner] + [f"{value:.0f}" for value in record["energy_fj"]]
+                        + [f"{mean / stimulus.BITS / stimulus.WORDS:.1f}"])
     out += [table(rows), "", "Cycle by margin code", "--------------------", "",
             "The longest access (CLK to LATCH falling) and cycle (CLK to READY) at each PM/LM pair, in ns.", ""]
     rows = [["PM/LM"] + [f"{corner} access" for corner in corners] + [f"{corner} cycle" for corner in corners]]

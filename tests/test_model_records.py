@@ -59,7 +59,8 @@ def test_summary_counts_errors_and_worst_times_in_either_order():
         assert record["match_errors"] == 1
         assert record["codes"][(0, 0)] == (2.5, 3.2, 2)
         assert (1, 2) not in record["codes"]
-        assert record["energy_fj"] == pytest.approx((1000, 2000, 2000, 3000))
+        least, _, median, mean, _, most = record["energy_fj"]
+        assert (least, median, mean, most) == pytest.approx((1000, 2000, 2000, 3000))
 
 
 def test_corner_without_parameter_file_is_a_failure(tmp_path):
