@@ -242,7 +242,8 @@ processes' user and system time.
 Every run flagged no word, and the model and the macro gave the right MATCH in every
 search. A matching word's MLOUT fell 0.29, 0.43 and 0.21 ns before PRE_N rose at code 0
 (typical, slow, fast), which is the margin that the row model_match_precharge holds. With
-P1 of srss_sa drawn at 0.5 um (fault_model_circuit) the block run at fast gave no MLOUT
+P1 of srss_sa drawn at 0.5 um (fault_model_circuit, ``signoff sim`` of a patched copy of
+commit f849da2 at slow and fast) the block run at fast gave no MLOUT
 fall for the match within its search and the model flagged all 8 matches, and at slow it
 gave 1.19 ns against a 1.03 ns precharge and flagged the 5 matches at code 0. The macro
 itself then stored 5 of its 8 matches as misses at fast and none at slow.
