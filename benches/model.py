@@ -2,6 +2,7 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -71,8 +72,11 @@ def main():
 
     try:
         # BLOCKS
+        row_sl_cap, row_slb_cap = model_blocks.row_line_capacitance(
+            pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace"))
         blocks = ngspice(directory, "blocks", f"Wicketmatch Sense model bench: blocks at {corner}",
-                         [f".include {ROOT / 'benches' / 'model_blocks.inc'}"])
+                         [f".param row_sl_cap={row_sl_cap:.6e} row_slb_cap={row_slb_cap:.6e}",
+                          f".include {ROOT / 'benches' / 'model_blocks.inc'}"])
         params, missing = model_blocks.measure(blocks)
         for label in missing:
             note(f"the block run has no edge for {label}")
@@ -115,6 +119,8 @@ def main():
     figures["macro_cycle_ns"] = measured[0]["cycle_ns"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    note(f"{sum(u.ru_utime + u.ru_stime for u in used):.0f} CPU seconds at {corner}")
     return 0
 
 

@@ -172,6 +172,7 @@ def test_parameter_file_round_trip(tmp_path):
     (lambda lines: [line for line in lines if not line.startswith("arm_s")], "has no arm_s"),
     (lambda lines: ["ready_s 3,5e-10" if line.startswith("ready_s") else line for line in lines], "not a number"),
     (lambda lines: [line + " ns" if line.startswith("reset_s") else line for line in lines], "not 'name value'"),
+    (lambda lines: ["reset_s -4e-10" if line.startswith("reset_s") else line for line in lines], "reset_s is negative"),
 ])
 def test_garbled_parameter_file_fails(tmp_path, change, message):
     path = tmp_path / "corner.params"
