@@ -319,6 +319,18 @@ Figures in this section are from ``make crossings`` on the circuits of commit 06
   the typical and the best-case resistor and capacitor corners, as at slow, and stands on
   the pending list. Every other row of the six benches is met at all six crossings, and
   the cycle bench at ff, 1.32 V and -40 C gave no error with a 1.65 ns cycle.
+- The watchdog's chain alone (13 starved stages and the last NOR, scratch decks of the
+  circuits of commit dcbcc4c) expires 5.88 ns after READY falls at ss, 1.08 V and -40 C,
+  6.45 ns at 125 C and 2.08 ns at ff, 1.32 V and -40 C, where the code-3 search takes
+  1.83 ns to its LATCH. Most of the delay is in the rising edges of the NOR stages, whose
+  PMOS is starved. A 6 um starving PMOS made the delay flat in temperature at ss (5.79
+  and 5.82 ns), because the charge held in its longer channel lifts the output as soon
+  as the stage runs, but it also cut ff, 1.32 V and -40 C to 1.81 ns. Adding stages to
+  restore that corner brings the slow delay back to about 6.9 ns, so the spread is set by
+  the supply, not by temperature, and the chain was left as it was. The control miss at
+  ss, 1.08 V and 125 C stays on the pending list.
+- The power-up case 100 is met at ss, 1.08 V and -40 C with typical resistors since the
+  latch margin line is held empty through the precharge (Second circuit, search control).
 
 Margin sequencer
 ----------------

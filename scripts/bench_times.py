@@ -5,15 +5,20 @@ import sys
 
 
 def bench_times(root):
-    """Wall time of every simulation under a signoff output folder, from its deck to its log."""
+    """Wall time of every bench run under a signoff output folder, from its deck to its log."""
     rows = []
-    for log in sorted(pathlib.Path(root).rglob("run.log")):
-        deck = log.with_name("run.sp")
-        if not deck.exists():
-            continue
-        seconds = log.stat().st_mtime - deck.stat().st_mtime
-        rows.append((str(log.parent.relative_to(root)), max(seconds, 0.0)))
-    return rows
+    root = pathlib.Path(root)
+
+    # DECKS AND COMMAND BENCHES
+    # A command bench has no deck of its own, and its command line is written as it starts.
+    for log_name, start_name in (("run.log", "run.sp"), ("command.log", "command.log.cmd")):
+        for log in root.rglob(log_name):
+            start = log.with_name(start_name)
+            if not start.exists():
+                continue
+            seconds = log.stat().st_mtime - start.stat().st_mtime
+            rows.append((str(log.parent.relative_to(root)), max(seconds, 0.0)))
+    return sorted(rows)
 
 
 def main():

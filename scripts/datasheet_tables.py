@@ -20,7 +20,7 @@ VIEWS |= {
     "watchdog": "schematic, replica reference",
     "control": "schematic, replica reference",
     "write": "data rows extracted, drivers schematic",
-    "model": "real-number model against the macro on transistors",
+    "model": "model against the macro, data rows extracted, rest schematic",
     "logic_bench": "sequencer RTL with the model",
     "logic_reset": "sequencer RTL",
     "logic_flow": "sequencer, routed",

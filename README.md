@@ -148,10 +148,27 @@ Run the tests of our own scripts alone:
 
 `make check` netlists the xschem leaves into build/, writes the bench stimuli from
 tests/cases/, runs the tests and then `signoff run` on each configuration in signoff/.
-It needs ngspice, xschem, Magic, KLayout, Python 3 (pytest goes into a virtual environment
-under build/) and the IHP SG13G2 kit under `PDK_ROOT`. `make crossings` and
-`make energy-corners` run the longer records outside CI; doc/crossings.rst is the
-last record of `make crossings`.
+It needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 (pytest goes into a virtual environment
+under build/) and the IHP SG13G2 kit under `PDK_ROOT`. `make crossings`,
+`make energy-corners` and `make model-records` run the longer records outside CI;
+doc/crossings.rst and doc/model_records.rst are their last records. `make datasheet plots`
+writes the tables and plots of doc/datasheet.rst from a sign-off run's reports.
+
+## Model and margin sequencer
+
+model/wicketmatch_model.sv is a real-number SystemVerilog model of the macro with the
+macro's own pins (doc/model.rst). It reads the precharge, detect and reset times, the
+control's steps for each margin code and the energy of each row state from a parameter
+file. The model bench (`model`) simulates the blocks at each corner through the sign-off's
+netlists, writes that file, runs the model in Icarus and the whole macro in ngspice on the
+same searches, and prints the larger of the access and cycle errors.
+
+rtl/margin_sequencer.sv writes a pattern, steps the four margin codes over a search list
+and reports the tightest code that passes. logic_bench runs it around the model with slow
+and fast model times, logic_reset checks its outputs after reset in Icarus, and
+flow/logic_flow.py takes it through the stock OpenROAD flow of the kit at the slow and fast
+corners with a 5 % derate.
 
 ## Design departures
 
@@ -189,9 +206,12 @@ layout` draws it and `make layout-png` redraws the picture below from the GDS.
 | xschem/ | leaf cells (tcam_cell, srss_sa, srss_ref, drivers, match_latch, control gates) |
 | spice/ | levels above the leaves (ml_row, ref_row, tcam_array, search_control, wicketmatch) |
 | layout/ | the Magic script of ml_row, its make fragment and the picture script |
-| benches/ | ngspice testbenches |
+| benches/ | ngspice testbenches, the model bench and the sequencer testbenches |
 | tests/cases/ | search patterns; tests/faults/ the planted faults; tests/ the tests of the scripts |
 | scripts/ | stimulus writer and the raw-file checks used by the benches, crossing report |
 | signoff/ | configurations, locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` |
-| doc/ | design review, design notes, crossings and the layout picture |
+| model/ | the real-number model |
+| rtl/, flow/ | the margin sequencer and its OpenROAD flow script |
+| datasheet/ | the configuration of the datasheet's waveform runs |
+| doc/ | datasheet, model notes and records, design review, design notes, crossings, plots |
