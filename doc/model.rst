@@ -198,7 +198,7 @@ It prints these figures once a run:
    * - model_access_ns, model_cycle_ns, macro_access_ns, macro_cycle_ns
      - the first search, codes 0/0
 
-Results of the model bench, from the runs of ``make model-records`` at commit COMMIT (model
+Results of the model bench, from the runs of ``make model-records`` at commit 1a1d547 (model
 against the whole macro, whose data rows are the extracted drawn row and the rest
 schematic). Times are in ns, errors in %, and CPU is the bench's own count of its
 processes' user and system time.
@@ -221,7 +221,7 @@ processes' user and system time.
      - 4.3
      - 1.856 / 2.407
      - 1.878 / 2.415
-     - CPU_TYP
+     - 184
    * - slow_1p08V_m40C
      - 1.60
      - 1.60
@@ -229,7 +229,7 @@ processes' user and system time.
      - 4.9
      - 2.752 / 3.604
      - 2.796 / 3.630
-     - CPU_SLOW
+     - 242
    * - fast_1p32V_125C
      - 1.14
      - 1.14
@@ -237,7 +237,7 @@ processes' user and system time.
      - 3.9
      - 1.568 / 1.982
      - 1.585 / 1.990
-     - CPU_FAST
+     - 183
 
 Every run flagged no word, and the model and the macro gave the right MATCH in every
 search. A matching word's MLOUT fell 0.29, 0.43 and 0.21 ns before PRE_N rose at code 0
