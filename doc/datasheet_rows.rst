@@ -1,7 +1,7 @@
-.. Written by scripts/datasheet_tables.py (make datasheet) from the sign-off run of commit 221e4ad (2026-12-22),
+.. Written by scripts/datasheet_tables.py (make datasheet) from the sign-off run of commit f880bfc (2026-12-22),
    reports under /tmp/ci/main/build/signoff. Edits are lost when it is written again.
 
-.. list-table:: Specification rows, sign-off run of commit 221e4ad (2026-12-22)
+.. list-table:: Specification rows, sign-off run of commit f880bfc (2026-12-22)
    :header-rows: 1
    :widths: 16 11 14 13 14 11 21
 
@@ -35,30 +35,30 @@
      - data rows extracted, rest schematic
    * - search_cycle
      - at most 3 ns
-     - 3.669 ns (slow)
+     - 3.694 ns (slow)
      - -
-     - 3.669 ns (slow)
+     - 3.694 ns (slow)
      - not met, pending
      - data rows extracted, rest schematic
    * - search_cycle_stretch
      - at most 2 ns
-     - 3.669 ns (slow)
+     - 3.694 ns (slow)
      - -
-     - 3.669 ns (slow)
+     - 3.694 ns (slow)
      - stretch goal, not met
      - data rows extracted, rest schematic
    * - detect_spread
      - at most 0.1
-     - 0.04712 (fast)
-     - 0.05891
-     - 0.06676 (slow)
+     - 0.05254 (fast)
+     - 0.06597
+     - 0.07539 (slow)
      - met
      - data rows extracted, rest schematic
    * - energy
      - at most 12 fJ
-     - 24.5 fJ (typ)
-     - 24.5 fJ
-     - 24.5 fJ (typ)
+     - 24.62 fJ (typ)
+     - 24.62 fJ
+     - 24.62 fJ (typ)
      - not met, pending
      - data rows extracted, rest schematic
    * - ripple_precharge
@@ -91,11 +91,11 @@
      - data rows extracted, rest schematic
    * - model_agreement
      - at most 10 %
-     - no figure
-     - no figure
-     - no figure
-     - part not built, pending
-     - -
+     - 1.419 % (typ)
+     - 1.419 %
+     - 1.533 % (slow)
+     - met
+     - model against the macro, data rows extracted, rest schematic
    * - sa_loop_stability
      - at least 45 deg
      - 55.62 deg (typ)
@@ -105,52 +105,52 @@
      - amplifiers schematic, data rows extracted
    * - logic_bench
      - at most 0
-     - no figure
-     - no figure
-     - no figure
-     - part not built, pending
-     - -
+     - 0 (typ)
+     - 0
+     - 0 (typ)
+     - met
+     - sequencer RTL with the model
    * - logic_reset
-     - at most 0
-     - no figure
-     - no figure
-     - no figure
-     - part not built, pending
-     - -
-   * - flow_routed
-     - at most 0
-     - no figure
-     - no figure
-     - no figure
-     - part not built, pending
-     - -
-   * - flow_setup_slack
-     - at least 0 ns
-     - no figure
-     - no figure
-     - no figure
-     - part not built, pending
-     - -
-   * - flow_hold_slack
-     - at least 0 ns
-     - no figure
-     - no figure
-     - no figure
-     - part not built, pending
-     - -
-   * - flow_period
-     - at most 3 ns
-     - no figure
-     - no figure
-     - no figure
-     - part not built, pending
-     - -
-   * - watchdog_recovery
      - at most 0
      - 0 (typ)
      - 0
-     - 1 (slow)
-     - not met, pending
+     - 0 (typ)
+     - met
+     - sequencer RTL
+   * - flow_routed
+     - at most 0
+     - 0 (typ)
+     - 0
+     - 0 (typ)
+     - met
+     - sequencer, routed
+   * - flow_setup_slack
+     - at least 0 ns
+     - 0.2626 ns (typ)
+     - 0.2626 ns
+     - 0.2626 ns (typ)
+     - met
+     - sequencer, routed
+   * - flow_hold_slack
+     - at least 0 ns
+     - 0.0726 ns (typ)
+     - 0.0726 ns
+     - 0.0726 ns (typ)
+     - met
+     - sequencer, routed
+   * - flow_period
+     - at most 3 ns
+     - 2.5 ns (typ)
+     - 2.5 ns
+     - 2.5 ns (typ)
+     - met
+     - sequencer, routed
+   * - watchdog_recovery
+     - at most 0
+     - 0 (all 3 runs)
+     - 0
+     - 0 (all 3 runs)
+     - met
      - schematic, replica reference
    * - watchdog_stuck_miss
      - at most 0
@@ -175,16 +175,16 @@
      - data rows extracted, rest schematic
    * - latch_slack
      - at least 0 ns
-     - 0.1512 ns (fast, sample 30)
-     - 0.2128 ns (mean of 30)
-     - 0.3455 ns (slow, sample 10)
+     - 0.151 ns (fast, sample 15)
+     - 0.2141 ns (mean of 30)
+     - 0.3421 ns (slow, sample 20)
      - met
      - data rows extracted, rest schematic
    * - latch_slack_sigma
      - at most 0.25
-     - 0.01504 (typ)
-     - 0.01504
-     - 0.01613 (slow)
+     - 0.01195 (slow)
+     - 0.01208
+     - 0.01351 (fast)
      - met
      - data rows extracted, rest schematic
    * - write_path
@@ -264,6 +264,13 @@
      - 8.855 (typ)
      - met
      - amplifiers schematic, data rows extracted
+   * - model_match_precharge
+     - at most 0
+     - 0 (all 3 runs)
+     - 0
+     - 0 (all 3 runs)
+     - met
+     - model against the macro, data rows extracted, rest schematic
    * - row_detect_spread
      - at most 0.1
      - 0.0199 (fast)
@@ -379,6 +386,9 @@
 
 ``keeper_miss_ratio`` (wicketmatch)
    the reference's single-miss current against the keeper current, both at VM(I1). Held at typ_1p20V_27C, slow_1p08V_m40C, fast_1p32V_125C.
+
+``model_match_precharge`` (wicketmatch)
+   matching words that the model finds still precharging (MLOUT not yet fallen) when PRE_N rises, over the model bench's searches at codes 0/0 and 2/1; such a word may read as a miss, so the model gives it an unknown MATCH. Held at typ_1p20V_27C, slow_1p08V_m40C, fast_1p32V_125C.
 
 ``row_detect_spread`` (ml_row)
    untrimmed one-miss detect time of the drawn and extracted row with its amplifier, PRE_N rising to MLOUT rising, 3 sigma at most 30 % of the mean, so sigma over mean at most 0.10. Held at typ_1p20V_27C, slow_1p08V_m40C, fast_1p32V_125C, 30 mismatch samples at each, sigma/mean over the samples.

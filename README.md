@@ -22,17 +22,18 @@ LATCH strobe, so the macro is self-timed from one CLK edge.
 ## Results
 
 Every figure below names the run that made it and its view. The rows are those of the
-sign-off run of commit 221e4ad on a clean clone with an empty HOME (`.ci/run`, 2026-12-22).
-row_detect_spread is judged on the extracted drawn row alone. In every other row, wherever a
-bench holds data rows they are the extracted drawn row, and the reference row, amplifier
-sweeps, control and drivers are schematic, with estimated wire loads; control and
-watchdog use a replica reference. A
-status of "missed, pending" means the row stands in signoff/pending with its figure and
-reason; the cycle and energy rows carry three recorded attempts (doc/design_notes.rst),
-watchdog_recovery does not yet, and the model, sequencer and flow rows belong to parts not
-built yet. That run took 36 minutes on 8 cores and 205 CPU minutes (user and
-system time of `.ci/run`), over the 200 CPU minutes that the project allows, which the
-pending list records; `.ci/run` prints each bench run's time.
+sign-off run of commit f880bfc on a clean clone with an empty HOME (`.ci/run`, 2026-12-22),
+which ended SIGNOFF PASS for ml_row and SIGNOFF OPEN for the macro, with the three planted
+faults of the macro and the one of ml_row caught. row_detect_spread is judged on the
+extracted drawn row alone. Wherever a bench holds data rows, they are the extracted drawn
+row, and the reference row, amplifier sweeps, control and drivers are schematic, with
+estimated wire loads; control and watchdog use a replica reference. The model row compares
+the real-number model with the whole macro, and the sequencer rows come from Icarus and the
+routed sequencer. A status of "missed, pending" means the row stands in signoff/pending
+with its figure and reason. The cycle and energy rows carry three recorded attempts
+(doc/design_notes.rst). That run took 27 minutes on 8 cores and 154 CPU minutes (user and
+system time of `.ci/run`), and `.ci/run` prints each bench run's time. The full row table
+with minimum, typical and maximum per row is in doc/datasheet.rst.
 
 | Row | Limit | Figure | Status | View |
 |---|---|---|---|---|
@@ -40,27 +41,27 @@ pending list records; `.ci/run` prints each bench run's time.
 | function_typical | at most 0 | 0 (at most 0) at typ_1p20V_27C | met | data rows extracted, rest schematic |
 | function_corners | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | data rows extracted, rest schematic |
 | leakage | at most 0 | 0 (at most 0) at fast_1p32V_125C | met | data rows extracted, rest schematic |
-| search_cycle | at most 3.0 ns | 3.66936 ns (at most 3) at slow_1p08V_m40C | missed, pending | data rows extracted, rest schematic |
-| detect_spread | at most 0.1 | 0.06676473 (at most 0.1) at slow_1p08V_m40C, sigma/mean of 30 samples; 3 values from 0.047123 to 0.066765 | met | data rows extracted, rest schematic |
-| energy | at most 12 fJ | 24.5024 fJ (at most 12) at typ_1p20V_27C | missed, pending | data rows extracted, rest schematic |
+| search_cycle | at most 3.0 ns | 3.69392 ns (at most 3) at slow_1p08V_m40C | missed, pending | data rows extracted, rest schematic |
+| detect_spread | at most 0.1 | 0.07538687 (at most 0.1) at slow_1p08V_m40C, sigma/mean of 30 samples; 3 values from 0.052539 to 0.075387 | met | data rows extracted, rest schematic |
+| energy | at most 12 fJ | 24.6238 fJ (at most 12) at typ_1p20V_27C | missed, pending | data rows extracted, rest schematic |
 | ripple_precharge | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | data rows extracted, rest schematic |
 | ripple_evaluate | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | data rows extracted, rest schematic |
 | ripple_latch | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | data rows extracted, rest schematic |
 | margin_tightest | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | data rows extracted, rest schematic |
-| model_agreement | at most 10 % | there is no [[bench]] named model yet | missed, pending | - |
+| model_agreement | at most 10 % | 1.53338 % (at most 10) at slow_1p08V_m40C; 3 values from 1.419 to 1.5334 | met | model against the macro, data rows extracted, rest schematic |
 | sa_loop_stability | at least 45 deg | 55.619 deg (at least 45) at typ_1p20V_27C; 3 values from 55.619 to 64.226 | met | amplifiers schematic, data rows extracted |
-| logic_bench | at most 0 | there is no [[bench]] named logic_bench yet | missed, pending | - |
-| logic_reset | at most 0 | there is no [[bench]] named logic_reset yet | missed, pending | - |
-| flow_routed | at most 0 | there is no [[bench]] named logic_flow yet | missed, pending | - |
-| flow_setup_slack | at least 0 ns | there is no [[bench]] named logic_flow yet | missed, pending | - |
-| flow_hold_slack | at least 0 ns | there is no [[bench]] named logic_flow yet | missed, pending | - |
-| flow_period | at most 3.0 ns | there is no [[bench]] named logic_flow yet | missed, pending | - |
-| watchdog_recovery | at most 0 | 1 (at most 0) at slow_1p08V_m40C; 3 values from 0 to 1, 1 outside | missed, pending | schematic, replica reference |
+| logic_bench | at most 0 | 0 (at most 0) at typ_1p20V_27C | met | sequencer RTL with the model |
+| logic_reset | at most 0 | 0 (at most 0) at typ_1p20V_27C | met | sequencer RTL |
+| flow_routed | at most 0 | 0 (at most 0) at typ_1p20V_27C | met | sequencer, routed |
+| flow_setup_slack | at least 0 ns | 0.2626 ns (at least 0) at typ_1p20V_27C | met | sequencer, routed |
+| flow_hold_slack | at least 0 ns | 0.0726 ns (at least 0) at typ_1p20V_27C | met | sequencer, routed |
+| flow_period | at most 3.0 ns | 2.5 ns (at most 3) at typ_1p20V_27C | met | sequencer, routed |
+| watchdog_recovery | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | schematic, replica reference |
 | watchdog_stuck_miss | at most 0 | 0 (at most 0) at slow_1p08V_m40C; 2 values from 0 to 0 | met | data rows extracted, rest schematic |
 | watchdog_stuck_match | at most 0 | 0 (at most 0) at slow_1p08V_m40C; 2 values from 0 to 0 | met | data rows extracted, rest schematic |
 | detect_sequence | at most 0 | 0 (at most 0) at typ_1p20V_27C sample 1; 90 values from 0 to 0 | met | data rows extracted, rest schematic |
-| latch_slack | at least 0 ns | 0.151229 ns (at least 0) at fast_1p32V_125C sample 30; 90 values from 0.15123 to 0.34554 | met | data rows extracted, rest schematic |
-| latch_slack_sigma | at most 0.25 | 0.01613105 (at most 0.25) at slow_1p08V_m40C, sigma/mean of 30 samples; 3 values from 0.015037 to 0.016131 | met | data rows extracted, rest schematic |
+| latch_slack | at least 0 ns | 0.150961 ns (at least 0) at fast_1p32V_125C sample 15; 90 values from 0.15096 to 0.34211 | met | data rows extracted, rest schematic |
+| latch_slack_sigma | at most 0.25 | 0.01351463 (at most 0.25) at fast_1p32V_125C, sigma/mean of 30 samples; 3 values from 0.011952 to 0.013515 | met | data rows extracted, rest schematic |
 | write_path | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | data rows extracted, drivers schematic |
 | control_sequence | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | schematic, replica reference |
 | back_to_back | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | data rows extracted, rest schematic |
@@ -72,46 +73,45 @@ pending list records; `.ci/run` prints each bench run's time.
 | i2_above_i1 | at least 0 mV | 169.204 mV (at least 0) at slow_1p08V_m40C; 3 values from 169.2 to 431.13 | met | amplifiers schematic, data rows extracted |
 | keeper_leak_ratio | at least 3 | 258.432 (at least 3) at fast_1p32V_125C; 3 values from 258.43 to 1.5559e+06 | met | amplifiers schematic, data rows extracted |
 | keeper_miss_ratio | at least 3 | 6.68592 (at least 3) at slow_1p08V_m40C; 3 values from 6.6859 to 8.8551 | met | amplifiers schematic, data rows extracted |
+| model_match_precharge | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | model against the macro, data rows extracted, rest schematic |
 
 ### Search timing by step
 
-The plan's seven steps at code 0, from the cycle bench (`signoff sim
-signoff/wicketmatch.toml cycle --corner NAME`, circuits of commit 30add65, relative
-tolerance 1e-4). The data rows are the extracted drawn row, and the reference row, control
-and drivers are schematic. The budget is the plan's, for slow on the schematic. Steps are
-in ps.
+The plan's seven steps at code 0, from the cycle bench of the same sign-off run. The data
+rows are the extracted drawn row, and the reference row, control and drivers are
+schematic. The budget is the plan's, for slow on the schematic. Steps are in ps.
 
 | Step | Typical | Slow | Fast | Budget (slow) |
 |---|---|---|---|---|
-| launch, CLK to MLRST release and PRE_N low | 416 | 654 | 312 | 550 |
-| reference precharge, PRE_N low to RMLOUT falling | 533 | 816 | 392 | 550 |
-| precharge end, RMLOUT falling to PRE_N rising | 118 | 185 | 85 | 150 |
-| reference detect, PRE_N rising to RMLOUT rising | 457 | 607 | 526 | 330 |
-| LATCH, RMLOUT rising to LATCH falling | 364 | 570 | 266 | 450 |
-| reset, LATCH falling to every ML and SN below 10 % of VDD | 327 | 500 | 258 | 250 |
+| launch, CLK to MLRST release and PRE_N low | 425 | 667 | 321 | 550 |
+| reference precharge, PRE_N low to RMLOUT falling | 539 | 824 | 397 | 550 |
+| precharge end, RMLOUT falling to PRE_N rising | 124 | 194 | 90 | 150 |
+| reference detect, PRE_N rising to RMLOUT rising | 452 | 600 | 521 | 330 |
+| LATCH, RMLOUT rising to LATCH falling | 365 | 569 | 267 | 450 |
+| reset, LATCH falling to every ML and SN below 10 % of VDD | 327 | 501 | 259 | 250 |
 | READY, reset done to READY rising | 215 | 344 | 149 | 300 |
-| search cycle, CLK to READY | 2426 | 3669 | 1984 | 2580 |
+| search cycle, CLK to READY | 2442 | 3694 | 1998 | 2580 |
 
-The cycle misses its 3.0 ns limit at slow by 0.67 ns and stands on the pending list with
+The cycle misses its 3.0 ns limit at slow by 0.69 ns and stands on the pending list with
 its attempts. The reference detect is slower at fast than at typical. Its cause was not
 traced.
 
 ### Energy by part
 
 The costliest search (every column toggles, every data row misses eight bits), searches
-clocked from READY, from the energy bench (`signoff sim signoff/wicketmatch.toml energy
---corner NAME`, the bench and circuits of commit 2fbf774), in fJ per search.
-The parts are the macro's three supply branches over whole searches, from one LATCH fall
-to the last. The data rows are the extracted drawn row, the rest is schematic. The limit
-of 12 fJ per bit holds at typical only, and the budget is the plan's, for typical.
+clocked from READY, from the energy bench, in fJ per search. Typical is from the sign-off
+run of commit f880bfc, slow and fast from `make energy-corners` at the same commit. The
+parts are the macro's three supply branches over whole searches, from one LATCH fall to
+the last. The data rows are the extracted drawn row, the rest is schematic. The limit of
+12 fJ per bit holds at typical only, and the budget is the plan's, for typical.
 
 | Part | Typical | Slow | Fast | Budget (typical) |
 |---|---|---|---|---|
-| key path: search lines, their drivers and key latches | 844 | 682 | 1106 | 350 |
-| array: data and reference rows with their amplifiers | 1374 | 1122 | 1678 | 650 |
-| control: search_control, its nets, match latches, READY | 918 | 715 | 1180 | 300 |
-| total | 3136 | 2519 | 3964 | 1300 |
-| fJ per bit (128 bits) | 24.5 | 19.7 | 31.0 | 10.2 |
+| key path: search lines, their drivers and key latches | 844 | 682 | 1104 | 350 |
+| array: data and reference rows with their amplifiers | 1382 | 1127 | 1691 | 650 |
+| control: search_control, its nets, match latches, READY | 926 | 718 | 1190 | 300 |
+| total | 3152 | 2526 | 3985 | 1300 |
+| fJ per bit (128 bits) | 24.6 | 19.7 | 31.1 | 10.2 |
 
 The energy is about twice its limit and stands on the pending list with its attempts.
 
