@@ -246,7 +246,14 @@ their replica reference, at the corner named, while designing.
   the watchdog bench meets watchdog_recovery at the three corners and at ss, 1.08 V and
   -40 C with typical resistors, and control_sequence at the three corners (signoff sim
   of the working tree after commit b9fc5c1, schematic). Code 0 does not use the line,
-  so its timing is unchanged.
+  but PRE_N now carries the fourth input of a ctl_nand4, 2.6 um of gate. In the sign-off
+  run of commit f880bfc the slow cycle went from 3.669 to 3.694 ns (launch 654 to 667 ps,
+  precharge end 185 to 194 ps), the typical energy from 24.50 to 24.62 fJ per bit, and
+  detect_spread at slow from 0.0668 to 0.0754 (the one-miss detect sigma from 26.6 to
+  29.1 ps). The slow detect bench with 30 samples gave 0.0668 with the ctl_nand3 enable
+  and 0.0754 with the ctl_nand4 one, and the same 0.0754 with and without KLU, so the
+  spread comes from the heavier PRE_N edge. A minimum-size enable input would take most
+  of that load off PRE_N, and it was not tried in this session.
 
 Drawn row
 ---------
