@@ -17,3 +17,16 @@ def write_raw(path, columns):
     body = b"".join(struct.pack(f"<{len(names)}d", *(columns[n][i] for n in names))
                     for i in range(points))
     pathlib.Path(path).write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + body)
+
+
+def level(t, edges, start_high=False, vdd=1.2, ramp_ns=0.01):
+    """A logic level with linear edges of ramp_ns centred on the given times (ns)."""
+    high = 1.0 if start_high else 0.0
+    for edge in sorted(edges):
+        if t < edge - ramp_ns / 2:
+            break
+        target = 1.0 - high
+        if t < edge + ramp_ns / 2:
+            return vdd * (high + (target - high) * (t - edge + ramp_ns / 2) / ramp_ns)
+        high = target
+    return vdd * high

@@ -5,7 +5,7 @@ import pathlib
 import pytest
 
 import model_blocks
-from conftest import write_raw
+from conftest import level, write_raw
 from macro_check import RawError, read_raw
 
 SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "scripts" / "model_blocks.py"
@@ -13,19 +13,6 @@ VDD = 1.2
 STEP_NS = 0.005
 RAMP_NS = 0.01
 STOP_NS = 16.5
-
-
-def level(t, edges, start_high=False):
-    """A logic level with 10 ps linear edges centred on the given times (ns)."""
-    high = 1.0 if start_high else 0.0
-    for edge in sorted(edges):
-        if t < edge - RAMP_NS / 2:
-            break
-        target = 1.0 - high
-        if t < edge + RAMP_NS / 2:
-            return VDD * (high + (target - high) * (t - edge + RAMP_NS / 2) / RAMP_NS)
-        high = target
-    return VDD * high
 
 
 def pulses(t, spans):

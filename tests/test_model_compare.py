@@ -1,12 +1,11 @@
 import pytest
 
 import model_compare
-from conftest import write_raw
+from conftest import level, write_raw
 from macro_check import RawError, read_raw
 
 VDD = 1.2
 STEP_NS = 0.005
-RAMP_NS = 0.01
 
 LOG = """wicketmatch_model: 2500.0 ps: CLK edge while READY is low, ignored
 strobe 4052.642 00101001
@@ -39,18 +38,6 @@ def test_model_log_known_answer():
 def test_garbled_model_log_fails(text):
     with pytest.raises(model_compare.LogError):
         model_compare.parse_model_log(text)
-
-
-def level(t, edges, start_high=False):
-    high = 1.0 if start_high else 0.0
-    for edge in sorted(edges):
-        if t < edge - RAMP_NS / 2:
-            break
-        target = 1.0 - high
-        if t < edge + RAMP_NS / 2:
-            return VDD * (high + (target - high) * (t - edge + RAMP_NS / 2) / RAMP_NS)
-        high = target
-    return VDD * high
 
 
 def macro_run(tmp_path, latch_falls, ready_edges, match_edges, current_ua=100.0, stop_ns=9.0):
