@@ -225,8 +225,8 @@ module wicketmatch_model (
     logic [1:0] pm_code, lm_code;
     logic known;
 
-    // Each input is tested alone, because Icarus 13 reports a concatenation as unknown
-    // inside a forked automatic task.
+    // Each input is tested alone, because Icarus 13 can report a concatenation of known
+    // values as unknown once it has been tested before.
     known = !($isunknown(key) || $isunknown(pm) || $isunknown(lm));
     if (!known)
       $display("wicketmatch_model: %0.1f ps: KEY, PM or LM unknown at CLK, MATCH unknown, code 3 timing",
