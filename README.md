@@ -32,9 +32,9 @@ the real-number model with the whole macro, and the sequencer rows come from Ica
 routed sequencer. A status of "missed, pending" means the row stands in signoff/pending
 with its figure and reason. The cycle and energy rows carry three recorded attempts
 (doc/design_notes.rst). That run took 27 minutes on 8 cores and 154 CPU minutes (user and
-system time of `.ci/run`). The sign-off run of commit 891d1fe, whose circuits and benches
-differ only in a comment of the model, gave every figure of the table again and took 24
-minutes and 144 CPU minutes. `.ci/run` prints each bench run's time. The full row table
+system time of `.ci/run`). The sign-off runs of commits 891d1fe and 00d7357, whose circuits and
+benches differ only in a comment of the model, gave every figure of the table again and
+took 24 and 26 minutes, 144 and 159 CPU minutes. `.ci/run` prints each bench run's time. The full row table
 with minimum, typical and maximum per row is in doc/datasheet.rst.
 
 | Row | Limit | Figure | Status | View |
