@@ -36,7 +36,7 @@ VENV := build/venv
 
 $(VENV)/bin/pytest:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q --disable-pip-version-check "pytest==8.3.4"
+	$(VENV)/bin/pip install -q --disable-pip-version-check "pytest==8.3.4" "matplotlib==3.11.2"
 
 test: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
@@ -110,18 +110,18 @@ waves: all
 	    { cat build/datasheet/waves_$$corner.log; exit 1; }; \
 	done
 
-plots: run-named waves
+plots: run-named waves $(VENV)/bin/pytest
 	@[ -n "$(PLOTS_COMMIT)" ] || { echo "no git commit to name the waveform runs"; exit 1; }
-	python3 scripts/datasheet_plots.py timing --waves typ_1p20V_27C build/datasheet/waves_typ_1p20V_27C \
+	$(VENV)/bin/python scripts/datasheet_plots.py timing --waves typ_1p20V_27C build/datasheet/waves_typ_1p20V_27C \
 	  --label "make plots at commit $(PLOTS_COMMIT)" --out doc/datasheet_timing.png
-	python3 scripts/datasheet_plots.py ml \
+	$(VENV)/bin/python scripts/datasheet_plots.py ml \
 	  $(foreach corner,$(DATASHEET_CORNERS),--waves $(corner) build/datasheet/waves_$(corner)) \
 	  --label "make plots at commit $(PLOTS_COMMIT)" --out doc/datasheet_ml.png
-	python3 scripts/datasheet_plots.py spread --macro $(SIGNOFF_RUN)/wicketmatch --row $(SIGNOFF_RUN)/ml_row \
+	$(VENV)/bin/python scripts/datasheet_plots.py spread --macro $(SIGNOFF_RUN)/wicketmatch --row $(SIGNOFF_RUN)/ml_row \
 	  --config signoff/wicketmatch.toml --run "$(SIGNOFF_NAME)" --out doc/datasheet_detect_spread.png
-	python3 scripts/datasheet_plots.py steps --macro $(SIGNOFF_RUN)/wicketmatch \
+	$(VENV)/bin/python scripts/datasheet_plots.py steps --macro $(SIGNOFF_RUN)/wicketmatch \
 	  --config signoff/wicketmatch.toml --run "$(SIGNOFF_NAME)" --out doc/datasheet_steps.png
-	python3 scripts/datasheet_plots.py energy --macro $(SIGNOFF_RUN)/wicketmatch \
+	$(VENV)/bin/python scripts/datasheet_plots.py energy --macro $(SIGNOFF_RUN)/wicketmatch \
 	  --config signoff/wicketmatch.toml --run "$(SIGNOFF_NAME)" --out doc/datasheet_energy.png
 
 # MARGIN SEQUENCER

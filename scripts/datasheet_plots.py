@@ -4,12 +4,16 @@ import pathlib
 import statistics
 import sys
 
+import matplotlib
+
+matplotlib.use("Agg")
+from matplotlib import pyplot  # noqa: E402
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from datasheet_runs import (RunError, bench_runs, crossing, figure_at, load_config, read_values,  # noqa: E402
                             read_wrdata, sample_values)
 from datasheet_tables import ENERGY_PARTS, MACRO_VIEW, STEPS, VIEWS  # noqa: E402
 from macro_check import BITS_PER_SEARCH  # noqa: E402
-from plot_mvg import COLORS, Axes, Canvas, PlotError  # noqa: E402
 
 WAVES_BENCH = "datasheet_waves"
 LANES = [
@@ -56,49 +60,58 @@ def load_waves(folder, corner):
     return shifted, {name: value - clock for name, value in events.items()}, supply
 
 
+COLORS = ["#1f5fa8", "#c0392b", "#2e8b57", "#8e44ad", "#d4820a", "#5d6d7e", "#17a5b8"]
+
+
+def save(figure, out):
+    figure.savefig(out, dpi=100)
+    pyplot.close(figure)
+
+
 def timing_plot(folder, corner, label, out):
     waves, events, supply = load_waves(folder, corner)
-    canvas = Canvas(760, 520)
-    canvas.title(f"Search at {corner}, margin code 0", f"{label}; {MACRO_VIEW}")
-    start, stop = -0.3, waves["time"][-1]
-    lane, top = 40, 70
-    axes = Axes(canvas, (120, top, 610, lane * len(LANES)), (start, stop), (0, len(LANES)),
-                xlabel="time from CLK rising (ns)", yticks=False)
+    figure, axes = pyplot.subplots(figsize=(7.6, 5.2), layout="constrained")
+    figure.suptitle(f"Search at {corner}, margin code 0\n{label}; {MACRO_VIEW}", fontsize=10)
     for index, (name, title) in enumerate(LANES):
         base = len(LANES) - 1 - index
         scaled = [base + 0.1 + 0.75 * value / supply for value in waves[name]]
-        axes.plot(waves["time"], scaled, COLORS[0] if "MATCH" not in title else COLORS[1])
-        canvas.text(112, axes.y(base + 0.4), title, size=11, anchor="end")
+        axes.plot(waves["time"], scaled, color=COLORS[1] if "MATCH" in title else COLORS[0], linewidth=1.2)
+    axes.set_yticks([len(LANES) - 1 - index + 0.4 for index in range(len(LANES))], [title for _, title in LANES])
     marks = [("precharge", "PRE_N low"), ("evaluate", "evaluate"), ("latch", "LATCH closes"), ("ready", "READY")]
-    for (name, words), color in zip(marks, COLORS[2:]):
-        axes.vline(events[name], color)
-        canvas.text(axes.x(events[name]), top - 4 - 12 * (marks.index((name, words)) % 2), words, size=10,
-                    anchor="middle", color=color)
-    canvas.text(120, top + lane * len(LANES) + 56,
-                f"Each trace runs from 0 to VDD ({supply:.2f} V). MATCH of a matching word and of a one-bit miss, "
-                "each latch started at the other result.", size=10)
-    canvas.write_png(out)
+    for order, ((name, words), color) in enumerate(zip(marks, COLORS[2:])):
+        axes.axvline(events[name], color=color, linestyle="--", linewidth=1)
+        axes.text(events[name], len(LANES) + 0.1 + 0.35 * (order % 2), words, color=color, fontsize=8,
+                  horizontalalignment="center")
+    axes.set_xlim(-0.3, waves["time"][-1])
+    axes.set_ylim(0, len(LANES) + 0.9)
+    axes.set_xlabel(f"time from CLK rising (ns); each trace runs from 0 to VDD ({supply:.2f} V)")
+    axes.grid(axis="x", color="#dddddd")
+    save(figure, out)
 
 
 def match_line_plot(folders, label, out):
-    canvas = Canvas(900, 270 + 190 * (len(folders) - 1))
-    canvas.title("ML, SN and MLOUT of a matching word and a one-bit miss, margin code 0",
-                 f"{label}; {MACRO_VIEW}")
+    figure, grid = pyplot.subplots(len(folders), len(WORDS), figsize=(9, 1.2 + 1.9 * len(folders)),
+                                   squeeze=False, sharex=True, layout="constrained")
+    figure.suptitle(f"ML, SN and MLOUT of a matching word and a one-bit miss, margin code 0\n{label}; {MACRO_VIEW}",
+                    fontsize=10)
     for row, (corner, folder) in enumerate(folders):
         waves, events, supply = load_waves(folder, corner)
-        stop = waves["time"][-1]
         for column, (word, ml, sn, mlout) in enumerate(WORDS):
-            axes = Axes(canvas, (60 + 440 * column, 70 + 190 * row, 370, 140), (-0.3, stop), (-0.05, 1.4),
-                        xlabel="time from CLK rising (ns)" if row == len(folders) - 1 else "",
-                        ylabel="V", title=f"{word}, {corner}")
-            for (name, _), color in zip([(ml, "ML"), (sn, "SN"), (mlout, "MLOUT")], COLORS):
-                axes.plot(waves["time"], waves[name], color)
-            axes.vline(events["evaluate"], "#777777")
-            axes.vline(events["latch"], "#777777")
-            if row == 0 and column == 0:
-                axes.legend([("ML", COLORS[0]), ("SN", COLORS[1]), ("MLOUT", COLORS[2])], y=axes.top + 14)
-    canvas.text(60, canvas.height - 10, "Dashed lines: PRE_N rising (evaluate) and LATCH falling.", size=10)
-    canvas.write_png(out)
+            axes = grid[row][column]
+            for name, title, color in zip((ml, sn, mlout), ("ML", "SN", "MLOUT"), COLORS):
+                axes.plot(waves["time"], waves[name], color=color, linewidth=1.2, label=title)
+            for name in ("evaluate", "latch"):
+                axes.axvline(events[name], color="#777777", linestyle="--", linewidth=1)
+            axes.set_title(f"{word}, {corner}", fontsize=9)
+            axes.set_xlim(-0.3, waves["time"][-1])
+            axes.set_ylim(-0.05, 1.4)
+            axes.set_ylabel("V")
+            axes.grid(color="#dddddd")
+            if row == len(folders) - 1:
+                axes.set_xlabel("time from CLK rising (ns)")
+    grid[0][0].legend(fontsize=8, loc="upper left")
+    figure.text(0.01, 0.005, "Dashed lines: PRE_N rising (evaluate) and LATCH falling.", fontsize=8)
+    save(figure, out)
 
 
 # SIGN-OFF RUN
@@ -110,72 +123,66 @@ def spread_plot(macro, row, corners, run, out):
         runs = bench_runs(folder, bench)
         spread = {value[1]: value[0] for value in read_values(folder).get(figure_row, []) if value[3] == "sigma/mean"}
         found.append((title, view, {corner: sample_values(runs, "detect_ns", corner) for corner in corners}, spread))
-    canvas = Canvas(820, 100 + 150 * len(corners))
-    canvas.title("One-bit-miss detect time over the mismatch run, PRE_N rising to MLOUT rising", run)
+    figure, grid = pyplot.subplots(len(corners), 1, figsize=(8.2, 1.2 + 1.5 * len(corners)), squeeze=False,
+                                   layout="constrained")
+    figure.suptitle(f"One-bit-miss detect time over the mismatch run, PRE_N rising to MLOUT rising\n{run}",
+                    fontsize=10)
     for index, corner in enumerate(corners):
-        times = [1000 * value for _, _, samples, _ in found for value in samples[corner]]
-        low, high = min(times), max(times)
-        margin = 0.08 * (high - low) + 1
-        axes = Axes(canvas, (200, 70 + 150 * index, 590, 90), (low - margin, high + margin), (0, len(lanes)),
-                    xlabel="detect time (ps)", yticks=False, title=corner)
+        axes = grid[index][0]
+        labels = []
         for lane, (title, view, samples, spread) in enumerate(found):
-            base = len(lanes) - 1 - lane + 0.5
-            for value in samples[corner]:
-                axes.canvas.circle(axes.x(1000 * value), axes.y(base), 3, COLORS[lane])
-            mean = 1000 * statistics.fmean(samples[corner])
-            axes.plot([mean, mean], [base - 0.35, base + 0.35], "black", 2)
             if corner not in spread:
                 raise RunError(f"the run has no sigma/mean of {title} at {corner}")
-            canvas.text(192, axes.y(base) - 2, title, size=11, anchor="end")
-            canvas.text(192, axes.y(base) + 12, f"sigma/mean {spread[corner]:.4f}", size=10, anchor="end",
-                        color="#333333")
-    canvas.text(20, canvas.height - 22, f"Dots: the {len(found[0][2][corners[0]])} samples at each corner; "
-                "bar: their mean; sigma/mean as the sign-off run gives it.", size=10)
-    canvas.text(20, canvas.height - 8, f"detect bench: {VIEWS['detect']}; row_detect bench: {VIEWS['row_detect']}.",
-                size=10)
-    canvas.write_png(out)
+            base = len(found) - 1 - lane
+            times = [1000 * value for value in samples[corner]]
+            axes.plot(times, [base] * len(times), "o", color=COLORS[lane], markersize=4)
+            mean = statistics.fmean(times)
+            axes.plot([mean, mean], [base - 0.35, base + 0.35], color="black", linewidth=2)
+            labels.append(f"{title}\nsigma/mean {spread[corner]:.4f}")
+        axes.set_yticks(list(range(len(found) - 1, -1, -1)), labels, fontsize=8)
+        axes.set_ylim(-0.6, len(found) - 0.4)
+        axes.set_title(corner, fontsize=9)
+        axes.grid(axis="x", color="#dddddd")
+    grid[-1][0].set_xlabel("detect time (ps)")
+    figure.text(0.01, 0.005, f"Dots: the {len(found[0][2][corners[0]])} samples at each corner; bar: their mean. "
+                f"detect bench: {VIEWS['detect']}; row_detect bench: {VIEWS['row_detect']}.", fontsize=7)
+    save(figure, out)
 
 
-def stacked_bars(canvas, box, corners, parts, xlabel, limits):
+def stacked_bars(axes, corners, parts, limits):
     """One bar per corner of parts stacked left to right, with dashed limit lines."""
     totals = [sum(values[index] for _, values in parts) for index in range(len(corners))]
-    high = max(totals + [value for value, _ in limits]) * 1.2
-    axes = Axes(canvas, box, (0, high), (0, len(corners)), xlabel=xlabel, yticks=False)
-    for index, corner in enumerate(corners):
-        base = len(corners) - 1 - index
-        start = 0.0
-        for (_, values), color in zip(parts, COLORS):
-            canvas.rectangle(axes.x(start), axes.y(base + 0.8), axes.x(start + values[index]), axes.y(base + 0.2),
-                             color, "white")
-            start += values[index]
-        canvas.text(box[0] - 8, axes.y(base + 0.5) + 4, corner, size=11, anchor="end")
-    for order, (value, words) in enumerate(limits):
-        axes.vline(value, "black")
-        canvas.text(axes.x(value) + 3, box[1] - 4 - 12 * order, words, size=10)
-    return axes, totals
+    positions = list(range(len(corners) - 1, -1, -1))
+    start = [0.0] * len(corners)
+    for (name, values), color in zip(parts, COLORS):
+        axes.barh(positions, values, left=start, height=0.6, color=color, edgecolor="white", label=name)
+        start = [left + value for left, value in zip(start, values)]
+    axes.set_yticks(positions, corners)
+    for value, words in limits:
+        axes.axvline(value, color="black", linestyle="--", linewidth=1, label=words)
+    axes.set_xlim(0, max(totals + [value for value, _ in limits]) * 1.25)
+    axes.grid(axis="x", color="#dddddd")
+    return totals
 
 
 def steps_plot(macro, config, run, out):
     corners = [corner["name"] for corner in config["corner"]]
     runs = bench_runs(macro, "cycle")
-    parts = [(name, [figure_at(runs, f"step_{name}_ps", corner) / 1000 for corner in corners]) for name, _ in STEPS]
+    parts = [(label.split(",")[0], [figure_at(runs, f"step_{name}_ps", corner) / 1000 for corner in corners])
+             for name, label in STEPS]
     cycles = [figure_at(runs, "search_cycle_ns", corner) for corner in corners]
     rows = {row["name"]: row for row in config["spec"]}
     limits = [(rows[name]["max"], f"{name} limit {rows[name]['max']:g} ns")
               for name in ("search_cycle", "search_cycle_stretch") if name in rows]
-    canvas = Canvas(820, 200 + 60 * len(corners))
-    canvas.title("Search cycle by step, margin code 0", f"cycle bench, {run}; {VIEWS['cycle']}")
-    axes, _ = stacked_bars(canvas, (140, 80, 650, 60 * len(corners)), corners, parts,
-                           "time from CLK rising (ns)", limits)
+    figure, axes = pyplot.subplots(figsize=(8.2, 2.6 + 0.6 * len(corners)), layout="constrained")
+    figure.suptitle(f"Search cycle by step, margin code 0\ncycle bench, {run}; {VIEWS['cycle']}", fontsize=10)
+    stacked_bars(axes, corners, parts, limits)
     for index, cycle in enumerate(cycles):
         base = len(corners) - 1 - index
-        axes.plot([cycle, cycle], [base + 0.1, base + 0.9], "black", 2.5)
-    legend = [(label.split(",")[0], color) for (_, label), color in zip(STEPS, COLORS)]
-    axes.legend(legend[:4], x=140, y=axes.top + axes.height + 72)
-    axes.legend(legend[4:], x=140, y=axes.top + axes.height + 90)
-    canvas.text(140, canvas.height - 12, "Each step is its worst over the bench's searches; the black bar marks "
-                "the measured search cycle, CLK rising to READY rising.", size=10)
-    canvas.write_png(out)
+        axes.plot([cycle, cycle], [base - 0.4, base + 0.4], color="black", linewidth=2.5)
+    axes.set_xlabel("time from CLK rising (ns); black bar: CLK rising to READY rising, steps at their worst")
+    figure.legend(fontsize=7, ncol=4, loc="outside lower center")
+    save(figure, out)
 
 
 def energy_plot(macro, config, run, out):
@@ -184,21 +191,23 @@ def energy_plot(macro, config, run, out):
     if not corners:
         raise RunError("the energy bench has no run at a corner of the configuration")
     names = [figure for figure, _ in ENERGY_PARTS[:3]]
-    parts = [(name, [figure_at(runs, name, corner) for corner in corners]) for name in names]
+    parts = [(title, [figure_at(runs, name, corner) for corner in corners])
+             for name, title in zip(names, ("key path", "array", "control"))]
     totals = [figure_at(runs, "total_fj_per_search", corner) for corner in corners]
     rows = {row["name"]: row for row in config["spec"]}
     per_bit = rows["energy"]["max"]
-    canvas = Canvas(820, 160 + 60 * len(corners))
-    canvas.title("Energy per search by supply branch, costliest search", f"energy bench, {run}; {VIEWS['energy']}")
-    axes, _ = stacked_bars(canvas, (140, 70, 650, 60 * len(corners)), corners, parts, "energy per search (fJ)",
-                           [(per_bit * BITS_PER_SEARCH, f"limit {per_bit:g} fJ per bit x {BITS_PER_SEARCH} bits")])
+    figure, axes = pyplot.subplots(figsize=(8.2, 2.2 + 0.6 * len(corners)), layout="constrained")
+    figure.suptitle(f"Energy per search by supply branch, costliest search\nenergy bench, {run}; {VIEWS['energy']}",
+                    fontsize=10)
+    stacked_bars(axes, corners, parts,
+                 [(per_bit * BITS_PER_SEARCH, f"limit {per_bit:g} fJ per bit x {BITS_PER_SEARCH} bits")])
     for index, total in enumerate(totals):
         base = len(corners) - 1 - index
         bit = figure_at(runs, "energy_fj_per_bit", corners[index])
-        canvas.text(axes.x(total) + 6, axes.y(base + 0.5) + 4, f"{total:.0f} fJ, {bit:.1f} fJ per bit", size=10)
-    axes.legend([("key path", COLORS[0]), ("array", COLORS[1]), ("control", COLORS[2])], x=140,
-                y=axes.top + axes.height + 64)
-    canvas.write_png(out)
+        axes.text(total * 1.01, base, f"{total:.0f} fJ, {bit:.1f} fJ per bit", fontsize=8, verticalalignment="center")
+    axes.set_xlabel("energy per search (fJ)")
+    figure.legend(fontsize=7, ncol=4, loc="outside lower center")
+    save(figure, out)
 
 
 def main():
@@ -234,7 +243,7 @@ def main():
                 steps_plot(args.macro, config, args.run, args.out)
             else:
                 energy_plot(args.macro, config, args.run, args.out)
-    except (RunError, PlotError, KeyError) as error:
+    except (RunError, KeyError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
     return 0

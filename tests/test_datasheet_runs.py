@@ -5,7 +5,6 @@ import pytest
 import datasheet_plots
 from datasheet_runs import (RunError, bench_runs, crossing, load_config, parse_place, read_printed, read_wrdata,
                             sample_values)
-from plot_mvg import PlotError, nice_ticks, tick_text
 
 CASE = pathlib.Path(__file__).resolve().parent / "cases" / "datasheet_run"
 CORNER = "typ_1p20V_27C"
@@ -152,10 +151,16 @@ def test_waves_without_a_search_fail(tmp_path):
         datasheet_plots.load_waves(folder, CORNER)
 
 
-def test_ticks():
-    ticks, step = nice_ticks(0, 3.3)
-    assert step == 0.5 and ticks[0] == 0 and ticks[-1] == 3.0
-    assert [tick_text(value, 0.25) for value in (0, 0.25)] == ["0.00", "0.25"]
-    assert tick_text(2000, 500) == "2000"
-    with pytest.raises(PlotError):
-        nice_ticks(1.0, 1.0)
+def test_timing_plot_is_a_png_of_its_size(tmp_path):
+    out = tmp_path / "timing.png"
+    datasheet_plots.timing_plot(waves_run(tmp_path), CORNER, "case run", out)
+    header = out.read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    assert int.from_bytes(header[16:20], "big") == 760 and int.from_bytes(header[20:24], "big") == 520
+
+
+def test_timing_plot_without_a_node_writes_nothing(tmp_path):
+    out = tmp_path / "timing.png"
+    with pytest.raises(RunError):
+        datasheet_plots.timing_plot(waves_run(tmp_path, drop="v(latch)"), CORNER, "case run", out)
+    assert not out.exists()

@@ -151,7 +151,7 @@ Run the tests of our own scripts alone:
 `make check` netlists the xschem leaves into build/, writes the bench stimuli from
 tests/cases/, runs the tests and then `signoff run` on each configuration in signoff/.
 It needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with
-OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 (pytest goes into a virtual environment
+OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 (pytest and matplotlib go into a virtual environment
 under build/) and the IHP SG13G2 kit under `PDK_ROOT`. `make crossings`,
 `make energy-corners` and `make model-records` run the longer records outside CI;
 doc/crossings.rst and doc/model_records.rst are their last records. `make datasheet plots`
