@@ -11,6 +11,8 @@ from macro_check import RawError, crossings, current, integral, read_raw, signal
 
 WINDOW_LEAD_NS = 0.6
 RESIDUE_FRACTION = 0.1
+SETTLED_FRACTION = 0.9
+MIN_EXTENSION_NS = 0.2
 SEARCHES = 3
 KEY_COLUMNS = 16
 ROWS = ("match", "miss1", "multi", "reference")
@@ -62,9 +64,6 @@ class Events:
             return until
         return found
 
-    def high_at(self, name, instant):
-        return value_at(self.time, signal(self.waves, name), instant) > value_at(self.time, self.half, instant)
-
 
 def reset_done(events, latch_fall, until, label):
     """First moment after LATCH falls at which every ML and SN is below 10 % of VDD."""
@@ -79,6 +78,18 @@ def reset_done(events, latch_fall, until, label):
         events.missing.append(label)
         return until
     return cleared[0]
+
+
+def settled_high(events, name, start, until, label):
+    """The moment from start on after which name stays above 90 % of VDD until until. It is
+    start itself where name is already there, as for a multi-bit miss whose MLOUT never fell."""
+    time = events.time
+    values = signal(events.waves, name)
+    limit = [SETTLED_FRACTION * v for v in signal(events.waves, "vdd")]
+    if value_at(time, values, until) < value_at(time, limit, until):
+        events.missing.append(label)
+        return until
+    return max([t for t in crossings(time, values, limit, True) if start <= t < until], default=start)
 
 
 def sequence(events, clock, until, number):
@@ -163,12 +174,8 @@ def measure(waves):
         evaluate = step["evaluate"]
         ns[f"miss1_detect_{code}_s"] = events.after("mlout_miss1", True, evaluate, step["until"],
                                                     f"search {number}: one-bit miss detect") - evaluate
-        # A multi-bit miss whose MLOUT never fell has detected as PRE_N rises.
-        if events.high_at("mlout_multi", evaluate):
-            ns[f"multi_detect_{code}_s"] = 0.0
-        else:
-            ns[f"multi_detect_{code}_s"] = events.after("mlout_multi", True, evaluate, step["until"],
-                                                        f"search {number}: multi-bit miss detect") - evaluate
+        ns[f"multi_detect_{code}_s"] = settled_high(events, "mlout_multi", evaluate, step["until"],
+                                                     f"search {number}: multi-bit miss detect") - evaluate
     params = {name: value * 1e-9 for name, value in ns.items()}
 
     # energy windows, each from before its codes and key change to before the next search
@@ -176,17 +183,22 @@ def measure(waves):
     ends = starts[1:] + [events.end]
     energy = {branch: [window_energy(events, branch, a, b) for a, b in zip(starts, ends)]
               for branch in ("control", "key") + ROWS}
-    windows = [(s["evaluate"] - s["precharge"]) * 1e-9 for s in steps]
     params["control_energy_j"] = energy["control"][0]
     params["precharge_line_energy_j"] = energy["control"][1] - energy["control"][0]
     params["latch_line_energy_j"] = energy["control"][2] - energy["control"][0]
     params["key_hold_energy_j"] = energy["key"][2]
     params["key_toggle_energy_j"] = energy["key"][1] - energy["key"][2]
+
+    # A row's power is what it draws while search 2 holds its precharge past the length of
+    # search 1's, and its energy is search 1's less that power over search 1's precharge.
+    held = first["evaluate"] - first["precharge"]
+    extension = (second["precharge"] + held, second["evaluate"])
+    if extension[1] - extension[0] < MIN_EXTENSION_NS:
+        raise RawError(f"search 2 holds its precharge only {extension[1] - extension[0]:.3f} ns past search 1's")
     for row in ROWS:
-        spread = windows[1] - windows[0]
-        power = (energy[row][1] - energy[row][0]) / spread if spread > 0 else 0.0
+        power = window_energy(events, row, *extension) / ((extension[1] - extension[0]) * 1e-9)
         params[f"{row}_power_w"] = power
-        params[f"{row}_energy_j"] = energy[row][0] - power * windows[0]
+        params[f"{row}_energy_j"] = energy[row][0] - power * held * 1e-9
     return {name: params[name] for name in NAMES}, events.missing
 
 
@@ -234,6 +246,9 @@ def write_parameters(path, params, source):
     missing = [name for name in NAMES if name not in params]
     if missing:
         raise ParameterError(f"no value for {', '.join(missing)}")
+    negative = [f"{name} {params[name]:.3e}" for name in NAMES if params[name] < 0]
+    if negative:
+        raise ParameterError(f"a time, energy or power is negative: {', '.join(negative)}")
     lines = [f"# {source}"]
     lines += [f"{name} {params[name]:.6e}" for name in NAMES]
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
@@ -260,7 +275,7 @@ def read_parameters(path):
             raise ParameterError(f"{path} line {number}: '{text}' is not a number") from None
         if not math.isfinite(value):
             raise ParameterError(f"{path} line {number}: {name} is not finite")
-        if value < 0 and name.endswith("_s"):
+        if value < 0:
             raise ParameterError(f"{path} line {number}: {name} is negative")
         params[name] = value
     missing = [name for name in NAMES if name not in params]

@@ -46,15 +46,17 @@ HIGH_AT_START = {"ready", "pre_n", "rmlout", "mlout_match", "mlout_miss1", "mlou
 NODE_EDGES = [2.0, 4.3, 6.8, 10.15, 11.9, 15.1]
 # A node's 10 ps fall crosses 10 % of VDD 4 ps after the edge's midpoint.
 RESET_LAG_S = 0.4 * RAMP_NS * 1e-9
-# branch: energy in J of each search
+# branch: energy in J of each search, drawn in a 1 ns pulse from its CLK edge
 ENERGY = {
     "control": [0.6e-12, 0.7e-12, 0.8e-12],
     "key": [0.01e-12, 0.05e-12, 0.01e-12],
-    "match": [0.1e-12, 0.1e-12, 0.1e-12],
-    "miss1": [0.05e-12 + 40e-6 * 1.0e-9, 0.05e-12 + 40e-6 * 1.9e-9, 0.05e-12 + 40e-6 * 1.0e-9],
-    "multi": [0.03e-12 + 90e-6 * 1.0e-9, 0.03e-12 + 90e-6 * 1.9e-9, 0.03e-12 + 90e-6 * 1.0e-9],
-    "reference": [0.08e-12 + 30e-6 * 1.0e-9, 0.08e-12 + 30e-6 * 1.9e-9, 0.08e-12 + 30e-6 * 1.0e-9],
+    "match": [0.1e-12] * 3,
+    "miss1": [0.05e-12] * 3,
+    "multi": [0.03e-12] * 3,
+    "reference": [0.08e-12] * 3,
 }
+# row: power in W drawn while PRE_N is low
+POWER = {"match": 0.0, "miss1": 40e-6, "multi": 90e-6, "reference": 30e-6}
 EXPECTED = {
     "ready_fall_s": 0.5e-9, "launch_s": 0.6e-9, "reference_precharge_s": 0.8e-9,
     "precharge_end_0_s": 0.2e-9, "precharge_end_1_s": 0.7e-9, "precharge_end_2_s": 0.9e-9,
@@ -63,8 +65,8 @@ EXPECTED = {
     "latch_1_s": 0.8e-9, "latch_2_s": 1.0e-9, "latch_3_s": 1.2e-9,
     "reset_s": 0.45e-9 + RESET_LAG_S, "ready_s": 0.35e-9 - RESET_LAG_S, "arm_s": 0.3e-9,
     "match_precharge_s": 0.5e-9, "miss1_precharge_s": 0.6e-9, "miss1_detect_0_s": 0.4e-9,
-    "miss1_detect_3_s": 0.3e-9, "multi_detect_0_s": 0.15e-9, "multi_detect_3_s": 0.1e-9,
-    "control_energy_j": 0.6e-12, "precharge_line_energy_j": 0.1e-12, "latch_line_energy_j": 0.2e-12,
+    "miss1_detect_3_s": 0.3e-9, "multi_detect_0_s": 0.15e-9 + RESET_LAG_S,
+    "multi_detect_3_s": 0.1e-9 + RESET_LAG_S, "control_energy_j": 0.6e-12, "precharge_line_energy_j": 0.1e-12, "latch_line_energy_j": 0.2e-12,
     "key_hold_energy_j": 0.01e-12, "key_toggle_energy_j": 0.04e-12,
     "match_energy_j": 0.1e-12, "match_power_w": 0.0, "miss1_energy_j": 0.05e-12, "miss1_power_w": 40e-6,
     "multi_energy_j": 0.03e-12, "multi_power_w": 90e-6, "reference_energy_j": 0.08e-12,
@@ -80,9 +82,11 @@ def block_run(tmp_path, edges=None, drop=None):
         columns[f"v({name})"] = [level(t, times, name in HIGH_AT_START) for t in time]
     for node in model_blocks.RESET_NODES:
         columns[f"v({node})"] = [level(t, NODE_EDGES) for t in time]
+    precharge = [level(t, edges["pre_n"], True) < VDD / 2 for t in time]
     for branch, energies in ENERGY.items():
         spans = list(zip(CLOCKS, energies))
-        columns[f"i(vsupply_{branch})"] = [pulses(t, spans) for t in time]
+        held = POWER.get(branch, 0.0) / VDD
+        columns[f"i(vsupply_{branch})"] = [pulses(t, spans) + held * low for t, low in zip(time, precharge)]
     if drop:
         del columns[drop]
     path = tmp_path / "blocks.raw"
@@ -118,9 +122,33 @@ def test_one_bit_miss_that_never_detects_is_clipped_and_listed(tmp_path):
 def test_multi_bit_miss_that_never_fell_detects_at_once(tmp_path):
     edges = dict(EDGES)
     edges["mlout_multi"] = [7.0, 8.7, 12.1, 12.9]
-    params, _ = model_blocks.measure(read_raw(block_run(tmp_path, edges)))
+    params, missing = model_blocks.measure(read_raw(block_run(tmp_path, edges)))
+    assert missing == []
     assert params["multi_detect_0_s"] == 0.0
-    assert params["multi_detect_3_s"] == pytest.approx(0.1e-9, abs=2e-12)
+    assert params["multi_detect_3_s"] == pytest.approx(0.1e-9 + RESET_LAG_S, abs=2e-12)
+
+
+def test_multi_bit_miss_still_low_is_clipped_and_listed(tmp_path):
+    edges = dict(EDGES)
+    edges["mlout_multi"] = [2.2, 6.3, 7.0, 8.7, 12.1, 12.9]
+    params, missing = model_blocks.measure(read_raw(block_run(tmp_path, edges)))
+    assert params["multi_detect_0_s"] == pytest.approx(6.1e-9 - 2.9e-9, abs=2e-12)
+    assert missing == ["search 1: multi-bit miss detect"]
+
+
+def test_power_is_that_of_the_held_precharge(tmp_path):
+    params, _ = model_blocks.measure(read_raw(block_run(tmp_path)))
+    # 90 uW while PRE_N is low, over search 1's 1.0 ns precharge
+    assert params["multi_power_w"] == pytest.approx(90e-6, rel=0.01)
+    assert params["multi_energy_j"] == pytest.approx(0.03e-12, rel=0.02)
+    assert params["match_power_w"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_negative_energy_is_refused(tmp_path):
+    params = dict(EXPECTED, multi_energy_j=-1e-14)
+    with pytest.raises(model_blocks.ParameterError, match="multi_energy_j"):
+        model_blocks.write_parameters(tmp_path / "model.params", params, "test")
+    assert not (tmp_path / "model.params").exists()
 
 
 def test_missing_latch_is_listed(tmp_path):
