@@ -1,9 +1,10 @@
-* control: search_control alone, reference replica on RMLOUT, margin codes 0/0, 3/3 and 0/3, and a reference that never detects
+* control: search_control alone, reference replica on RMLOUT, margin codes 0/0, 3/3 and 0/3, a reference that never detects, and a start with the dummy line unequal to its input
 
 .include ../spice/search_control.spice
 
 .param tedge=40p
-.param pmcode=0 lmcode=0 detects=1
+.param pmcode=0 lmcode=0 detects=1 unequal=0
+.param vseed=0.3
 .param tclka=6.5n tearly=7.3n tlate=13.0n tclkb=15.5n tsplit=15.4n tstop=26.0n
 
 * SUPPLY
@@ -33,7 +34,7 @@ rlm0 lm0src lm0 1k
 rlm1 lm1src lm1 1k
 
 * DEVICE UNDER TEST
-xdut clk rmlout pm0 pm1 lm0 lm1 keyen mlrst pre_n latch ready vdd vss search_control
+xdut vdd vdd vdd vdd vdd vdd vdd vss clk rmlout pm0 pm1 lm0 lm1 keyen mlrst pre_n latch ready search_control
 
 * REFERENCE REPLICA
 * rep_ml charges through a weak PMOS while PRE_N is low. The miss NMOS pulls it down
@@ -123,14 +124,23 @@ clatch latch 0 4.8f
 * READY: synchroniser input and wire
 cready ready 0 5f
 
+* POWER-UP STATE
+* With unequal set, the search latch comes up set, KEYEN closed and the dummy line
+* unequal to its input, the state of a search cut short by the supply. The block must
+* run that search out and raise READY exactly once before the first CLK edge.
+.ic v(xdut.go)={vseed*unequal} v(xdut.go_n)={vseed*(1-unequal)}
++ v(xdut.latched)=0 v(xdut.latched_n)={vseed*unequal}
++ v(xdut.toggle)={vseed*unequal} v(xdut.toggle_n)=0 v(xdut.dummy_sl)=0 v(xdut.dummy_slb)={vseed*unequal}
+
 .control
 set num_threads=1
-save v(vdd) v(clk) v(keyen) v(mlrst) v(pre_n) v(latch) v(ready) v(rmlout) v(xdut.dummy_slb) v(xdut.expired)
+save v(vdd) v(clk) v(keyen) v(mlrst) v(pre_n) v(latch) v(ready) v(rmlout) v(xdut.dummy_sl) v(xdut.toggle) v(xdut.expired)
 + v(match0) v(match4) v(ml0) v(xsa0.sn)
 
 let control_errors = 0
-foreach run 0 1 2 3
+foreach run 0 1 2 3 4
   set det = 1
+  set uneq = 0
   if $run = 0
     set pm = 0
     set lm = 0
@@ -148,13 +158,22 @@ foreach run 0 1 2 3
     set lm = 0
     set det = 0
   end
+  if $run = 4
+    set pm = 0
+    set lm = 0
+    set uneq = 1
+  end
   set case = c$pm$lm
   if $det = 0
     set case = never_detects
   end
+  if $uneq = 1
+    set case = unequal_start
+  end
   alterparam pmcode = $pm
   alterparam lmcode = $lm
   alterparam detects = $det
+  alterparam unequal = $uneq
   reset
   tran 5p 26n 0 20p
 
@@ -173,12 +192,14 @@ foreach run 0 1 2 3
   meas tran w_clk integ clk_lo from=$&tsplit to=15.9n
   let t_clk = tsplit + w_clk
 
-  let dslb_lo = v(xdut.dummy_slb) lt vh
-  let dslb_lot = dslb_lo*time
-  meas tran w_dslb integ dslb_lo from=$&tsplit to=$&tend
-  meas tran m_dslb integ dslb_lot from=$&tsplit to=$&tend
-  let t_arrival = m_dslb/(w_dslb + 1e-15) - w_dslb/2
-  let t_back = m_dslb/(w_dslb + 1e-15) + w_dslb/2
+  * The dummy line differs from its input from the toggle at the launch until the
+  * line follows it after the reset.
+  let dsl_ne = abs((v(xdut.dummy_sl) gt vh) - (v(xdut.toggle) gt vh))
+  let dsl_net = dsl_ne*time
+  meas tran w_dsl integ dsl_ne from=$&tsplit to=$&tend
+  meas tran m_dsl integ dsl_net from=$&tsplit to=$&tend
+  let t_toggle = m_dsl/(w_dsl + 1e-15) - w_dsl/2
+  let t_back = m_dsl/(w_dsl + 1e-15) + w_dsl/2
 
   let mlrst_lo = v(mlrst) lt vh
   let mlrst_lot = mlrst_lo*time
@@ -242,11 +263,16 @@ foreach run 0 1 2 3
   let lat_runt = v(latch) gt vrunt
   let runt_up = (lat_runt[1,$&last] - lat_runt[0,$&prev]) gt 0.5
   let rdy_down = (rdy_lo[1,$&last] - rdy_lo[0,$&prev]) gt 0.5
+  let rdy_up = (rdy_lo[0,$&prev] - rdy_lo[1,$&last]) gt 0.5
+  let in_power = (tnext gt 1n)*(tnext lt tstart)
   let latch_count_a = floor(mean(lat_up*in_a)*length(lat_up) + 0.5)
   let latch_count_b = floor(mean(lat_up*in_b)*length(lat_up) + 0.5)
   let excursions = floor(mean(runt_up*(in_a + in_b))*length(runt_up) + 0.5)
   let ready_falls_a = floor(mean(rdy_down*in_a)*length(rdy_down) + 0.5)
   let ready_falls_b = floor(mean(rdy_down*in_b)*length(rdy_down) + 0.5)
+  let ready_rises_a = floor(mean(rdy_up*in_a)*length(rdy_up) + 0.5)
+  let ready_rises_b = floor(mean(rdy_up*in_b)*length(rdy_up) + 0.5)
+  let ready_rises_power = floor(mean(rdy_up*in_power)*length(rdy_up) + 0.5)
   let latch_errors = abs(latch_count_a - 1) + abs(latch_count_b - 1) + abs(excursions - 2)
 
   * EARLY CLOCK
@@ -259,6 +285,7 @@ foreach run 0 1 2 3
   let powerup_errors = ready_at_start lt vh
   let early_clk_errors = (ready_at_early gt vh) + (ready_at_held gt vh) + (ready_at_split lt vh)
   let early_clk_errors = early_clk_errors + abs(ready_falls_a - 1) + abs(ready_falls_b - 1)
+  let ready_errors = abs(ready_rises_a - 1) + abs(ready_rises_b - 1) + (ready_rises_power gt 1)
 
   * LATCH CAPTURE
   * The first search stores a match in latches 0 to 3 and a miss in 4 to 7, the
@@ -284,7 +311,7 @@ foreach run 0 1 2 3
   meas tran expired_first max v(xdut.expired) from=$&tstart to=$&t_lat_f_first
   meas tran expired_max max v(xdut.expired) from=$&tsplit to=$&tend
   let watchdog_errors = ((expired_first gt vh) + (expired_max gt vh))*$det
-  let errors = latch_errors + early_clk_errors + powerup_errors + capture_errors + watchdog_errors
+  let errors = latch_errors + early_clk_errors + ready_errors + powerup_errors + capture_errors + watchdog_errors
   let control_errors = control_errors + errors
 
   * STEP TIMES OF THE TIMED SEARCH
@@ -293,7 +320,7 @@ foreach run 0 1 2 3
     let prechg_start = t_pren_f
   end
   let launch_ps = 1e12*(prechg_start - t_clk)
-  let clk_to_arrival_ps = 1e12*(t_arrival - t_clk)
+  let clk_to_toggle_ps = 1e12*(t_toggle - t_clk)
   let precharge_end_ps = 1e12*(t_pren_r - t_rml_f)
   let latch_ps = 1e12*(t_lat_f - t_rml_r)
   let latch_width_ps = 1e12*w_lat
@@ -310,7 +337,10 @@ foreach run 0 1 2 3
   echo "latch_count_next_$case = $&latch_count_b"
   echo "latch_excursions_$case = $&excursions"
   echo "launch_ps_$case = $&launch_ps"
-  echo "clk_to_arrival_ps_$case = $&clk_to_arrival_ps"
+  echo "clk_to_toggle_ps_$case = $&clk_to_toggle_ps"
+  echo "ready_rises_$case = $&ready_rises_a"
+  echo "ready_rises_next_$case = $&ready_rises_b"
+  echo "ready_rises_powerup_$case = $&ready_rises_power"
   echo "precharge_end_ps_$case = $&precharge_end_ps"
   echo "latch_ps_$case = $&latch_ps"
   echo "latch_width_ps_$case = $&latch_width_ps"

@@ -18,7 +18,7 @@ vcode code_src 0 0
 rcode code_src code 1k
 
 * SEARCH CONTROL
-xctl clk rmlout code code code code keyen mlrst pre_n latch ready vdd vss search_control
+xctl vdd vdd vdd vdd vdd vdd vdd vss clk rmlout code code code code keyen mlrst pre_n latch ready search_control
 .ic v(xctl.go)=0 v(xctl.go_n)={vdd} v(xctl.precharged)=0 v(xctl.precharged_n)={vdd}
 + v(xctl.latched)=0 v(xctl.latched_n)={vdd} v(xctl.accept)={vdd} v(xctl.accept_n)=0
 

@@ -45,7 +45,8 @@ rlm1 lm_src lm1 1k
 
 * SEARCH CONTROL
 * The match latches are on the control's branch, as in the macro.
-xctl clk rmlout pm0 pm1 lm0 lm1 keyen mlrst pre_n latch ready vdd_control vss search_control
+xctl vdd_control vdd_control vdd_control vdd_control vdd_control vdd_control vdd_control vss
++ clk rmlout pm0 pm1 lm0 lm1 keyen mlrst pre_n latch ready search_control
 .ic v(xctl.go)=0 v(xctl.go_n)={vdd} v(xctl.precharged)=0 v(xctl.precharged_n)={vdd}
 + v(xctl.latched)=0 v(xctl.latched_n)={vdd} v(xctl.accept)={vdd} v(xctl.accept_n)=0
 

@@ -30,7 +30,7 @@ rlm0 lmsrc lm0 1k
 rlm1 lmsrc lm1 1k
 
 * DEVICE UNDER TEST
-xdut clk rmlout pm0 pm1 lm0 lm1 keyen mlrst pre_n latch ready vdd vss search_control
+xdut vdd vdd vdd vdd vdd vdd vdd vss clk rmlout pm0 pm1 lm0 lm1 keyen mlrst pre_n latch ready search_control
 
 * REFERENCE REPLICA
 * Same replica as the control bench, with its reset device. stuck_high holds rep_ml

@@ -5,14 +5,23 @@
 + MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 READY VDD VSS
 
 * SUPPLY RAILS
-* Estimated rail resistance until the macro is drawn. The three branches also let a bench
-* split the supply current between the key path, the array and the control.
+* Estimated rail resistance until the macro is drawn. The branches also let a bench split
+* the supply current between the key path, the array, each control driver, the dummy
+* line, the watchdog, the match latches and the rest of the control.
 rsl VDD vdd_sl 0.2
 rarray VDD vdd_array 0.2
+rkeyen VDD vdd_keyen 0.2
+rpre VDD vdd_pre 0.2
+rmlrst VDD vdd_mlrst 0.2
+rlatch VDD vdd_latch 0.2
+rdummy VDD vdd_dummy 0.2
+rwatch VDD vdd_watch 0.2
+rmatch VDD vdd_match 0.2
 rctl VDD vdd_ctl 0.2
 
 * CONTROL
-xctl CLK rmlout PM0 PM1 LM0 LM1 keyen mlrst pre_n latch READY vdd_ctl VSS search_control
+xctl vdd_ctl vdd_keyen vdd_pre vdd_mlrst vdd_latch vdd_dummy vdd_watch VSS
++ CLK rmlout PM0 PM1 LM0 LM1 keyen mlrst pre_n latch READY search_control
 
 * SEARCH-LINE DRIVERS
 xsl0 KEY0 keyen sl0 slb0 vdd_sl VSS sl_driver
@@ -72,14 +81,14 @@ xarr vdd_array VSS pre_n mlrst rmlout mlout0 mlout1 mlout2 mlout3 mlout4 mlout5 
 + bl1b_15 tcam_array
 
 * MATCH LATCHES
-xml0 mlout0 latch MATCH0 vdd_ctl VSS match_latch
-xml1 mlout1 latch MATCH1 vdd_ctl VSS match_latch
-xml2 mlout2 latch MATCH2 vdd_ctl VSS match_latch
-xml3 mlout3 latch MATCH3 vdd_ctl VSS match_latch
-xml4 mlout4 latch MATCH4 vdd_ctl VSS match_latch
-xml5 mlout5 latch MATCH5 vdd_ctl VSS match_latch
-xml6 mlout6 latch MATCH6 vdd_ctl VSS match_latch
-xml7 mlout7 latch MATCH7 vdd_ctl VSS match_latch
+xml0 mlout0 latch MATCH0 vdd_match VSS match_latch
+xml1 mlout1 latch MATCH1 vdd_match VSS match_latch
+xml2 mlout2 latch MATCH2 vdd_match VSS match_latch
+xml3 mlout3 latch MATCH3 vdd_match VSS match_latch
+xml4 mlout4 latch MATCH4 vdd_match VSS match_latch
+xml5 mlout5 latch MATCH5 vdd_match VSS match_latch
+xml6 mlout6 latch MATCH6 vdd_match VSS match_latch
+xml7 mlout7 latch MATCH7 vdd_match VSS match_latch
 
 * CONTROL WIRE ESTIMATES
 * 0.15 fF/um, one share per key driver on KEYEN (4.8 um) and per match latch on

@@ -19,12 +19,12 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=Y}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPB w=1.8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPB w=2.4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=B}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=Y}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPC w=1.8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPC w=4.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {the rising edge on C ends the LATCH strobe} 600 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=C}
@@ -32,18 +32,18 @@ C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=Y}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=VDD}
 
 T {PULL-DOWN STACK, A NEAREST THE OUTPUT} 0 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNA w=2.4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNA w=3.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {three in series, the falling edge fires LATCH} 0 460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l13 lab=Y}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l14 lab=A}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l15 lab=X1}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MNB w=2.4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MNB w=3.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 370 0 0 {name=l17 lab=X1}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l18 lab=B}
 C {devices/lab_pin.sym} 320 430 0 0 {name=l19 lab=X2}
 C {devices/lab_pin.sym} 320 400 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MNC w=2.4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MNC w=3.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 370 0 0 {name=l21 lab=X2}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l22 lab=C}
 C {devices/lab_pin.sym} 620 430 0 0 {name=l23 lab=VSS}

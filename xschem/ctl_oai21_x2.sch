@@ -11,38 +11,36 @@ C {devices/ipin.sym} -400 -140 0 0 {name=p3 lab=C}
 C {devices/opin.sym} -400 -110 0 0 {name=p4 lab=Y}
 C {devices/iopin.sym} -400 -80 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -400 -50 0 0 {name=p6 lab=VSS}
-
-T {PULL-UP, Y HIGH WHEN A IS LOW OR BOTH B AND C ARE LOW} 0 -200 0 0 0.3 0.3 {}
+T {PULL-UP} 0 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPA w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {clears the latch inside the short launch window} 0 60 0 0 0.2 0.2 {}
+T {clears latched at the launch} 0 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=Y}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPB w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPB w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=XP}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=B}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=Y}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPC w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPC w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=C}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=XP}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=VDD}
-
-T {PULL-DOWN, A IN SERIES WITH B OR C} 0 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNA w=2.0u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {the falling edge ends the LATCH strobe} 0 460 0 0 0.2 0.2 {}
+T {PULL-DOWN} 0 200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNA w=4.0u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {LATCH rising ends the strobe through this pair} 0 460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l13 lab=Y}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l14 lab=A}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l15 lab=X1}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MNB w=2.0u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MNB w=4.0u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 370 0 0 {name=l17 lab=X1}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l18 lab=B}
 C {devices/lab_pin.sym} 320 430 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 320 400 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MNC w=2.0u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MNC w=4.0u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 370 0 0 {name=l21 lab=X1}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l22 lab=C}
 C {devices/lab_pin.sym} 620 430 0 0 {name=l23 lab=VSS}

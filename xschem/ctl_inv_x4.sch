@@ -1,25 +1,0 @@
-v {xschem version=3.4.7 file_version=1.2}
-G {}
-K {}
-V {}
-S {}
-E {}
-T {as and ad are left at 0, the kit subcircuits derive junction areas from z1 and z2.} 0 -300 0 0 0.3 0.3 {}
-C {devices/ipin.sym} -400 -200 0 0 {name=p1 lab=A}
-C {devices/opin.sym} -400 -170 0 0 {name=p2 lab=Y}
-C {devices/iopin.sym} -400 -140 0 0 {name=p3 lab=VDD}
-C {devices/iopin.sym} -400 -110 0 0 {name=p4 lab=VSS}
-
-T {INVERTER} 0 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP w=2.4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {twice the NMOS, for even edges} 0 60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=Y}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MN w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {four times the ctl_inv NMOS, fan-out of about 4} 300 60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=Y}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=A}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
