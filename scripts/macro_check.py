@@ -154,27 +154,34 @@ EVENTS = [
     ("reset", "xdut.mlrst", True, "release"),
     ("ready_low", "ready", False, "clock"),
 ]
-# The first seven steps follow one another and add up to the search cycle.
+# label, first event, second event, inversions of the control on the step (None where
+# the step is the reference row's own). The first seven steps follow one another and add
+# up to the search cycle. launched is the later of the MLRST release and PRE_N falling.
 STEPS = [
-    ("launch", "clock", "precharge"),
-    ("reference_precharge", "precharge", "reference_precharged"),
-    ("precharge_end", "reference_precharged", "evaluate"),
-    ("reference_detect", "evaluate", "reference_detected"),
-    ("latch", "reference_detected", "latch_closed"),
-    ("reset", "latch_closed", "reset_done"),
-    ("ready", "reset_done", "ready"),
-    ("clk_to_keyen", "clock", "keyen_closed"),
-    ("clk_to_release", "clock", "release"),
-    ("latch_to_mlrst", "latch_closed", "reset"),
+    ("launch", "clock", "launched", 3),
+    ("reference_precharge", "precharge", "reference_precharged", None),
+    ("precharge_end", "reference_precharged", "evaluate", 3),
+    ("reference_detect", "evaluate", "reference_detected", None),
+    ("latch", "reference_detected", "latch_closed", 5),
+    ("reset", "latch_closed", "reset_done", None),
+    ("ready", "reset_done", "ready", None),
+    ("latch_to_ready", "latch_closed", "ready", 7),
+    ("clk_to_keyen", "clock", "keyen_closed", 3),
+    ("clk_to_release", "clock", "release", 3),
+    ("latch_to_mlrst", "latch_closed", "reset", 3),
 ]
 RESIDUE_FRACTION = 0.1
+EDGE_NETS = ["xdut.keyen", "xdut.pre_n", "xdut.mlrst", "xdut.latch"]
+CHK_NET = "xdut.chk"
+DUMMY_LINES = ["xdut.xctl.dummy_sl", "xdut.xctl.dummy_slb"]
 
 
 def phase_steps(windows, waves, time, half, nodes):
-    """Worst duration of each step of the search sequence over the searches, in ps.
-    reset_done is the first moment after LATCH falls at which every node in nodes is
-    below 10 % of VDD. A step may be negative where two events overlap, and an event
-    that never comes is taken at the end of its window."""
+    """Worst duration of each step of the search sequence over the searches, in ps, and the
+    control's inversions on each step that has a count. reset_done is the first moment after
+    LATCH falls at which every node in nodes is below 10 % of VDD. A step may be negative
+    where two events overlap, and an event that never comes is taken at the end of its
+    window."""
     if not nodes:
         raise RawError("the reset step needs the ML and SN nodes")
     edges = {}
@@ -185,21 +192,80 @@ def phase_steps(windows, waves, time, half, nodes):
     highest = [max(column[i] for column in levels) for i in range(len(time))]
     limit = [RESIDUE_FRACTION * v for v in supply]
     cleared = crossings(time, highest, limit, False)
-    worst = {label: None for label, _, _ in STEPS}
+    worst = {label: None for label, _, _, _ in STEPS}
     for _, start, end in windows:
         moments = {"clock": next((t for t in edges[("clk", True)] if start - 0.1 <= t < end), end)}
         for name, net, rising, after in EVENTS:
             moments[name] = next((t for t in edges[(net, rising)] if moments[after] <= t < end), end)
+        moments["launched"] = max(moments["precharge"], moments["release"])
         closed = moments["latch_closed"]
         if value_at(time, highest, closed) < value_at(time, limit, closed):
             moments["reset_done"] = closed
         else:
             moments["reset_done"] = next((t for t in cleared if closed <= t < end), end)
         moments["ready"] = next((t for t in edges[("ready", True)] if moments["ready_low"] < t < end), end)
-        for label, first, second in STEPS:
+        for label, first, second, _ in STEPS:
             duration = moments[second] - moments[first]
             worst[label] = duration if worst[label] is None else max(worst[label], duration)
-    return {f"step_{label}_ps": 1000 * (value or 0.0) for label, value in worst.items()}
+    result = {f"step_{label}_ps": 1000 * (value or 0.0) for label, value in worst.items()}
+    result.update({f"step_{label}_inversions": count for label, _, _, count in STEPS if count is not None})
+    return result
+
+
+def transition(time, values, supply, instant, rising):
+    """10-90 % time (ns) of the edge through half VDD at instant, or None when the wave
+    never reaches the far level."""
+    low = [0.1 * v for v in supply]
+    high = [0.9 * v for v in supply]
+    start_level, end_level = (low, high) if rising else (high, low)
+    starts = [t for t in crossings(time, values, start_level, rising) if t <= instant]
+    ends = [t for t in crossings(time, values, end_level, rising) if t >= instant]
+    if not starts or not ends:
+        return None
+    return ends[0] - starts[-1]
+
+
+def net_edges(windows, waves, time, half, nets):
+    """Slowest 10-90 % edge of each net, both directions, over the searches, in ps. An edge
+    that never reaches 90 % (or 10 %) counts as its whole window."""
+    supply = signal(waves, "vdd")
+    result = {}
+    for net in nets:
+        values = signal(waves, net)
+        worst = 0.0
+        seen = 0
+        for _, start, end in windows:
+            for rising in (True, False):
+                for instant in crossings(time, values, half, rising):
+                    if start <= instant < end:
+                        seen += 1
+                        edge = transition(time, values, supply, instant, rising)
+                        worst = max(worst, end - start if edge is None else edge)
+        if not seen:
+            raise RawError(f"{net} never switches in a search window")
+        result[f"edge_{net.split('.')[-1]}_ps"] = 1000 * worst
+    return result
+
+
+def ready_order(windows, waves, time, half):
+    """READY must rise exactly once in every search, and only after the dummy search line
+    has crossed half VDD following LATCH falling. Each search that breaks either rule is an
+    error."""
+    ready = crossings(time, signal(waves, "ready"), half, True)
+    latch_falls = crossings(time, signal(waves, "xdut.latch"), half, False)
+    moves = []
+    for line in DUMMY_LINES:
+        values = signal(waves, line)
+        moves += crossings(time, values, half, True) + crossings(time, values, half, False)
+    moves.sort()
+    errors = 0
+    for _, start, end in windows:
+        rises = [t for t in ready if start <= t < end]
+        closed = next((t for t in latch_falls if start <= t < end), None)
+        moved = next((t for t in moves if closed is not None and closed <= t < end), None)
+        early = moved is None or any(t < moved for t in rises)
+        errors += len(rises) != 1 or early
+    return {"ready_order_errors": errors}
 
 
 def residue(waves, time, nodes):
@@ -336,7 +402,9 @@ def main():
     parser.add_argument("pattern")
     parser.add_argument("--raw", default=None, help="default: $SIGNOFF_DIR/macro.raw")
     parser.add_argument("--watchdog", default="xdut.xctl.expired")
-    parser.add_argument("--steps", action="store_true", help="print the worst duration of each search step")
+    parser.add_argument("--steps", action="store_true",
+                        help="print the worst duration and inversions of each search step, the global nets' edges "
+                             "and the order of READY against the dummy line")
     parser.add_argument("--residue", action="store_true", help="check every ML and SN at each MLRST release")
     parser.add_argument("--ripple", choices=sorted(PHASES),
                         help="every supply edge's midpoint must lie in this phase of its search")
@@ -348,6 +416,7 @@ def main():
     parser.add_argument("--ready-within", type=float, default=None, help="READY bound after CLK, ns (with --stuck)")
     args = parser.parse_args()
     raw = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "macro.raw")
+    notes = []
     try:
         plan = stimulus.schedule(args.pattern)
         waves = read_raw(raw)
@@ -355,8 +424,15 @@ def main():
         time = [t * 1e9 for t in waves["time"]]
         half = [v / 2 for v in signal(waves, "vdd")]
         if args.steps:
-            result.update(phase_steps(search_windows(plan, waves, time, half), waves, time, half,
-                                      residue_nodes()))
+            windows = search_windows(plan, waves, time, half)
+            result.update(phase_steps(windows, waves, time, half, residue_nodes()))
+            nets = EDGE_NETS + ([CHK_NET] if any(k in waves for k in (f"v({CHK_NET})", CHK_NET)) else [])
+            result.update(net_edges(windows, waves, time, half, nets))
+            if CHK_NET not in nets:
+                notes.append(f"CHK edge not measured: the run has no {CHK_NET}")
+            order = ready_order(windows, waves, time, half)
+            result.update(order)
+            result["errors"] += order["ready_order_errors"]
         if args.ripple:
             phases = ripple_phases(search_windows(plan, waves, time, half), waves, time, half, args.ripple)
             result.update(phases)
@@ -372,6 +448,8 @@ def main():
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    for note in notes:
+        print(note)
     return 0
 
 

@@ -10,25 +10,27 @@
 xclkn CLK clk_n VDD VSS ctl_inv
 xarm dummy_slb toggle dummy_sl toggle_n go_n clk_n arm_set_n VDD VSS ctl_oai2211
 xacc arm_set_n accept_n accept VDD VSS ctl_nand2_x4
-xaccn go_n accept accept_n VDD VSS ctl_nand2
+xaccn go_set_n go_n accept accept_n VDD VSS ctl_nand3
 xready arm_set_n accept_n READY VDD VSS ctl_nand2_x2
 xset CLK accept go_set_n VDD VSS ctl_nand2_x4
 
 * SEARCH LATCH
-* done_n is forced high while go_set_n is low, so the latch holds two gates after CLK
-* rises even when the previous search's done_n is still low.
+* go_set_n clears the accept latch at once, so the launch gates let go of CLK within
+* three gates and never hold PRE_N low past the reference's precharge. go_set_n then
+* stays low for three gates, and done_n is forced high meanwhile, so the search latch
+* holds although the previous search left done_n low.
 xgo go_set_n go_n go VDD VSS ctl_nand2_x2
 xgon done_n go go_n VDD VSS ctl_nand2
 
 * LAUNCH AND RESET
 * CLK reaches PRE_N, MLRST and KEYEN through one gate and a two-stage taper. The search
 * latch takes over beside the path, so the launch does not wait for it. MLRST and KEYEN
-* rise from LATCH falling through the same gate, once the strobe has set latched.
+* rise as the strobe ends, through the same gate and taper, once it has set latched.
 xpregate CLK accept go precharged_n RMLOUT pm_any pre_x VDD VSS ctl_pre_gate
 xpredrv pre_x PRE_N VDD_PRE VSS ctl_drv_pre
-xrstgate CLK accept go latched_n LATCH rst_x VDD VSS ctl_rst_gate
+xrstgate CLK accept go latched_n strobe rst_x VDD VSS ctl_rst_gate
 xrstdrv rst_x MLRST VDD_MLRST VSS ctl_drv_mlrst
-xkeygate CLK accept go latched_n LATCH key_x VDD VSS ctl_rst_gate
+xkeygate CLK accept go latched_n strobe key_x VDD VSS ctl_rst_gate
 xkeydrv key_x KEYEN VDD_KEYEN VSS ctl_drv_keyen
 
 * DUMMY SEARCH LINE
@@ -116,17 +118,19 @@ xfasten precharged_n lm_any fast_en VDD VSS ctl_nor2
 xlatfast RMLOUT fast_en latched_n latch_fast_n VDD VSS ctl_nand3_strobe
 xlatslow precharged latched_n lm_done expired latch_slow_n VDD VSS ctl_oai211
 xlatch latch_fast_n latch_slow_n LATCH VDD_LATCH VSS ctl_drv_latch
+xstrobe latch_fast_n latch_slow_n strobe VDD VSS ctl_nand2_x4
 
 * ONE LATCH PER SEARCH
-* Set by the LATCH net itself, so latched_n ends the strobe one gate after LATCH
-* rises. It is cleared only by the accepted CLK edge, while precharged is low, so the
-* clear never arms the strobe, and no LATCH can follow MLRST.
-xltn go_set_n LATCH latched latched_n VDD VSS ctl_oai21_x2
+* strobe is a small copy of the LATCH driver, so the strobe ends and MLRST and KEYEN
+* rise without waiting for the loaded LATCH net. latched is cleared only by the accepted
+* CLK edge, while precharged is low, so the clear never arms the strobe, and no LATCH
+* can follow MLRST.
+xltn go_set_n strobe latched latched_n VDD VSS ctl_oai21_x2
 xlt latched_n latched VDD VSS ctl_inv
 
 * SEARCH END
 * done_n falls as the strobe inputs let go and clears the search latch.
-xdone latch_fast_n latch_slow_n latched go_set_n done_n VDD VSS ctl_nand4_x2
+xdone latch_fast_n latch_slow_n latched go_set_n done_n VDD VSS ctl_nand4
 
 * WATCHDOG
 * Current-starved stages, alternately cleared by run low and by READY high, so the

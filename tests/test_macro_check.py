@@ -327,3 +327,78 @@ def test_ripple_edge_outside_every_window_fails():
     time, waves = ripple_waves([1.4])
     result = macro_check.ripple_phases([(None, 3.0, 6.0)], waves, time, [0.6] * len(time), "precharge")
     assert result["ripple_phase_errors"] == 1
+
+
+def ramp_wave(time, edges, rise_ns, start_high=False):
+    """Logic level with linear edges of rise_ns (0-100 %) centred on the given times."""
+    values = []
+    for t in time:
+        level = 1.0 if start_high else 0.0
+        for edge in edges:
+            target = 0.0 if level > 0.5 else 1.0
+            fraction = min(max((t - edge) / rise_ns + 0.5, 0.0), 1.0)
+            level = level + (target - level) * fraction
+        values.append(VDD * level)
+    return values
+
+
+def test_steps_give_inversions():
+    time = [i * 0.01 for i in range(401)]
+    high = lambda edges, start_high=False: square(time, edges, start_high)
+    waves = {"vdd": [VDD] * len(time), "clk": high([0.5]), "xdut.keyen": high([0.6], True),
+             "xdut.mlrst": high([1.1, 2.7], True), "xdut.pre_n": high([1.0, 1.8], True),
+             "xdut.rmlout": high([1.6, 2.1], True), "xdut.latch": high([2.3, 2.6]),
+             "ready": high([0.7, 3.3], True), "ml": [0.0] * len(time)}
+    steps = macro_check.phase_steps([(None, 0.4, 4.0)], waves, time, [VDD / 2] * len(time), ["ml"])
+    # the launch waits for the later of PRE_N falling and the MLRST release
+    assert steps["step_launch_ps"] == pytest.approx(600, abs=11)
+    assert steps["step_latch_to_ready_ps"] == pytest.approx(700, abs=11)
+    assert steps["step_launch_inversions"] == 3
+    assert steps["step_precharge_end_inversions"] == 3
+    assert "step_reference_detect_inversions" not in steps
+
+
+@pytest.mark.parametrize("rises", [(0.1, 0.25), (0.25, 0.1)])
+def test_net_edges_worst_in_either_order(rises):
+    time = [i * 0.005 for i in range(1201)]
+    waves = {"vdd": [VDD] * len(time), "xdut.keyen": ramp_wave(time, [1.0, 4.0], rises[0]),
+             "xdut.pre_n": ramp_wave(time, [1.0, 4.0], rises[1])}
+    windows = [(None, 0.5, 3.0), (None, 3.0, 6.0)]
+    edges = macro_check.net_edges(windows, waves, time, [VDD / 2] * len(time), ["xdut.keyen", "xdut.pre_n"])
+    # a linear edge spends 80 % of its full swing between 10 and 90 %
+    assert edges["edge_keyen_ps"] == pytest.approx(800 * rises[0], abs=11)
+    assert edges["edge_pre_n_ps"] == pytest.approx(800 * rises[1], abs=11)
+
+
+def test_net_edges_flat_net_fails():
+    time = [i * 0.01 for i in range(101)]
+    waves = {"vdd": [VDD] * len(time), "xdut.latch": [0.0] * len(time)}
+    with pytest.raises(macro_check.RawError):
+        macro_check.net_edges([(None, 0.0, 1.0)], waves, time, [VDD / 2] * len(time), ["xdut.latch"])
+
+
+def order_waves(time, ready_edges, line_edges):
+    high = lambda edges, start_high=False: square(time, edges, start_high)
+    return {"vdd": [VDD] * len(time), "ready": high(ready_edges, True), "xdut.latch": high([1.0, 1.2]),
+            "xdut.xctl.dummy_sl": high(line_edges), "xdut.xctl.dummy_slb": high(line_edges, True)}
+
+
+@pytest.mark.parametrize("ready_edges, line_edges, errors", [
+    ([0.6, 1.8], [1.6], 0),                # READY after the line moves
+    ([0.6, 1.5], [1.6], 1),                # READY before the line moves
+    ([0.6, 1.3, 1.4, 1.8], [1.6], 1),      # a second rise in the same search
+    ([0.6, 1.8], [], 1),                   # the line never moves
+])
+def test_ready_order(ready_edges, line_edges, errors):
+    time = [i * 0.01 for i in range(301)]
+    waves = order_waves(time, ready_edges, line_edges)
+    result = macro_check.ready_order([(None, 0.5, 3.0)], waves, time, [VDD / 2] * len(time))
+    assert result["ready_order_errors"] == errors
+
+
+def test_ready_order_needs_the_dummy_line():
+    time = [i * 0.01 for i in range(301)]
+    waves = order_waves(time, [0.6, 1.8], [1.6])
+    del waves["xdut.xctl.dummy_slb"]
+    with pytest.raises(macro_check.RawError):
+        macro_check.ready_order([(None, 0.5, 3.0)], waves, time, [VDD / 2] * len(time))

@@ -12,7 +12,7 @@ C {devices/iopin.sym} -400 -110 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -400 -80 0 0 {name=p5 lab=VSS}
 T {PULL-UP} 0 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPA w=6.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {eight match latches, two reset gates and 4.8 fF of wire, 100 ps edges at slow} 0 60 0 0 0.2 0.2 {}
+T {eight match latches and 4.8 fF of wire, 100 ps edges at slow} 0 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=Y}

@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=XP}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=VDD}
 T {PULL-DOWN} 0 200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNA w=4.0u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {LATCH rising ends the strobe through this pair} 0 460 0 0 0.2 0.2 {}
+T {the strobe rising ends it through this pair} 0 460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l13 lab=Y}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l14 lab=A}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l15 lab=X1}

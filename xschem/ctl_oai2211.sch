@@ -16,7 +16,7 @@ C {devices/iopin.sym} -400 10 0 0 {name=p8 lab=VDD}
 C {devices/iopin.sym} -400 40 0 0 {name=p9 lab=VSS}
 T {PULL-UP} 0 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPA w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {the arming edge is the falling one} 0 60 0 0 0.2 0.2 {}
+T {the line pairs only release the gate, which the launch does anyway} 0 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=XA}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=Y}
@@ -36,12 +36,13 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=D}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=XC}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPE w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPE w=2.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {the launch clears the accept latch through E and F} 1200 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=E}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=Y}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPF w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPF w=2.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=F}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 lab=Y}

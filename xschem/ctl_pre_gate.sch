@@ -15,13 +15,14 @@ C {devices/opin.sym} -400 -20 0 0 {name=p7 lab=Y}
 C {devices/iopin.sym} -400 10 0 0 {name=p8 lab=VDD}
 C {devices/iopin.sym} -400 40 0 0 {name=p9 lab=VSS}
 T {PULL-UP} 0 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPA w=4.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {CLK, carries every rising edge} 0 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPA w=2.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {CLK, in parallel with B once CLK is low, smaller to unload the CLK pin} 0 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=XP}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPB w=4.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {accept is low from three gates after the launch} 300 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=B}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=XP}
@@ -37,7 +38,7 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=XP}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=D}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=Y}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPE w=3.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPE w=3.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {RMLOUT ends precharge through three PMOS in series} 1200 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=XE}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=E}

@@ -14,8 +14,8 @@ C {devices/opin.sym} -400 -50 0 0 {name=p6 lab=Y}
 C {devices/iopin.sym} -400 -20 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -400 10 0 0 {name=p8 lab=VSS}
 T {PULL-UP} 0 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPA w=3.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {CLK, in series with every rising edge} 0 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPA w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {CLK, low at the end of a search, in parallel with B} 0 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=XP}
@@ -31,13 +31,13 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=XP}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=C}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=Y}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPD w=3.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {LATCH falling ends the search through three PMOS in series} 900 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPD w=2.4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {the strobe falling ends the search through three PMOS in series} 900 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=XD}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=D}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=Y}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPE w=3.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPE w=2.4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=XP}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=E}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=XD}
@@ -65,8 +65,7 @@ C {devices/lab_pin.sym} 920 370 0 0 {name=l33 lab=X2}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l34 lab=D}
 C {devices/lab_pin.sym} 920 430 0 0 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 920 400 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MNE w=0.4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {small, to keep the LATCH load down} 1200 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MNE w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 370 0 0 {name=l37 lab=X2}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l38 lab=E}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l39 lab=VSS}
