@@ -255,6 +255,91 @@ their replica reference, at the corner named, while designing.
   spread comes from the heavier PRE_N edge. A minimum-size enable input would take most
   of that load off PRE_N, and it was not tried in this session.
 
+Third circuit, search control
+-----------------------------
+
+The control was rebuilt around the accepted CLK edge. CLK and the accept latch meet in
+three launch gates (ctl_pre_gate for PRE_N, one ctl_rst_gate each for MLRST and KEYEN),
+and each gate drives a two-stage taper on the net's own supply, so CLK reaches every
+global net in three inversions. The search latch is set beside that path and holds the
+three gates once the launch has cleared the accept latch. MLRST and KEYEN rise through
+the same gates when a small copy of the LATCH driver (strobe) falls, so they stay high
+from the end of one search to the launch of the next. The dummy search line is now its
+own cell (dsl_driver): a toggle latch that is open while KEYEN is low takes the inverse
+of the line, and a pair of gated NAND latches drives the two dummy lines once KEYEN
+rises. READY is armed by one OAI gate that compares the rising dummy line with the
+toggle, so it cannot rise before the line has moved after the reset, and it rises once
+per search. Every control driver, the dummy line and the watchdog have their own supply
+port, which the macro wires through its own 0.2 ohm resistor.
+
+Figures in this section are from the schematic on the named bench and corner, run with
+``signoff sim`` on this branch while designing. The control and watchdog benches use the
+replica reference, the cycle and energy benches the whole macro with the drawn data
+rows.
+
+- The first cut met control_sequence at slow (0 errors in the five cases, including the
+  new one that starts with the search latch set, KEYEN closed and the dummy line unequal
+  to its input) but measured 2.87 ns from CLK to READY on the replica. Every internal
+  node had 100 to 150 ps edges. The taper first stages were a quarter of the output
+  stage and the launch gates drove both the MLRST and KEYEN tapers.
+- With the dummy line compared by an AOI22 on the falling line, the ready step (LATCH
+  falling to READY rising) took 980 ps at slow on the control bench. The compare now sits
+  in the arming gate and senses the line that rises, one stage earlier, and the dummy
+  latch is a pair of gated NAND latches rather than a clocked inverter, because the
+  clocked inverter's PMOS waited for a local KEYEN complement. That gave 665 to 720 ps.
+- The precharge end waited for the accept latch to clear. The launch gates hold PRE_N low
+  while CLK and accept are both high, and accept cleared only after the search latch
+  had gone through done_n, about 700 ps after CLK at slow and after RMLOUT fell at fast,
+  where the control bench's precharge end read 238 ps. go_set_n now clears the accept
+  latch directly, and the arming gate's CLK and go_n pull-ups were widened to 2 um.
+- Taking MLRST and KEYEN from LATCH itself loaded LATCH with two reset gates and gave a
+  126 ps LATCH edge at slow. They now take strobe, a ctl_nand2_x4 beside the LATCH
+  driver, which also ends the pulse through latched_n. A ctl_nand2_x2 there was too weak
+  (228 ps edge) and made the slow cycle 3.31 ns.
+- At slow the cycle bench's CLK edge is 382 ps (10 to 90 %), because the bench's clock
+  inverter drives about 16 um of launch-gate input. The launch step is measured from the
+  CLK midpoint and carries part of that edge.
+
+.. list-table:: Cycle bench at slow_1p08V_m40C, schematic control with drawn data rows
+   :header-rows: 1
+
+   * - Commit
+     - Cycle (ns)
+     - Launch (ps)
+     - Precharge end (ps)
+     - LATCH (ps)
+     - LATCH to READY (ps)
+   * - second circuit, f880bfc
+     - 3.694
+     - 667
+     - 194
+     - 569
+     - 845
+   * - afb4026
+     - 3.178
+     - 355
+     - 316
+     - 468
+     - 761
+   * - working tree after 846b36b, larger KEYEN and MLRST tapers
+     - 3.205
+     - 319
+     - 286
+     - 488
+     - 818
+
+The reference precharge and detect in the last run were 733 and 570 ps. In that run the
+10 to 90 % edges were 101 ps on KEYEN, 74 ps on PRE_N, 100 ps on MLRST and 96 ps on
+LATCH, with no READY rise before the dummy line moved, no error and no reset residue.
+
+The energy bench was run at typ_1p20V_27C in a scratch clone of the same working tree
+whose energy deck and check also saved the new supply branches. The control drew
+1297 fJ per search: 719 fJ for the logic on VDD, 177 for KEYEN, 87 for PRE_N, 102 for
+MLRST, 61 for LATCH, 84 for the dummy line, 37 for the watchdog and 30 for the match
+latches, against 926 fJ for the second circuit and a budget of 350. The logic's share
+grew with the gates that were widened for the timing above, and the four drivers alone
+come to 427 fJ with the present loads, most of it in KEYEN's seventeen key latches.
+
 Drawn row
 ---------
 

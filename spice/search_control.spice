@@ -11,7 +11,7 @@ xclkn CLK clk_n VDD VSS ctl_inv
 xarm dummy_slb toggle dummy_sl toggle_n go_n clk_n arm_set_n VDD VSS ctl_oai2211
 xacc arm_set_n accept_n accept VDD VSS ctl_nand2_x4
 xaccn go_set_n go_n accept accept_n VDD VSS ctl_nand3
-xready arm_set_n accept_n READY VDD VSS ctl_nand2_x2
+xready arm_set_n accept_n READY VDD VSS ctl_nand2_x4
 xset CLK accept go_set_n VDD VSS ctl_nand2_x4
 
 * SEARCH LATCH
@@ -154,8 +154,11 @@ xwd10 watch9 ready_w watch10 VDD_WATCH VSS ctl_wd_nor
 xwd11 watch10 run watch11 VDD_WATCH VSS ctl_wd_nand
 xwd12 watch11 ready_w watch12 VDD_WATCH VSS ctl_wd_nor
 xwd13 watch12 run watch13 VDD_WATCH VSS ctl_wd_nand
+xwd14 watch13 ready_w watch14 VDD_WATCH VSS ctl_wd_nor
+xwd15 watch14 run watch15 VDD_WATCH VSS ctl_wd_nand
 
 * The last stage is a plain gate, because expired loads the precharge-end latch and
-* the slow strobe and a starved stage would crawl into them.
-xexpire watch13 ready_w expired VDD_WATCH VSS ctl_nor2
+* the slow strobe and a starved stage would crawl into them. It takes READY itself, so
+* a watchdog that runs out as READY rises cannot leave a pulse on expired.
+xexpire watch15 READY expired VDD_WATCH VSS ctl_nor2
 .ends

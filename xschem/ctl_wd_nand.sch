@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 20 -190 0 0 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} -20 -160 0 0 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l23 lab=XQ}
 C {devices/lab_pin.sym} 20 -160 0 0 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPR w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPR w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {clears the stage in one gate delay} 300 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=R}

@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 20 130 0 0 {name=l21 lab=XQ}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l22 lab=VDD}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 20 160 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNR w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNR w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {clears the stage in one gate delay} 300 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=Y}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=R}
