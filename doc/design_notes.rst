@@ -340,6 +340,22 @@ latches, against 926 fJ for the second circuit and a budget of 350. The logic's 
 grew with the gates that were widened for the timing above, and the four drivers alone
 come to 427 fJ with the present loads, most of it in KEYEN's seventeen key latches.
 
+- The never-detects case of the control bench at ss, 1.08 V and 125 C (a crossing corner)
+  still missed with the thirteen-stage watchdog: it expired 8.35 ns after CLK, and READY
+  was low when the bench's next search was due. Halving the clear devices of every stage
+  (0.3 to 0.15 um), which also takes charge off the watchdog supply, and cutting the chain
+  to eleven stages brought READY back 6.9 ns after CLK there, but then the watchdog came
+  within a few picoseconds of the code-3 search (4.95 ns from CLK to READY) and expired
+  as READY rose. With thirteen stages of the smaller size both cases passed at that corner,
+  and at ff, 1.32 V and -40 C the watchdog expired as the code-3 search ended (2.05 ns),
+  because the starved stages speed up more than the search there. Fifteen stages, with the
+  last gate cleared by READY itself instead of its buffered copy, met control_sequence at
+  both crossing corners: never-detects READY at 7.91 ns against the bench's 8.9 ns at ss,
+  1.08 V and 125 C, and a 0.32 V partial rise of expired as the code-3 search ended at ff,
+  1.32 V and -40 C, where the never-detects case took 2.90 ns. That margin is thin, and
+  the other crossing corners and the watchdog bench at every corner must be run again on
+  this chain.
+
 Drawn row
 ---------
 

@@ -22,13 +22,13 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=A}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
 T {OUTPUT STAGE} 0 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP2 w=11.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP2 w=12.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {seventeen key latches and 11.5 fF of wire} 0 460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l10 lab=M}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l11 lab=Y}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MN2 w=5.0u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MN2 w=5.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 370 0 0 {name=l13 lab=Y}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l14 lab=M}
 C {devices/lab_pin.sym} 320 430 0 0 {name=l15 lab=VSS}

@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=A}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
 T {OUTPUT STAGE} 0 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP2 w=5.4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP2 w=6.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {nine resets and 5.4 fF of wire, falling edge first} 0 460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l10 lab=M}
