@@ -272,6 +272,40 @@ toggle, so it cannot rise before the line has moved after the reset, and it rise
 per search. Every control driver, the dummy line and the watchdog have their own supply
 port, which the macro wires through its own 0.2 ohm resistor.
 
+.. list-table:: Supply ports of search_control, first on its line
+   :header-rows: 1
+
+   * - Port
+     - Feeds
+     - Resistor in wicketmatch
+   * - VDD
+     - logic, accept and search latches, margin lines, READY
+     - rctl
+   * - VDD_KEYEN
+     - KEYEN taper
+     - rkeyen
+   * - VDD_PRE
+     - PRE_N taper
+     - rpre
+   * - VDD_MLRST
+     - MLRST taper
+     - rmlrst
+   * - VDD_LATCH
+     - LATCH driver
+     - rlatch
+   * - VDD_DUMMY
+     - dsl_driver and the dummy column
+     - rdummy
+   * - VDD_WATCH
+     - watchdog chain and its last gate
+     - rwatch
+   * - VSS
+     - ground
+     -
+
+The eight match latches sit on rmatch. The signal ports follow VSS in the old order
+(CLK, RMLOUT, PM0, PM1, LM0, LM1, KEYEN, MLRST, PRE_N, LATCH, READY).
+
 Figures in this section are from the schematic on the named bench and corner, run with
 ``signoff sim`` on this branch while designing. The control and watchdog benches use the
 replica reference, the cycle and energy benches the whole macro with the drawn data
@@ -327,16 +361,41 @@ rows.
      - 286
      - 488
      - 818
+   * - 4d9f70a
+     - 3.200
+     - 321
+     - 285
+     - 488
+     - 811
+   * - c085353
+     - 3.203
+     - 325
+     - 285
+     - 488
+     - 815
 
-The reference precharge and detect in the last run were 733 and 570 ps. In that run the
-10 to 90 % edges were 101 ps on KEYEN, 74 ps on PRE_N, 100 ps on MLRST and 96 ps on
-LATCH, with no READY rise before the dummy line moved, no error and no reset residue.
+The reference precharge and detect were 733 and 570 ps in each of the last three runs.
+In the run of c085353 the 10 to 90 % edges were 99 ps on KEYEN, 74 ps on PRE_N, 94 ps on
+MLRST and 96 ps on LATCH, with one READY rise per search, none before the dummy line
+moved, no error and no reset residue (back_to_back and reset_residue met). The run of
+4d9f70a had a 101 ps KEYEN edge, and the KEYEN and MLRST output stages were widened for
+c085353. CHK is not in these runs, and the cycle check says so in its output.
 
-The energy bench was run at typ_1p20V_27C in a scratch clone of the same working tree
-whose energy deck and check also saved the new supply branches. The control drew
-1297 fJ per search: 719 fJ for the logic on VDD, 177 for KEYEN, 87 for PRE_N, 102 for
-MLRST, 61 for LATCH, 84 for the dummy line, 37 for the watchdog and 30 for the match
-latches, against 926 fJ for the second circuit and a budget of 350. The logic's share
+The control's four steps add up to 1913 ps at slow against 1380 ps of budget, so the
+cycle stays above the 3.0 ns limit with the present reference (1303 ps of precharge and
+detect against 1150). Each step takes its budgeted inversions (three for the launch and
+the precharge end, five for LATCH, seven from LATCH to READY) at 80 to 130 ps a stage
+rather than the planned 70. The bench's CLK edge, the 150 to 170 ps RMLOUT edges and the
+three-PMOS pull-ups of the launch gates account for most of the difference. No further
+attempt was made in this session.
+
+The energy bench was run at typ_1p20V_27C in a scratch clone whose energy deck and
+check also saved the new supply branches. With the circuit of the 3.205 ns run the
+control drew 1297 fJ per search: 719 fJ for the logic on VDD, 177 for KEYEN, 87 for
+PRE_N, 102 for MLRST, 61 for LATCH, 84 for the dummy line, 37 for the watchdog and 30 for
+the match latches, against 926 fJ for the second circuit and a budget of 350. With the
+circuit of 4d9f70a it drew 1310 fJ (735 for the logic, 34 for the watchdog, the rest
+unchanged), and the macro 29.3 fJ per bit (key path 880, array 1560 fJ per search). The logic's share
 grew with the gates that were widened for the timing above, and the four drivers alone
 come to 427 fJ with the present loads, most of it in KEYEN's seventeen key latches.
 
