@@ -10,8 +10,8 @@ C {devices/opin.sym} -400 -170 0 0 {name=p2 lab=Y}
 C {devices/iopin.sym} -400 -140 0 0 {name=p3 lab=VDD}
 C {devices/iopin.sym} -400 -110 0 0 {name=p4 lab=VSS}
 T {FIRST STAGE} 0 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 w=2.4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {a third to a half of the output stage} 0 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 w=3.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {a half of the output stage} 0 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=M}
@@ -23,12 +23,12 @@ C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
 T {OUTPUT STAGE} 0 200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP2 w=6.0u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {nine resets and 5.4 fF of wire, falling edge first} 0 460 0 0 0.2 0.2 {}
+T {nine resets and 5.4 fF of wire, the falling edge leads PRE_N at the launch} 0 460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l10 lab=M}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l11 lab=Y}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MN2 w=3.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MN2 w=4.4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 370 0 0 {name=l13 lab=Y}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l14 lab=M}
 C {devices/lab_pin.sym} 320 430 0 0 {name=l15 lab=VSS}

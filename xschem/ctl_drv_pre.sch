@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 20 370 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l10 lab=M}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l11 lab=Y}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MN2 w=3.0u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MN2 w=2.6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 370 0 0 {name=l13 lab=Y}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l14 lab=M}
 C {devices/lab_pin.sym} 320 430 0 0 {name=l15 lab=VSS}

@@ -43,13 +43,13 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=E}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=XD}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
 T {PULL-DOWN, LAUNCH PAIR AND HOLD} 0 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNA w=1.8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {launch edge} 0 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNA w=2.4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wider than in the PRE_N gate, so MLRST lets go first} 0 460 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l21 lab=Y}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l22 lab=A}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l23 lab=X1}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MNB w=1.8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MNB w=2.4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 370 0 0 {name=l25 lab=X1}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l26 lab=B}
 C {devices/lab_pin.sym} 320 430 0 0 {name=l27 lab=VSS}
