@@ -109,10 +109,13 @@ cready ready 0 5f
 
 * POWER-UP STATE
 * A state that comes up with the search latch and the latched state both set has
-* had its strobe already, so it must return to idle with no LATCH.
+* had its strobe already, so it must return to idle with no LATCH. The strobe's inputs
+* are seeded high too, because the latched state is set by the strobe copy, which
+* otherwise rises with the supply and sets it during the ramp.
 .ic v(xdut.go)={vseed*gobit} v(xdut.go_n)={vseed*(1-gobit)}
 + v(xdut.precharged)={vseed*prechargedbit} v(xdut.precharged_n)={vseed*(1-prechargedbit)}
 + v(xdut.latched)={vseed*latchedbit} v(xdut.latched_n)={vseed*(1-latchedbit)}
++ v(xdut.latch_fast_n)={vseed} v(xdut.latch_slow_n)={vseed} v(xdut.strobe)=0
 
 .control
 set num_threads=1

@@ -373,17 +373,25 @@ rows.
      - 285
      - 488
      - 815
+   * - 60c5e6a
+     - 3.229
+     - 335
+     - 281
+     - 488
+     - 820
 
 The reference precharge and detect were 733 and 570 ps in each of the last three runs.
 In the run of c085353 the 10 to 90 % edges were 99 ps on KEYEN, 74 ps on PRE_N, 94 ps on
 MLRST and 96 ps on LATCH, with one READY rise per search, none before the dummy line
 moved, no error and no reset residue (back_to_back and reset_residue met). The run of
 4d9f70a had a 101 ps KEYEN edge, and the KEYEN and MLRST output stages were widened for
-c085353. CHK is not in these runs, and the cycle check says so in its output.
+c085353. In the run of 60c5e6a, where MLRST lets go 44 ps before PRE_N falls, the edges
+were 99, 73, 98 and 96 ps, with the same READY order and no residue. CHK is not in these
+runs, and the cycle check says so in its output.
 
-The control's four steps add up to 1913 ps at slow against 1380 ps of budget, so the
-cycle stays above the 3.0 ns limit with the present reference (1303 ps of precharge and
-detect against 1150). Each step takes its budgeted inversions (three for the launch and
+In the run of 60c5e6a the control's four steps add up to 1924 ps at slow against 1380 ps
+of budget, so the cycle stays above the 3.0 ns limit with the present reference (1308 ps
+of precharge and detect against 1150). Each step takes its budgeted inversions (three for the launch and
 the precharge end, five for LATCH, seven from LATCH to READY) at 80 to 130 ps a stage
 rather than the planned 70. The bench's CLK edge, the 150 to 170 ps RMLOUT edges and the
 three-PMOS pull-ups of the launch gates account for most of the difference. No further
@@ -414,6 +422,14 @@ come to 427 fJ with the present loads, most of it in KEYEN's seventeen key latch
   1.32 V and -40 C, where the never-detects case took 2.90 ns. That margin is thin, and
   the other crossing corners and the watchdog bench at every corner must be run again on
   this chain.
+
+- reset_residue missed at fast (17 nodes, worst SN at 13.7 % of VDD at the MLRST
+  release, cycle bench of c085353 at fast_1p32V_125C). Both launch gates had the same
+  launch pair, and MLRST fell 12 to 13 ps after PRE_N, so P1 charged every SN before the
+  reset let go. The MLRST gate's launch pair and taper were widened and PRE_N's output
+  NMOS narrowed (3.0 to 2.6 um), so MLRST now leads PRE_N. With that change (60c5e6a)
+  the worst residue at fast was 0.63 % and reset_residue and back_to_back were met at fast
+  and typical; the typical cycle was 2.104 ns and the fast one 1.696 ns.
 
 Drawn row
 ---------
