@@ -431,6 +431,20 @@ come to 427 fJ with the present loads, most of it in KEYEN's seventeen key latch
   the worst residue at fast was 0.63 % and reset_residue and back_to_back were met at fast
   and typical; the typical cycle was 2.104 ns and the fast one 1.696 ns.
 
+- function missed at slow (4 errors, 451eeb6). The early search's 0.25 ns CLK pulse was
+  not accepted, and one code-3 search launched without a LATCH when its CLK edge came as
+  READY rose. The search latch needed done_n high to hold, and done_n stayed low in idle
+  until the launch had cleared latched, which took longer than the short pulse. latched is
+  now cleared in idle, once go and precharged are both low, so done_n is high before the
+  launch and the search latch holds two gates after CLK rises. The accept latch is
+  cleared from go_n again. With that change function and control_sequence were met at
+  slow (signoff sim of the working tree after 451eeb6). The other corners, the watchdog
+  benches and detect were not rerun on it.
+- watchdog_recovery missed at fast (power-up case 100, no LATCH) because the seeded state
+  did not hold: strobe rose with the supply and set latched during the ramp, so the block
+  came up as case 110 and recovered correctly without a LATCH. The watchdog bench now seeds
+  the strobe's inputs as well, and watchdog_recovery was met at fast and slow.
+
 Drawn row
 ---------
 

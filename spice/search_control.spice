@@ -10,7 +10,7 @@
 xclkn CLK clk_n VDD VSS ctl_inv
 xarm dummy_slb toggle dummy_sl toggle_n go_n clk_n arm_set_n VDD VSS ctl_oai2211
 xacc arm_set_n accept_n accept VDD VSS ctl_nand2_x4
-xaccn go_set_n go_n accept accept_n VDD VSS ctl_nand3
+xaccn go_n accept accept_n VDD VSS ctl_nand2_x2
 xready arm_set_n accept_n READY VDD VSS ctl_nand2_x4
 xset CLK accept go_set_n VDD VSS ctl_nand2_x4
 
@@ -125,7 +125,8 @@ xstrobe latch_fast_n latch_slow_n strobe VDD VSS ctl_nand2_x4
 * rise without waiting for the loaded LATCH net. latched is cleared only by the accepted
 * CLK edge, while precharged is low, so the clear never arms the strobe, and no LATCH
 * can follow MLRST.
-xltn go_set_n strobe latched latched_n VDD VSS ctl_oai21_x2
+xltclr go_n precharged_n latched_clear_n VDD VSS ctl_nand2
+xltn latched_clear_n strobe latched latched_n VDD VSS ctl_oai21_x2
 xlt latched_n latched VDD VSS ctl_inv
 
 * SEARCH END
