@@ -255,6 +255,196 @@ their replica reference, at the corner named, while designing.
   spread comes from the heavier PRE_N edge. A minimum-size enable input would take most
   of that load off PRE_N, and it was not tried in this session.
 
+Third circuit, search control
+-----------------------------
+
+The control was rebuilt around the accepted CLK edge. CLK and the accept latch meet in
+three launch gates (ctl_pre_gate for PRE_N, one ctl_rst_gate each for MLRST and KEYEN),
+and each gate drives a two-stage taper on the net's own supply, so CLK reaches every
+global net in three inversions. The search latch is set beside that path and holds the
+three gates once the launch has cleared the accept latch. MLRST and KEYEN rise through
+the same gates when a small copy of the LATCH driver (strobe) falls, so they stay high
+from the end of one search to the launch of the next. The dummy search line is now its
+own cell (dsl_driver): a toggle latch that is open while KEYEN is low takes the inverse
+of the line, and a pair of gated NAND latches drives the two dummy lines once KEYEN
+rises. READY is armed by one OAI gate that compares the rising dummy line with the
+toggle, so it cannot rise before the line has moved after the reset, and it rises once
+per search. Every control driver, the dummy line and the watchdog have their own supply
+port, which the macro wires through its own 0.2 ohm resistor.
+
+.. list-table:: Supply ports of search_control, first on its line
+   :header-rows: 1
+
+   * - Port
+     - Feeds
+     - Resistor in wicketmatch
+   * - VDD
+     - logic, accept and search latches, margin lines, READY
+     - rctl
+   * - VDD_KEYEN
+     - KEYEN taper
+     - rkeyen
+   * - VDD_PRE
+     - PRE_N taper
+     - rpre
+   * - VDD_MLRST
+     - MLRST taper
+     - rmlrst
+   * - VDD_LATCH
+     - LATCH driver
+     - rlatch
+   * - VDD_DUMMY
+     - dsl_driver and the dummy column
+     - rdummy
+   * - VDD_WATCH
+     - watchdog chain and its last gate
+     - rwatch
+   * - VSS
+     - ground
+     -
+
+The eight match latches sit on rmatch. The signal ports follow VSS in the old order
+(CLK, RMLOUT, PM0, PM1, LM0, LM1, KEYEN, MLRST, PRE_N, LATCH, READY).
+
+Figures in this section are from the schematic on the named bench and corner, run with
+``signoff sim`` on this branch while designing. The control and watchdog benches use the
+replica reference, the cycle and energy benches the whole macro with the drawn data
+rows.
+
+- The first cut met control_sequence at slow (0 errors in the five cases, including the
+  new one that starts with the search latch set, KEYEN closed and the dummy line unequal
+  to its input) but measured 2.87 ns from CLK to READY on the replica. Every internal
+  node had 100 to 150 ps edges. The taper first stages were a quarter of the output
+  stage and the launch gates drove both the MLRST and KEYEN tapers.
+- With the dummy line compared by an AOI22 on the falling line, the ready step (LATCH
+  falling to READY rising) took 980 ps at slow on the control bench. The compare now sits
+  in the arming gate and senses the line that rises, one stage earlier, and the dummy
+  latch is a pair of gated NAND latches rather than a clocked inverter, because the
+  clocked inverter's PMOS waited for a local KEYEN complement. That gave 665 to 720 ps.
+- The precharge end waited for the accept latch to clear. The launch gates hold PRE_N low
+  while CLK and accept are both high, and accept cleared only after the search latch
+  had gone through done_n, about 700 ps after CLK at slow and after RMLOUT fell at fast,
+  where the control bench's precharge end read 238 ps. go_set_n now clears the accept
+  latch directly, and the arming gate's CLK and go_n pull-ups were widened to 2 um.
+- Taking MLRST and KEYEN from LATCH itself loaded LATCH with two reset gates and gave a
+  126 ps LATCH edge at slow. They now take strobe, a ctl_nand2_x4 beside the LATCH
+  driver, which also ends the pulse through latched_n. A ctl_nand2_x2 there was too weak
+  (228 ps edge) and made the slow cycle 3.31 ns.
+- At slow the cycle bench's CLK edge is 382 ps (10 to 90 %), because the bench's clock
+  inverter drives about 16 um of launch-gate input. The launch step is measured from the
+  CLK midpoint and carries part of that edge.
+
+.. list-table:: Cycle bench at slow_1p08V_m40C, schematic control with drawn data rows
+   :header-rows: 1
+
+   * - Commit
+     - Cycle (ns)
+     - Launch (ps)
+     - Precharge end (ps)
+     - LATCH (ps)
+     - LATCH to READY (ps)
+   * - second circuit, f880bfc
+     - 3.694
+     - 667
+     - 194
+     - 569
+     - 845
+   * - afb4026
+     - 3.178
+     - 355
+     - 316
+     - 468
+     - 761
+   * - working tree after 846b36b, larger KEYEN and MLRST tapers
+     - 3.205
+     - 319
+     - 286
+     - 488
+     - 818
+   * - 4d9f70a
+     - 3.200
+     - 321
+     - 285
+     - 488
+     - 811
+   * - c085353
+     - 3.203
+     - 325
+     - 285
+     - 488
+     - 815
+   * - 60c5e6a
+     - 3.229
+     - 335
+     - 281
+     - 488
+     - 820
+
+The reference precharge and detect were 733 and 570 ps in each of the last three runs.
+In the run of c085353 the 10 to 90 % edges were 99 ps on KEYEN, 74 ps on PRE_N, 94 ps on
+MLRST and 96 ps on LATCH, with one READY rise per search, none before the dummy line
+moved, no error and no reset residue (back_to_back and reset_residue met). The run of
+4d9f70a had a 101 ps KEYEN edge, and the KEYEN and MLRST output stages were widened for
+c085353. In the run of 60c5e6a, where MLRST lets go 44 ps before PRE_N falls, the edges
+were 99, 73, 98 and 96 ps, with the same READY order and no residue. CHK is not in these
+runs, and the cycle check says so in its output.
+
+In the run of 60c5e6a the control's four steps add up to 1924 ps at slow against 1380 ps
+of budget, so the cycle stays above the 3.0 ns limit with the present reference (1308 ps
+of precharge and detect against 1150). Each step takes its budgeted inversions (three for the launch and
+the precharge end, five for LATCH, seven from LATCH to READY) at 80 to 130 ps a stage
+rather than the planned 70. The bench's CLK edge, the 150 to 170 ps RMLOUT edges and the
+three-PMOS pull-ups of the launch gates account for most of the difference. No further
+attempt was made in this session.
+
+The energy bench was run at typ_1p20V_27C in a scratch clone whose energy deck and
+check also saved the new supply branches. With the circuit of the 3.205 ns run the
+control drew 1297 fJ per search: 719 fJ for the logic on VDD, 177 for KEYEN, 87 for
+PRE_N, 102 for MLRST, 61 for LATCH, 84 for the dummy line, 37 for the watchdog and 30 for
+the match latches, against 926 fJ for the second circuit and a budget of 350. With the
+circuit of 4d9f70a it drew 1310 fJ (735 for the logic, 34 for the watchdog, the rest
+unchanged), and the macro 29.3 fJ per bit (key path 880, array 1560 fJ per search). The logic's share
+grew with the gates that were widened for the timing above, and the four drivers alone
+come to 427 fJ with the present loads, most of it in KEYEN's seventeen key latches.
+
+- The never-detects case of the control bench at ss, 1.08 V and 125 C (a crossing corner)
+  still missed with the thirteen-stage watchdog: it expired 8.35 ns after CLK, and READY
+  was low when the bench's next search was due. Halving the clear devices of every stage
+  (0.3 to 0.15 um), which also takes charge off the watchdog supply, and cutting the chain
+  to eleven stages brought READY back 6.9 ns after CLK there, but then the watchdog came
+  within a few picoseconds of the code-3 search (4.95 ns from CLK to READY) and expired
+  as READY rose. With thirteen stages of the smaller size both cases passed at that corner,
+  and at ff, 1.32 V and -40 C the watchdog expired as the code-3 search ended (2.05 ns),
+  because the starved stages speed up more than the search there. Fifteen stages, with the
+  last gate cleared by READY itself instead of its buffered copy, met control_sequence at
+  both crossing corners: never-detects READY at 7.91 ns against the bench's 8.9 ns at ss,
+  1.08 V and 125 C, and a 0.32 V partial rise of expired as the code-3 search ended at ff,
+  1.32 V and -40 C, where the never-detects case took 2.90 ns. That margin is thin, and
+  the other crossing corners and the watchdog bench at every corner must be run again on
+  this chain.
+
+- reset_residue missed at fast (17 nodes, worst SN at 13.7 % of VDD at the MLRST
+  release, cycle bench of c085353 at fast_1p32V_125C). Both launch gates had the same
+  launch pair, and MLRST fell 12 to 13 ps after PRE_N, so P1 charged every SN before the
+  reset let go. The MLRST gate's launch pair and taper were widened and PRE_N's output
+  NMOS narrowed (3.0 to 2.6 um), so MLRST now leads PRE_N. With that change (60c5e6a)
+  the worst residue at fast was 0.63 % and reset_residue and back_to_back were met at fast
+  and typical; the typical cycle was 2.104 ns and the fast one 1.696 ns.
+
+- function missed at slow (4 errors, 451eeb6). The early search's 0.25 ns CLK pulse was
+  not accepted, and one code-3 search launched without a LATCH when its CLK edge came as
+  READY rose. The search latch needed done_n high to hold, and done_n stayed low in idle
+  until the launch had cleared latched, which took longer than the short pulse. latched is
+  now cleared in idle, once go and precharged are both low, so done_n is high before the
+  launch and the search latch holds two gates after CLK rises. The accept latch is
+  cleared from go_n again. With that change function and control_sequence were met at
+  slow (signoff sim of the working tree after 451eeb6). The other corners, the watchdog
+  benches and detect were not rerun on it.
+- watchdog_recovery missed at fast (power-up case 100, no LATCH) because the seeded state
+  did not hold: strobe rose with the supply and set latched during the ramp, so the block
+  came up as case 110 and recovered correctly without a LATCH. The watchdog bench now seeds
+  the strobe's inputs as well, and watchdog_recovery was met at fast and slow.
+
 Drawn row
 ---------
 
