@@ -379,6 +379,12 @@ rows.
      - 281
      - 488
      - 820
+   * - bf95b79
+     - 3.254
+     - 338
+     - 301
+     - 498
+     - 821
 
 The reference precharge and detect were 733 and 570 ps in each of the last three runs.
 In the run of c085353 the 10 to 90 % edges were 99 ps on KEYEN, 74 ps on PRE_N, 94 ps on
