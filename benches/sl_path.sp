@@ -3,7 +3,9 @@
 .param tedge=30p
 
 * SUPPLY
+* The driver has its own source, so its energy is read apart from the cells' latches.
 vdd vdd 0 {vdd}
+vdrv vdd_drv 0 {vdd}
 vss vss 0 0
 
 * KEY AND KEYEN SOURCES
@@ -16,7 +18,7 @@ vkeyen keyensrc 0 pwl(0 {vdd} 2000p {vdd} {2000p+tedge} 0 3400p 0 {3400p+tedge} 
 rkeyen keyensrc keyen 1k
 
 * DRIVER
-xdrv key keyen sl slb vdd vss sl_driver
+xdrv key keyen sl slb vdd_drv vss sl_driver
 
 * COLUMN OF EIGHT CELLS
 * Each row's ML is held at VSS as in idle, when the search lines change.
@@ -61,7 +63,7 @@ cslb7 slb 0 0.6f
 
 .control
 set num_threads=1
-save v(vdd) v(key) v(keyen) v(sl) v(slb) i(vdd)
+save v(vdd) v(key) v(keyen) v(xdrv.keyenb) v(sl) v(slb) i(vdrv)
 tran 1p 5.2n 0 2p
 
 let vh = 0.5*v(vdd)[0]
@@ -112,6 +114,57 @@ meas tran o2_sl find v(sl) at=5150p
 let hold_errors = (h1_sl_min lt vhi) + (h1_slb_max gt vlo) + (h2_sl_max gt vlo) + (h2_slb_min lt vhi)
 let hold_errors = hold_errors + (o1_sl gt vlo) + (o2_sl lt vhi)
 
+* KEYEN OPENING ON A WAITING KEY
+* The key changed while the latch was closed, so the lines move only once KEYEN rises.
+let keyen_lo = v(keyen) lt vh
+let keyen_hi = v(keyen) gt vh
+meas tran w_keyen_o1 integ keyen_lo from=3300p to=3900p
+meas tran w_sl_o1 integ sl_hi from=3300p to=3900p
+meas tran w_slb_o1 integ slb_lo from=3300p to=3900p
+meas tran w_keyen_o2 integ keyen_lo from=4500p to=5150p
+meas tran w_sl_o2 integ sl_lo from=4500p to=5150p
+meas tran w_slb_o2 integ slb_hi from=4500p to=5150p
+let keyen_to_line = 1e12*(w_sl_o1 - w_keyen_o1)
+if 1e12*(w_slb_o1 - w_keyen_o1) gt keyen_to_line
+  let keyen_to_line = 1e12*(w_slb_o1 - w_keyen_o1)
+end
+if 1e12*(w_sl_o2 - w_keyen_o2) gt keyen_to_line
+  let keyen_to_line = 1e12*(w_sl_o2 - w_keyen_o2)
+end
+if 1e12*(w_slb_o2 - w_keyen_o2) gt keyen_to_line
+  let keyen_to_line = 1e12*(w_slb_o2 - w_keyen_o2)
+end
+
+* LATCH CLOSING
+* The latch is closed once KEYEN is below 10 % and its complement inside the driver above
+* 90 % of VDD, since the input PMOS stays open until the complement rises.
+let keyen_open = v(keyen) gt vlo
+let keyenb_open = v(xdrv.keyenb) lt vhi
+meas tran w_keyen_c1 integ keyen_open from=1900p to=2500p
+meas tran w_keyenb_c1 integ keyenb_open from=1900p to=2500p
+meas tran w_keyen_c2 integ keyen_open from=3900p to=4500p
+meas tran w_keyenb_c2 integ keyenb_open from=3900p to=4500p
+meas tran w_keyen_f1 integ keyen_hi from=1900p to=2500p
+meas tran w_keyen_f2 integ keyen_hi from=3900p to=4500p
+let keyen_close = 1e12*(w_keyen_c1 - w_keyen_f1)
+if 1e12*(w_keyenb_c1 - w_keyen_f1) gt keyen_close
+  let keyen_close = 1e12*(w_keyenb_c1 - w_keyen_f1)
+end
+if 1e12*(w_keyen_c2 - w_keyen_f2) gt keyen_close
+  let keyen_close = 1e12*(w_keyen_c2 - w_keyen_f2)
+end
+if 1e12*(w_keyenb_c2 - w_keyen_f2) gt keyen_close
+  let keyen_close = 1e12*(w_keyenb_c2 - w_keyen_f2)
+end
+
+* DRIVER ENERGY
+* Three key edges with the latch open, then the latch closed over three held edges.
+let drawn = -v(vdd)*i(vdrv)
+meas tran e_open integ drawn from=150p to=1950p
+meas tran e_held integ drawn from=1950p to=3350p
+let toggle_fj = 1e15*e_open/3
+let held_fj = 1e15*e_held
+
 echo "sl_delay_ps = $&sl_delay"
 echo "slb_delay_ps = $&slb_delay"
 echo "sl_rise_ps = $&sl_rise"
@@ -120,5 +173,9 @@ echo "slb_rise_ps = $&slb_rise"
 echo "slb_fall_ps = $&slb_fall"
 echo "sl_skew_ps = $&skew"
 echo "hold_errors = $&hold_errors"
+echo "keyen_to_line_ps = $&keyen_to_line"
+echo "keyen_close_ps = $&keyen_close"
+echo "toggle_fj = $&toggle_fj"
+echo "held_fj = $&held_fj"
 .endc
 .end
