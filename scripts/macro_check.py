@@ -285,7 +285,25 @@ def residue(waves, time, nodes):
 
 
 BITS_PER_SEARCH = 128
-BRANCHES = [("key", "@r.xdut.rsl[i]"), ("array", "@r.xdut.rarray[i]"), ("control", "@r.xdut.rctl[i]")]
+# part of the energy table, supply branch (a 0.2 Ohm resistor in the macro), load list
+BRANCHES = [
+    ("key", "sl", "16 key drivers with their latches and KEYENB, 32 search lines of about 10 fF"),
+    ("array", "array", "eight data rows and the reference row with their amplifiers, idle bitline and "
+                       "word-line drivers"),
+    ("control", "keyen", "KEYEN driver, 17 key latches and about 11.5 fF of wire"),
+    ("control", "pre", "PRE_N driver, nine P1 gates and about 5.4 fF of wire"),
+    ("control", "mlrst", "MLRST driver, nine ML and SN resets and about 5.4 fF of wire"),
+    ("control", "latch", "LATCH driver, eight match latches and about 4.8 fF of wire"),
+    ("control", "chk", "CHK driver in the reference row, nine cut-off samplers"),
+    ("control", "dummy", "dummy key driver and its eight-row column"),
+    ("control", "watch", "watchdog chain and its expiry gate"),
+    ("control", "match", "eight match latches and their MATCH pins"),
+    ("control", "ctl", "the rest of search_control: accept and search latches, margin lines, strobe, READY"),
+]
+PARTS = ["key", "array", "control"]
+DATA_ROWS = 8
+CUT_DROP_FRACTION = 0.05
+CUT_PEAK_FRACTION = 0.01
 
 
 def integral(time, values, start, end):
@@ -311,30 +329,96 @@ def current(waves, name):
     raise RawError(f"the raw file has no current {name}")
 
 
-def energy(waves, time):
-    """Energy drawn from VDD per search, in fJ, over whole searches: from the first LATCH
-    fall after the first CLK edge to the last, divided by the LATCH falls between them. A search that the macro
-    drops adds no LATCH and so leaves the figure per search unchanged, and the pattern
-    check counts it as an error. With fewer than two LATCHes the whole run counts as one
-    search, which fails any sensible bound."""
-    supply = signal(waves, "vdd")
-    half = [v / 2 for v in supply]
+def energy_window(waves, time):
+    """Whole searches: from the first LATCH fall after the first CLK edge to the last, with
+    the LATCH falls between them as the count. With fewer than two LATCHes the whole run
+    counts as one search, which fails any sensible bound."""
+    half = [v / 2 for v in signal(waves, "vdd")]
     clocks = crossings(time, signal(waves, "clk"), half, True)
     first = clocks[0] if clocks else time[-1]
     falls = [t for t in crossings(time, signal(waves, "xdut.latch"), half, False) if t > first]
     if len(falls) >= 2:
-        start, end, searches = falls[0], falls[-1], len(falls) - 1
-    else:
-        start, end, searches = time[0], time[-1], 1
+        return falls[0], falls[-1], len(falls) - 1
+    return time[0], time[-1], 1
+
+
+def energy(waves, time):
+    """Energy drawn from VDD per search over the energy window, in fJ, in total and by supply
+    branch, with each branch's charge in fC. A search that the macro drops adds no LATCH and
+    so leaves the figure per search unchanged, and the pattern check counts it as an error.
+    A branch missing from the raw file is an error."""
+    supply = signal(waves, "vdd")
+    start, end, searches = energy_window(waves, time)
     seconds = [t * 1e-9 for t in time]
+    window = (start * 1e-9, end * 1e-9)
     drawn = [-v * i for v, i in zip(supply, current(waves, "vdd"))]
     result = {"energy_searches": searches}
-    total = integral(seconds, drawn, start * 1e-9, end * 1e-9) * 1e15 / searches
-    for part, name in BRANCHES:
-        power = [v * i for v, i in zip(supply, current(waves, name))]
-        result[f"{part}_fj_per_search"] = integral(seconds, power, start * 1e-9, end * 1e-9) * 1e15 / searches
+    total = integral(seconds, drawn, *window) * 1e15 / searches
+    parts = dict.fromkeys(PARTS, 0.0)
+    for part, net, _ in BRANCHES:
+        flow = current(waves, f"@r.xdut.r{net}[i]")
+        power = [v * i for v, i in zip(supply, flow)]
+        joules = integral(seconds, power, *window) * 1e15 / searches
+        result[f"{net}_fc_per_search"] = integral(seconds, flow, *window) * 1e15 / searches
+        result[f"{net}_fj_per_search"] = joules
+        parts[part] += joules
+    for part in PARTS:
+        result[f"{part}_fj_per_search"] = parts[part]
+    result["unassigned_fj_per_search"] = total - sum(parts.values())
+    result["array_fj_per_data_row"] = parts["array"] / DATA_ROWS
     result["total_fj_per_search"] = total
     result["energy_fj_per_bit"] = total / BITS_PER_SEARCH
+    return result
+
+
+def load_lines(result):
+    """Each branch's charge and energy per search beside its load list, for the run log."""
+    lines = []
+    for part, net, loads in BRANCHES:
+        lines.append(f"branch r{net:<6} {part:<8} {result[f'{net}_fc_per_search']:8.1f} fC"
+                     f" {result[f'{net}_fj_per_search']:8.1f} fJ per search: {loads}")
+    return lines
+
+
+def conduction(waves, time, row):
+    """(start, ps) for each precharge: the time that one data row's P1 conducts. It starts as
+    PRE_N falls and ends at the earlier of PRE_N rising and the row's cut-off, and within that
+    span only the time with MLOUT above half VDD counts, since a row whose precharge has ended
+    holds SN at VDD and P1 carries no current. The cut-off is read from the ML alone: the
+    first moment at which ML comes within 1 % of VDD of its highest level in the span, if ML
+    later falls 5 % of VDD below that level while MLOUT is still high and PRE_N still below
+    10 % of VDD. Every ML falls as PRE_N rises, and that is not a cut-off."""
+    supply = signal(waves, "vdd")
+    half = [v / 2 for v in supply]
+    pre_n = signal(waves, "xdut.pre_n")
+    ml = signal(waves, f"xdut.xarr.xrow{row}.ml")
+    mlout = signal(waves, f"xdut.mlout{row}")
+    high = [1.0 if out > level else 0.0 for out, level in zip(mlout, half)]
+    rises = crossings(time, pre_n, half, True)
+    spans = []
+    for begin in crossings(time, pre_n, half, False):
+        finish = next((t for t in rises if t > begin), time[-1])
+        inside = [i for i, t in enumerate(time) if begin <= t <= finish]
+        cut = finish
+        if inside:
+            peak = max(inside, key=lambda i: ml[i])
+            drop = next((i for i in inside if i > peak and pre_n[i] < RUNT_FRACTION * supply[i]
+                         and ml[peak] - ml[i] > CUT_DROP_FRACTION * supply[i]), None)
+            if drop is not None and all(high[i] for i in inside if i <= drop):
+                cut = time[next(i for i in inside if ml[i] >= ml[peak] - CUT_PEAK_FRACTION * supply[i])]
+        spans.append((begin, 1000 * integral(time, high, begin, cut)))
+    return spans
+
+
+def row_conduction(waves, time, start, end):
+    """Mean conducting time of each data row, in ps, over the precharges that begin inside
+    the energy window (start and end in ns)."""
+    result = {}
+    for row in range(DATA_ROWS):
+        chosen = [span for begin, span in conduction(waves, time, row) if start <= begin < end]
+        if not chosen:
+            raise RawError(f"row {row}: no precharge begins inside the energy window")
+        result[f"row{row}_conduct_ps"] = sum(chosen) / len(chosen)
     return result
 
 
@@ -415,6 +499,7 @@ def main():
                              "ends every search: print watchdog_errors instead of errors")
     parser.add_argument("--ready-within", type=float, default=None, help="READY bound after CLK, ns (with --stuck)")
     args = parser.parse_args()
+    loads = []
     raw = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "macro.raw")
     notes = []
     try:
@@ -439,6 +524,9 @@ def main():
             result["errors"] += phases["ripple_phase_errors"]
         if args.energy:
             result.update(energy(waves, time))
+            start, end, _ = energy_window(waves, time)
+            result.update(row_conduction(waves, time, start, end))
+            loads = load_lines(result)
         if args.residue:
             result.update(residue(waves, time, residue_nodes()))
         if args.stuck:
@@ -446,6 +534,8 @@ def main():
     except (RawError, stimulus.PatternError, OSError, struct.error) as error:
         print(f"macro_check: {error}", file=sys.stderr)
         return 1
+    for line in loads:
+        print(line)
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     for note in notes:

@@ -6,7 +6,7 @@ import pytest
 
 import macro_check
 import stimulus
-from conftest import write_raw
+from conftest import level, write_raw
 
 SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "scripts" / "macro_check.py"
 VDD = 1.2
@@ -241,15 +241,17 @@ def test_latch_runts_count(tmp_path, plan, runt, count):
 
 
 def energy_waves(currents, latch_edges, stop=10.0):
-    """Constant branch currents (A) drawn from a 1.2 V supply, LATCH pulses at the given edges."""
+    """Constant part currents (A) drawn from a 1.2 V supply, each part's current split evenly over
+    its branches, LATCH pulses at the given edges."""
     time = [i * 0.01 for i in range(int(stop / 0.01) + 1)]
     # a power-up LATCH pulse before the first CLK edge at 1 ns lies outside the window
     waves = {"time": time, "vdd": [VDD] * len(time), "clk": square(time, [1.0]),
              "xdut.latch": square(time, [0.2, 0.4] + latch_edges)}
     total = sum(currents.values())
     waves["i(vdd)"] = [-total] * len(time)
-    for part, name in macro_check.BRANCHES:
-        waves[f"i({name})"] = [currents[part]] * len(time)
+    for part, net, _ in macro_check.BRANCHES:
+        share = sum(1 for other, _, _ in macro_check.BRANCHES if other == part)
+        waves[f"i(@r.xdut.r{net}[i])"] = [currents[part] / share] * len(time)
     return time, waves
 
 
@@ -261,9 +263,21 @@ def test_energy_known_answer(key, array):
     assert result["energy_searches"] == 2
     assert result["key_fj_per_search"] == pytest.approx(VDD * key * 2.5e-9 * 1e15, rel=1e-3)
     assert result["array_fj_per_search"] == pytest.approx(VDD * array * 2.5e-9 * 1e15, rel=1e-3)
+    assert result["control_fj_per_search"] == pytest.approx(VDD * 50e-6 * 2.5e-9 * 1e15, rel=1e-3)
+    assert result["sl_fc_per_search"] == pytest.approx(key * 2.5e-9 * 1e15, rel=1e-3)
+    assert result["pre_fj_per_search"] == pytest.approx(VDD * 50e-6 / 9 * 2.5e-9 * 1e15, rel=1e-3)
+    assert result["array_fj_per_data_row"] == pytest.approx(VDD * array * 2.5e-9 * 1e15 / 8, rel=1e-3)
     total = VDD * (key + array + 50e-6) * 2.5e-9 * 1e15
     assert result["total_fj_per_search"] == pytest.approx(total, rel=1e-3)
     assert result["energy_fj_per_bit"] == pytest.approx(total / 128, rel=1e-3)
+    assert abs(result["unassigned_fj_per_search"]) < 1e-6 * total
+
+
+def test_energy_unassigned_current_shows():
+    time, waves = energy_waves({"key": 1e-4, "array": 1e-4, "control": 1e-4}, [1.8, 2.0, 4.3, 4.5])
+    waves["i(vdd)"] = [-4e-4] * len(time)
+    result = macro_check.energy(waves, time)
+    assert result["unassigned_fj_per_search"] == pytest.approx(VDD * 1e-4 * 2.5e-9 * 1e15, rel=1e-3)
 
 
 def test_energy_dropped_search_keeps_the_figure():
@@ -282,11 +296,73 @@ def test_energy_without_latch_fails_high():
     assert result["energy_fj_per_bit"] == pytest.approx(VDD * 3e-4 * 10e-9 * 1e15 / 128, rel=1e-3)
 
 
-def test_energy_without_a_branch_fails():
+@pytest.mark.parametrize("net", [net for _, net, _ in macro_check.BRANCHES])
+def test_energy_without_a_branch_fails(net):
     time, waves = energy_waves({"key": 1e-4, "array": 1e-4, "control": 1e-4}, [1.8, 2.0, 4.3, 4.5])
-    del waves["i(@r.xdut.rctl[i])"]
+    del waves[f"i(@r.xdut.r{net}[i])"]
     with pytest.raises(macro_check.RawError):
         macro_check.energy(waves, time)
+
+
+def test_load_lines_name_every_branch():
+    time, waves = energy_waves({"key": 1e-4, "array": 1e-4, "control": 1e-4}, [1.8, 2.0, 4.3, 4.5])
+    lines = macro_check.load_lines(macro_check.energy(waves, time))
+    assert len(lines) == len(macro_check.BRANCHES)
+    assert all("=" not in line for line in lines)
+    assert "rkeyen" in lines[2] and "17 key latches" in lines[2]
+
+
+def row_waves(ml_shape, mlout_fall=None):
+    """One precharge with PRE_N low from 1.0 to 2.0 ns (100 ps edges) and one row's ML and
+    MLOUT. ml_shape maps a time (ns) to the ML level."""
+    time = [i * 0.005 for i in range(601)]
+    pre_n = [level(t, [1.0, 2.0], start_high=True, ramp_ns=0.1) for t in time]
+    waves = {"time": time, "vdd": [VDD] * len(time), "xdut.pre_n": pre_n,
+             "xdut.mlout0": square(time, [mlout_fall] if mlout_fall else [], True)}
+    waves["xdut.xarr.xrow0.ml"] = [ml_shape(t) for t in time]
+    return time, waves
+
+
+def test_conduction_of_a_plain_miss_lasts_the_precharge():
+    # a multi-bit miss that is never cut rises to a plateau and conducts until PRE_N rises
+    time, waves = row_waves(lambda t: 0.4 * min(max(t - 1.0, 0.0) / 0.3, 1.0))
+    [(begin, span)] = macro_check.conduction(waves, time, 0)
+    assert begin == pytest.approx(1.0, abs=0.003)
+    assert span == pytest.approx(1000, abs=5)
+
+
+def test_conduction_of_a_miss_that_falls_as_pre_n_rises():
+    # the plateau falls 100 mV from 1.96 ns on, with PRE_N already past 10 % of VDD
+    time, waves = row_waves(lambda t: 0.17 * min(max(t - 1.0, 0.0) / 0.3, 1.0) - max(t - 1.96, 0.0) * 2.5)
+    [(_, span)] = macro_check.conduction(waves, time, 0)
+    assert span == pytest.approx(1000, abs=5)
+
+
+def test_conduction_ends_at_mlout_falling():
+    # a match: its MLOUT falls at 1.45 ns while its ML still rises on the keeper
+    time, waves = row_waves(lambda t: 0.7 * min(max(t - 1.0, 0.0) / 0.9, 1.0), mlout_fall=1.45)
+    [(_, span)] = macro_check.conduction(waves, time, 0)
+    assert span == pytest.approx(450, abs=5)
+
+
+def test_conduction_ends_at_the_cut_off():
+    # cut at 1.2 ns: ML peaks at 0.2 V and then falls through the misses
+    def cut(t):
+        if t < 1.0:
+            return 0.0
+        if t < 1.2:
+            return (t - 1.0)
+        return max(0.2 - 0.5 * (t - 1.2), 0.0)
+    time, waves = row_waves(cut)
+    [(_, span)] = macro_check.conduction(waves, time, 0)
+    assert span == pytest.approx(190, abs=10)
+
+
+def test_conduction_without_a_row_fails():
+    time, waves = row_waves(lambda t: 0.0)
+    del waves["xdut.mlout0"]
+    with pytest.raises(macro_check.RawError):
+        macro_check.conduction(waves, time, 0)
 
 
 def ripple_waves(edge_times):
