@@ -10,6 +10,10 @@ EDGE_NS = 0.04
 SOURCE_OHMS = 1000
 SETUP_NS = 0.3
 SHORT_HIGH_NS = 0.5
+# Key edges placed against CLK by a bench parameter (seconds), with the range that the
+# parameter may take. The bench defines both parameters, once for every corner.
+KEY_SHIFTS = {"setup": ("key_setup", -1, 0.0, 0.25), "hold": ("key_hold", 1, 0.05, 0.5)}
+KEY_MODES = ("setup", "hold")
 
 
 class PatternError(ValueError):
@@ -55,21 +59,35 @@ def check_word(text, line_number, allowed):
 
 
 class Wave:
-    """Piecewise-linear logic input with finite edges."""
+    """Piecewise-linear logic input with finite edges. An edge may be shifted from its time
+    by a bench parameter (a KEY_SHIFTS entry), and then has to follow the previous edge for
+    every value in the parameter's range."""
 
     def __init__(self, level=0):
         self.points = [(0.0, level)]
+        self.shifts = [""]
+        self.latest = 0.0
 
-    def set(self, time_ns, level):
-        last_time, last_level = self.points[-1]
-        if time_ns < last_time:
-            raise PatternError(f"event at {time_ns} ns comes before {last_time} ns")
+    def set(self, time_ns, level, shift=""):
+        last_level = self.points[-1][1]
+        earliest, latest = time_ns, time_ns
+        if shift:
+            _, sign, low, high = KEY_SHIFTS[shift]
+            earliest, latest = sorted((time_ns + sign * low, time_ns + sign * high))
+        if earliest < self.latest:
+            raise PatternError(f"event at {earliest:.3f} ns comes before {self.latest:.3f} ns")
         if level != last_level:
-            self.points.append((time_ns, last_level))
-            self.points.append((time_ns + EDGE_NS, level))
+            self.points += [(time_ns, last_level), (time_ns + EDGE_NS, level)]
+            self.shifts += [shift, shift]
+            self.latest = latest + EDGE_NS
 
     def pwl(self):
-        return " ".join(f"{t:.3f}n {{vlogic*{v}}}" for t, v in self.points)
+        def moment(time, shift):
+            if not shift:
+                return f"{time:.3f}n"
+            name, sign, _, _ = KEY_SHIFTS[shift]
+            return f"{{{time:.3f}e-9{'+' if sign > 0 else '-'}{name}}}"
+        return " ".join(f"{moment(t, shift)} {{vlogic*{v}}}" for (t, v), shift in zip(self.points, self.shifts))
 
 
 def parse(path):
@@ -99,12 +117,14 @@ def parse(path):
         elif word in ("write", "preset") and len(line) == 3 and line[1] in [str(w) for w in range(WORDS)]:
             check_word(line[2], number, "01XI")
             steps.append((word, int(line[1]), line[2]))
-        elif word == "search" and len(line) in (2, 3):
+        elif word == "search" and len(line) >= 2:
             check_word(line[1], number, "01")
-            mode = line[2] if len(line) == 3 else ""
-            if mode not in ("", "short", "early"):
-                raise PatternError(f"line {number}: unknown search mode '{mode}'")
-            steps.append(("search", line[1], mode))
+            modes = line[2:]
+            known = len(modes) <= 1 and all(m in ("short", "early") + KEY_MODES for m in modes)
+            known = known or (sorted(modes) == sorted(KEY_MODES))
+            if not known:
+                raise PatternError(f"line {number}: unknown search mode '{' '.join(modes)}'")
+            steps.append(("search", line[1], " ".join(m for m in KEY_MODES + ("short", "early") if m in modes)))
         else:
             raise PatternError(f"line {number}: cannot read '{raw.strip()}'")
     searches = [s for s in steps if s[0] == "search"]
@@ -185,8 +205,15 @@ def schedule(path):
                 time += period
                 result.searches.append(Search(key, clock, time + SETUP_NS, pm, lm, expected, mode))
                 continue
-            for bit, char in enumerate(bits_lsb_first(key)):
-                waves[f"key{bit}"].set(time, int(char))
+            # A setup search changes every key bit from its complement exactly key_setup before
+            # CLK, and a hold search changes every bit to its complement key_hold after CLK.
+            keys = [int(char) for char in bits_lsb_first(key)]
+            for bit, level in enumerate(keys):
+                if "setup" in mode:
+                    waves[f"key{bit}"].set(time, 1 - level)
+                    waves[f"key{bit}"].set(clock, level, "setup")
+                else:
+                    waves[f"key{bit}"].set(time, level)
             high = SHORT_HIGH_NS if mode == "short" else period / 2
             waves["clk"].set(clock, 1)
             if mode == "early":
@@ -198,6 +225,9 @@ def schedule(path):
             if mode == "short":
                 for bit, char in enumerate(bits_lsb_first(key)):
                     waves[f"key{bit}"].set(clock + high + 0.05, 1 - int(char))
+            if "hold" in mode:
+                for bit, level in enumerate(keys):
+                    waves[f"key{bit}"].set(clock, 1 - level, "hold")
             expected = [int(word_matches(contents[w], key)) for w in range(WORDS)]
             time += period
             result.searches.append(Search(key, clock, time + SETUP_NS, pm, lm, expected, mode))

@@ -113,3 +113,65 @@ def test_max_step_outside_its_range_fails(tmp_path, step):
     presets = "".join(f"preset {w} {'0' * 16}\n" for w in range(8))
     with pytest.raises(stimulus.PatternError):
         stimulus.schedule(write_pattern(tmp_path, f"max_step {step}\n" + presets + "search 0000000000000000\n"))
+
+
+KEY_TIMING = ("period 3.0\n" + "".join(f"preset {w} {'0' * 16}\n" for w in range(8))
+              + "search 1111111111111111 setup\nsearch 0000000000000000 hold\n"
+              + "search 1111111111111111 hold setup\n")
+
+
+def key_edges(wave, setup_ns, hold_ns):
+    """Start times (ns) of a key wave's edges, with its bench parameters given values."""
+    values = {"key_setup": setup_ns * 1e-9, "key_hold": hold_ns * 1e-9}
+    times = []
+    for token in wave.pwl().split()[::2]:
+        if token.startswith("{"):
+            times.append(eval(token.strip("{}"), {}, values) * 1e9)
+        else:
+            times.append(float(token.rstrip("n")))
+    return times[1::2]
+
+
+def test_key_edges_follow_setup_and_hold(tmp_path):
+    plan = stimulus.schedule(write_pattern(tmp_path, KEY_TIMING))
+    first, second, third = (search.clock_ns for search in plan.searches)
+    edges = key_edges(plan.waves["key0"], 0.12, 0.2)
+    # setup: from the complement at the slot start to the key 0.12 ns before CLK;
+    # hold: the key at the slot start, its complement 0.2 ns after CLK
+    assert edges == pytest.approx([first - 0.12, second - 0.3, second + 0.2, third - 0.3, third - 0.12,
+                                   third + 0.2])
+    assert [level for _, level in plan.waves["key0"].points][-1] == 0
+    assert "{" + f"{first:.3f}e-9-key_setup" + "}" in plan.waves["key15"].pwl()
+    assert "{" + f"{second:.3f}e-9+key_hold" + "}" in plan.waves["key15"].pwl()
+    assert [s.mode for s in plan.searches] == ["setup", "hold", "setup hold"]
+
+
+def test_key_edges_keep_their_side_of_clk(tmp_path):
+    # a setup edge lies before CLK and a hold edge after it for every value in range
+    plan = stimulus.schedule(write_pattern(tmp_path, KEY_TIMING))
+    clock = plan.searches[2].clock_ns
+    for setup in (0.0, 0.25):
+        for hold in (0.05, 0.5):
+            edges = key_edges(plan.waves["key3"], setup, hold)
+            assert edges[-2] <= clock < edges[-1]
+
+
+def test_key_hold_edge_that_overtakes_the_next_search_fails(tmp_path):
+    # a 0.5 ns hold window ends after the next slot starts 0.5 ns after CLK
+    text = KEY_TIMING.replace("period 3.0", "period 0.8")
+    with pytest.raises(stimulus.PatternError):
+        stimulus.schedule(write_pattern(tmp_path, text))
+
+
+@pytest.mark.parametrize("modes", ["setup setup", "hold short", "late", "setup early"])
+def test_garbled_key_mode_fails(tmp_path, modes):
+    text = "".join(f"preset {w} {'0' * 16}\n" for w in range(8)) + f"search 1111111111111111 {modes}\n"
+    with pytest.raises(stimulus.PatternError):
+        stimulus.schedule(write_pattern(tmp_path, text))
+
+
+def test_key_modes_need_a_scheduled_clock(tmp_path):
+    text = ("clocking ready\n" + "".join(f"preset {w} {'0' * 16}\n" for w in range(8))
+            + "search 1111111111111111 setup\n")
+    with pytest.raises(stimulus.PatternError):
+        stimulus.schedule(write_pattern(tmp_path, text))
