@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 PATTERNS := $(basename $(notdir $(wildcard tests/cases/*.pattern)))
 STIMULI := $(PATTERNS:%=build/stimulus/%.inc)
 
-.PHONY: all netlist stimulus test signoff check crossings energy-corners datasheet plots waves run-named model-records clean
+.PHONY: all netlist stimulus test signoff check crossings energy-corners energy-misses energy-random datasheet plots waves run-named model-records clean
 
 all: netlist stimulus layout
 
@@ -55,6 +55,26 @@ check: test signoff
 energy-corners: all
 	signoff sim signoff/wicketmatch.toml energy --corner slow_1p08V_m40C,fast_1p32V_125C \
 	  --out build/energy_corners | tee build/energy_corners.log
+
+# ENERGY CASES, OUTSIDE CI
+# The energy bench's circuit at typical on generated patterns: every data row a k-bit miss
+# with every column toggling (energy-misses, which names the costliest k), and random words
+# with a random key each search (energy-random). The patterns come from
+#   python3 scripts/energy_cases.py patterns tests/cases
+# and each record names the commit whose circuits it ran. A failing run is recorded.
+ENERGY_CASES_DIR := build/energy_cases
+ENERGY_CASES_RUN = signoff sim $(ENERGY_CASES_DIR)/energy_cases.toml $(1) --corner typ_1p20V_27C --samples 0 -j 2
+ENERGY_COMMIT = $(shell git describe --always --dirty 2>/dev/null)
+
+energy-misses energy-random: energy-%: all
+	@[ -n "$(ENERGY_COMMIT)" ] || { echo "no git commit to name the energy runs"; exit 1; }
+	python3 scripts/energy_cases.py decks $(ENERGY_CASES_DIR)
+	@cases="$$(python3 scripts/energy_cases.py list $*)"; \
+	  $(call ENERGY_CASES_RUN,$$cases) --out $(ENERGY_CASES_DIR)/$* > $(ENERGY_CASES_DIR)/$*.log 2>&1; \
+	  echo $$? > $(ENERGY_CASES_DIR)/$*.status; \
+	  python3 scripts/energy_cases.py report $(ENERGY_CASES_DIR)/$* doc/energy_$*.rst --cases $$cases \
+	    --commit $(ENERGY_COMMIT) --status $$(cat $(ENERGY_CASES_DIR)/$*.status) \
+	    --command "$(call ENERGY_CASES_RUN,$$cases)"
 
 # CROSSINGS, OUTSIDE CI
 # Each block's shortest bench once at every crossing corner, the six benches of a corner side
