@@ -422,6 +422,93 @@ def row_conduction(waves, time, start, end):
     return result
 
 
+KEY_WINDOW_NS = 0.6
+LINE_FRACTION = 0.1
+CLOSED_FRACTION = 0.9
+
+
+def line_moved(time, line, supply, high, start, end):
+    """A search line that never reaches its searched level (within 10 % of VDD) between start
+    and end, or leaves it again before end."""
+    inside = [i for i, t in enumerate(time) if start <= t <= end]
+    off = [abs(line[i] - (supply[i] if high else 0.0)) > LINE_FRACTION * supply[i] for i in inside]
+    if all(off):
+        return 1
+    return int(any(off[off.index(False):]))
+
+
+def key_timing(plan, waves, time):
+    """Setup and hold of the key against CLK in the searches that the pattern marks, in ps.
+    applied is what the bench gave (the key pins' edges against CLK, at half VDD) and need
+    is what the macro takes: key to the later search line less CLK to PRE_N falling for
+    setup, and CLK to KEYEN below 10 % and every driver's KEYENB above 90 % of VDD for hold.
+    A value applied below its need is an error, as is a search line of a hold search that
+    does not reach the searched level before LATCH falls or leaves it by more than 10 % of
+    VDD once there."""
+    supply = signal(waves, "vdd")
+    half = [v / 2 for v in supply]
+    clocks = crossings(time, signal(waves, "clk"), half, True)
+    pre_falls = crossings(time, signal(waves, "xdut.pre_n"), half, False)
+    latch_falls = crossings(time, signal(waves, "xdut.latch"), half, False)
+    keyen = signal(waves, "xdut.keyen")
+    keyen_closed = crossings(time, keyen, [RUNT_FRACTION * v for v in supply], False)
+    bits = range(stimulus.BITS)
+    keys = [signal(waves, f"key{bit}") for bit in bits]
+    lines = [(signal(waves, f"xdut.sl{bit}"), signal(waves, f"xdut.slb{bit}")) for bit in bits]
+    complements = [signal(waves, f"xdut.xsl{bit}.keyenb") for bit in bits]
+    result = {"setup_applied_ps": None, "setup_need_ps": None, "key_to_line_ps": None,
+              "clk_to_pre_n_ps": None, "hold_applied_ps": None, "hold_need_ps": None,
+              "line_errors": 0, "timing_errors": 0}
+
+    def keep(name, value, worst):
+        if result[name] is None or (value > result[name] if worst == max else value < result[name]):
+            result[name] = value
+
+    for search in plan.searches:
+        if not any(mode in search.mode for mode in stimulus.KEY_MODES):
+            continue
+        clock = next((t for t in clocks if abs(t - search.clock_ns) < KEY_WINDOW_NS), None)
+        if clock is None:
+            raise RawError(f"no CLK edge near {search.clock_ns:.3f} ns")
+        edges = [sorted(crossings(time, key, half, True) + crossings(time, key, half, False)) for key in keys]
+        if "setup" in search.mode:
+            launch = next((t for t in pre_falls if t > clock), time[-1]) - clock
+            keep("clk_to_pre_n_ps", 1000 * launch, min)
+            for bit in bits:
+                edge = next((t for t in reversed(edges[bit]) if clock - KEY_WINDOW_NS <= t <= clock), None)
+                if edge is None:
+                    raise RawError(f"key{bit} has no setup edge before CLK at {clock:.3f} ns")
+                arrivals = []
+                for line in lines[bit]:
+                    moves = sorted(crossings(time, line, half, True) + crossings(time, line, half, False))
+                    arrivals.append(next((t for t in moves if t > edge), time[-1]))
+                keep("setup_applied_ps", 1000 * (clock - edge), min)
+                keep("key_to_line_ps", 1000 * (max(arrivals) - edge), max)
+                keep("setup_need_ps", 1000 * (max(arrivals) - edge - launch), max)
+        if "hold" in search.mode:
+            closed = [next((t for t in keyen_closed if t > clock), time[-1])]
+            for complement in complements:
+                opened = crossings(time, complement, [CLOSED_FRACTION * v for v in supply], True)
+                closed.append(next((t for t in opened if t > clock), time[-1]))
+            keep("hold_need_ps", 1000 * (max(closed) - clock), max)
+            strobe = next((t for t in latch_falls if t > clock), time[-1])
+            levels = stimulus.bits_lsb_first(search.key)
+            for bit in bits:
+                edge = next((t for t in edges[bit] if clock < t <= clock + KEY_WINDOW_NS), None)
+                if edge is None:
+                    raise RawError(f"key{bit} has no hold edge after CLK at {clock:.3f} ns")
+                keep("hold_applied_ps", 1000 * (edge - clock), min)
+                high = levels[bit] == "1"
+                searched = max([t for t in edges[bit] if t <= clock], default=time[0])
+                for line, expected in zip(lines[bit], (high, not high)):
+                    result["line_errors"] += line_moved(time, line, supply, expected, searched, strobe)
+    if result["setup_applied_ps"] is None or result["hold_applied_ps"] is None:
+        raise RawError("the pattern has no setup or no hold search")
+    result["timing_errors"] = (int(result["setup_applied_ps"] < result["setup_need_ps"])
+                               + int(result["hold_applied_ps"] < result["hold_need_ps"]))
+    return result
+
+
 PHASES = {
     # phase: (net and edge that opens it, net and edge that closes it)
     "precharge": (("xdut.pre_n", False), ("xdut.pre_n", True)),
@@ -494,6 +581,8 @@ def main():
                         help="every supply edge's midpoint must lie in this phase of its search")
     parser.add_argument("--energy", action="store_true",
                         help="energy per search between the first and the last LATCH, by supply branch")
+    parser.add_argument("--key-timing", action="store_true",
+                        help="key setup and hold against CLK in the pattern's setup and hold searches")
     parser.add_argument("--stuck", choices=["miss", "match"],
                         help="the reference never precharges (miss) or never detects (match), so the watchdog "
                              "ends every search: print watchdog_errors instead of errors")
@@ -529,6 +618,10 @@ def main():
             loads = load_lines(result)
         if args.residue:
             result.update(residue(waves, time, residue_nodes()))
+        if args.key_timing:
+            timing = key_timing(plan, waves, time)
+            result.update(timing)
+            result["key_timing_errors"] = result["errors"] + timing["line_errors"] + timing["timing_errors"]
         if args.stuck:
             result = stuck_verdict(result, args.stuck, args.ready_within)
     except (RawError, stimulus.PatternError, OSError, struct.error) as error:

@@ -478,3 +478,68 @@ def test_ready_order_needs_the_dummy_line():
     del waves["xdut.xctl.dummy_slb"]
     with pytest.raises(macro_check.RawError):
         macro_check.ready_order([(None, 0.5, 3.0)], waves, time, [VDD / 2] * len(time))
+
+KEY_TIMING_PATTERN = ("period 4.0\n" + "".join(f"preset {w} {'0' * 16}\n" for w in range(8))
+                      + "search 1111111111111111 setup hold\nsearch 0000000000000000 setup hold\n")
+
+
+def key_timing_waves(tmp_path, setup=0.1, hold=0.3, line_delay=0.2, lost_hold=False):
+    """Key pins moved setup before and hold after each CLK edge, lines following after line_delay,
+    PRE_N falling 0.25 ns after CLK, KEYEN closed 0.2 ns and KEYENB 0.25 ns after it."""
+    path = tmp_path / "case.pattern"
+    path.write_text(KEY_TIMING_PATTERN)
+    plan = stimulus.schedule(path)
+    clocks = [search.clock_ns for search in plan.searches]
+    time = [i * 0.002 for i in range(int(plan.stop_ns / 0.002) + 1)]
+    wave = lambda edges, start_high=False: [level(t, edges, start_high) for t in time]
+    key_edges = [e for c in clocks for e in (c - 0.3, c - setup, c + hold)][1:]
+    # a hold edge reaches the lines only once KEYEN reopens
+    holds = [c + hold for c in clocks]
+    line_edges = sorted([e + line_delay for e in key_edges if e not in holds]
+                        + [c + 2.5 + line_delay for c in clocks])
+    if lost_hold:
+        line_edges = sorted(line_edges + [clocks[0] + hold + 0.1, clocks[0] + hold + 0.4])
+    waves = {"time": time, "vdd": [VDD] * len(time), "clk": wave([e for c in clocks for e in (c, c + 2.0)]),
+             "xdut.pre_n": wave([e for c in clocks for e in (c + 0.25, c + 1.0)], True),
+             "xdut.latch": wave([e for c in clocks for e in (c + 1.3, c + 1.5)]),
+             "xdut.keyen": wave([e for c in clocks for e in (c + 0.19, c + 2.5)], True)}
+    for bit in range(16):
+        waves[f"key{bit}"] = wave(key_edges)
+        waves[f"xdut.sl{bit}"] = wave(line_edges)
+        waves[f"xdut.slb{bit}"] = wave(line_edges, True)
+        waves[f"xdut.xsl{bit}.keyenb"] = wave([e for c in clocks for e in (c + 0.25, c + 2.55)])
+    return plan, waves, time
+
+
+def test_key_timing_known_answer(tmp_path):
+    plan, waves, time = key_timing_waves(tmp_path)
+    result = macro_check.key_timing(plan, waves, time)
+    assert result["setup_applied_ps"] == pytest.approx(100, abs=3)
+    assert result["key_to_line_ps"] == pytest.approx(200, abs=3)
+    assert result["clk_to_pre_n_ps"] == pytest.approx(250, abs=3)
+    assert result["setup_need_ps"] == pytest.approx(-50, abs=5)
+    assert result["hold_applied_ps"] == pytest.approx(300, abs=3)
+    # KEYENB reaches 90 % of VDD 4 ps after its midpoint with a 10 ps edge
+    assert result["hold_need_ps"] == pytest.approx(254, abs=3)
+    assert result["line_errors"] == 0
+    assert result["timing_errors"] == 0
+
+
+def test_key_timing_short_hold_and_setup_fail(tmp_path):
+    # hold applied before KEYENB closes, and a key that reaches its lines after PRE_N falls
+    plan, waves, time = key_timing_waves(tmp_path, setup=0.1, hold=0.2, line_delay=0.4)
+    result = macro_check.key_timing(plan, waves, time)
+    assert result["setup_need_ps"] == pytest.approx(150, abs=5)
+    assert result["timing_errors"] == 2
+
+
+def test_key_timing_lost_hold_moves_the_lines(tmp_path):
+    plan, waves, time = key_timing_waves(tmp_path, lost_hold=True)
+    assert macro_check.key_timing(plan, waves, time)["line_errors"] == 32
+
+
+def test_key_timing_without_a_driver_node_fails(tmp_path):
+    plan, waves, time = key_timing_waves(tmp_path)
+    del waves["xdut.xsl7.keyenb"]
+    with pytest.raises(macro_check.RawError):
+        macro_check.key_timing(plan, waves, time)
