@@ -9,12 +9,12 @@ vdrv vdd_drv 0 {vdd}
 vss vss 0 0
 
 * KEY AND KEYEN SOURCES
-vkey keysrc 0 pwl(0 0 200p 0 {200p+tedge} {vdd} 800p {vdd} {800p+tedge} 0
-+ 1400p 0 {1400p+tedge} {vdd} 2100p {vdd} {2100p+tedge} 0 2600p 0 {2600p+tedge} {vdd}
-+ 3000p {vdd} {3000p+tedge} 0 4100p 0 {4100p+tedge} {vdd})
+vkey keysrc 0 pwl(0 0 300p 0 {300p+tedge} {vdd} 1200p {vdd} {1200p+tedge} 0
++ 2100p 0 {2100p+tedge} {vdd} 3150p {vdd} {3150p+tedge} 0 3900p 0 {3900p+tedge} {vdd}
++ 4500p {vdd} {4500p+tedge} 0 6150p 0 {6150p+tedge} {vdd})
 rkey keysrc key 1k
-vkeyen keyensrc 0 pwl(0 {vdd} 2000p {vdd} {2000p+tedge} 0 3400p 0 {3400p+tedge} {vdd}
-+ 4000p {vdd} {4000p+tedge} 0 4600p 0 {4600p+tedge} {vdd})
+vkeyen keyensrc 0 pwl(0 {vdd} 3000p {vdd} {3000p+tedge} 0 5100p 0 {5100p+tedge} {vdd}
++ 6000p {vdd} {6000p+tedge} 0 6900p 0 {6900p+tedge} {vdd})
 rkeyen keyensrc keyen 1k
 
 * DRIVER
@@ -31,24 +31,26 @@ xc5 vss sl slb vdd vdd vdd vdd vss vdd vss tcam_cell
 xc6 vss sl slb vdd vdd vdd vdd vss vdd vss tcam_cell
 xc7 vss sl slb vdd vdd vdd vdd vss vdd vss tcam_cell
 
-* WIRE ESTIMATES
-* 0.15 fF/um over one 4.0 um row pitch per cell
-csl0 sl 0 0.6f
-csl1 sl 0 0.6f
-csl2 sl 0 0.6f
-csl3 sl 0 0.6f
-csl4 sl 0 0.6f
-csl5 sl 0 0.6f
-csl6 sl 0 0.6f
-csl7 sl 0 0.6f
-cslb0 slb 0 0.6f
-cslb1 slb 0 0.6f
-cslb2 slb 0 0.6f
-cslb3 slb 0 0.6f
-cslb4 slb 0 0.6f
-cslb5 slb 0 0.6f
-cslb6 slb 0 0.6f
-cslb7 slb 0 0.6f
+* LINE LOAD PER ROW
+* 0.6 fF of wire estimate that the array adds to each line at every row, and 1.5 fF that
+* the drawn row's extraction gives its own stretch of the line (1.47 fF on SL0 and SLB0,
+* mostly to BL1 and VSS).
+csl0 sl 0 2.07f
+csl1 sl 0 2.07f
+csl2 sl 0 2.07f
+csl3 sl 0 2.07f
+csl4 sl 0 2.07f
+csl5 sl 0 2.07f
+csl6 sl 0 2.07f
+csl7 sl 0 2.07f
+cslb0 slb 0 2.07f
+cslb1 slb 0 2.07f
+cslb2 slb 0 2.07f
+cslb3 slb 0 2.07f
+cslb4 slb 0 2.07f
+cslb5 slb 0 2.07f
+cslb6 slb 0 2.07f
+cslb7 slb 0 2.07f
 
 * STORED PATTERN
 * Alternate 1, 0, X and invalid so both compare stacks see both data states.
@@ -64,7 +66,7 @@ cslb7 slb 0 0.6f
 .control
 set num_threads=1
 save v(vdd) v(key) v(keyen) v(xdrv.keyenb) v(sl) v(slb) i(vdrv)
-tran 1p 5.2n 0 2p
+tran 1p 7.8n 0 2p
 
 let vh = 0.5*v(vdd)[0]
 let vhi = 0.9*v(vdd)[0]
@@ -80,12 +82,12 @@ let sl_lo = v(sl) lt vh
 let sl_hi = v(sl) gt vh
 let slb_lo = v(slb) lt vh
 let slb_hi = v(slb) gt vh
-meas tran w_key_r integ key_lo from=150p to=750p
-meas tran w_sl_r integ sl_lo from=150p to=750p
-meas tran w_slb_f integ slb_hi from=150p to=750p
-meas tran w_key_f integ key_hi from=750p to=1350p
-meas tran w_sl_f integ sl_hi from=750p to=1350p
-meas tran w_slb_r integ slb_lo from=750p to=1350p
+meas tran w_key_r integ key_lo from=225p to=1125p
+meas tran w_sl_r integ sl_lo from=225p to=1125p
+meas tran w_slb_f integ slb_hi from=225p to=1125p
+meas tran w_key_f integ key_hi from=1125p to=2025p
+meas tran w_sl_f integ sl_hi from=1125p to=2025p
+meas tran w_slb_r integ slb_lo from=1125p to=2025p
 
 let sl_rise = 1e12*(w_sl_r - w_key_r)
 let sl_fall = 1e12*(w_sl_f - w_key_f)
@@ -105,12 +107,12 @@ if abs(sl_fall - slb_rise) gt skew
 end
 
 * HOLD WHILE KEYEN IS LOW
-meas tran h1_sl_min min v(sl) from=2000p to=3400p
-meas tran h1_slb_max max v(slb) from=2000p to=3400p
-meas tran h2_sl_max max v(sl) from=4000p to=4600p
-meas tran h2_slb_min min v(slb) from=4000p to=4600p
-meas tran o1_sl find v(sl) at=3900p
-meas tran o2_sl find v(sl) at=5150p
+meas tran h1_sl_min min v(sl) from=3000p to=5100p
+meas tran h1_slb_max max v(slb) from=3000p to=5100p
+meas tran h2_sl_max max v(sl) from=6000p to=6900p
+meas tran h2_slb_min min v(slb) from=6000p to=6900p
+meas tran o1_sl find v(sl) at=5850p
+meas tran o2_sl find v(sl) at=7725p
 let hold_errors = (h1_sl_min lt vhi) + (h1_slb_max gt vlo) + (h2_sl_max gt vlo) + (h2_slb_min lt vhi)
 let hold_errors = hold_errors + (o1_sl gt vlo) + (o2_sl lt vhi)
 
@@ -118,12 +120,12 @@ let hold_errors = hold_errors + (o1_sl gt vlo) + (o2_sl lt vhi)
 * The key changed while the latch was closed, so the lines move only once KEYEN rises.
 let keyen_lo = v(keyen) lt vh
 let keyen_hi = v(keyen) gt vh
-meas tran w_keyen_o1 integ keyen_lo from=3300p to=3900p
-meas tran w_sl_o1 integ sl_hi from=3300p to=3900p
-meas tran w_slb_o1 integ slb_lo from=3300p to=3900p
-meas tran w_keyen_o2 integ keyen_lo from=4500p to=5150p
-meas tran w_sl_o2 integ sl_lo from=4500p to=5150p
-meas tran w_slb_o2 integ slb_hi from=4500p to=5150p
+meas tran w_keyen_o1 integ keyen_lo from=4950p to=5850p
+meas tran w_sl_o1 integ sl_hi from=4950p to=5850p
+meas tran w_slb_o1 integ slb_lo from=4950p to=5850p
+meas tran w_keyen_o2 integ keyen_lo from=6750p to=7725p
+meas tran w_sl_o2 integ sl_lo from=6750p to=7725p
+meas tran w_slb_o2 integ slb_hi from=6750p to=7725p
 let keyen_to_line = 1e12*(w_sl_o1 - w_keyen_o1)
 if 1e12*(w_slb_o1 - w_keyen_o1) gt keyen_to_line
   let keyen_to_line = 1e12*(w_slb_o1 - w_keyen_o1)
@@ -140,12 +142,12 @@ end
 * 90 % of VDD, since the input PMOS stays open until the complement rises.
 let keyen_open = v(keyen) gt vlo
 let keyenb_open = v(xdrv.keyenb) lt vhi
-meas tran w_keyen_c1 integ keyen_open from=1900p to=2500p
-meas tran w_keyenb_c1 integ keyenb_open from=1900p to=2500p
-meas tran w_keyen_c2 integ keyen_open from=3900p to=4500p
-meas tran w_keyenb_c2 integ keyenb_open from=3900p to=4500p
-meas tran w_keyen_f1 integ keyen_hi from=1900p to=2500p
-meas tran w_keyen_f2 integ keyen_hi from=3900p to=4500p
+meas tran w_keyen_c1 integ keyen_open from=2850p to=3750p
+meas tran w_keyenb_c1 integ keyenb_open from=2850p to=3750p
+meas tran w_keyen_c2 integ keyen_open from=5850p to=6750p
+meas tran w_keyenb_c2 integ keyenb_open from=5850p to=6750p
+meas tran w_keyen_f1 integ keyen_hi from=2850p to=3750p
+meas tran w_keyen_f2 integ keyen_hi from=5850p to=6750p
 let keyen_close = 1e12*(w_keyen_c1 - w_keyen_f1)
 if 1e12*(w_keyenb_c1 - w_keyen_f1) gt keyen_close
   let keyen_close = 1e12*(w_keyenb_c1 - w_keyen_f1)
@@ -160,8 +162,8 @@ end
 * DRIVER ENERGY
 * Three key edges with the latch open, then the latch closed over three held edges.
 let drawn = -v(vdd)*i(vdrv)
-meas tran e_open integ drawn from=150p to=1950p
-meas tran e_held integ drawn from=1950p to=3350p
+meas tran e_open integ drawn from=225p to=2925p
+meas tran e_held integ drawn from=2925p to=5025p
 let toggle_fj = 1e15*e_open/3
 let held_fj = 1e15*e_held
 
