@@ -74,7 +74,7 @@ energy-misses energy-random: energy-%: all
 	  echo $$? > $(ENERGY_CASES_DIR)/$*.status; \
 	  python3 scripts/energy_cases.py report $(ENERGY_CASES_DIR)/$* doc/energy_$*.rst --cases $$cases \
 	    --commit $(ENERGY_COMMIT) --status $$(cat $(ENERGY_CASES_DIR)/$*.status) \
-	    --command "$(call ENERGY_CASES_RUN,$$cases)"
+	    --command "$(call ENERGY_CASES_RUN,$$cases)" --changed $$(git diff --name-only HEAD)
 
 # CROSSINGS, OUTSIDE CI
 # Each block's shortest bench once at every crossing corner, the six benches of a corner side

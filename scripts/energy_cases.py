@@ -136,7 +136,7 @@ are the extracted drawn row, the rest is schematic. The run is outside CI.
 """
 
 
-def report(runs, output, cases_run, commit, command, status):
+def report(runs, output, cases_run, commit, command, status, changed=()):
     """An energy record from the post logs of the runs under runs/spec/CASE/CORNER. A case
     without a log is recorded as missing, and the exit status is then 1."""
     rows = []
@@ -147,6 +147,8 @@ def report(runs, output, cases_run, commit, command, status):
     text = [MISS_INTRO if misses else RANDOM_INTRO,
             f"The runs are at {CORNER} on the circuits of commit {commit}, made as",
             f"``{command}`` (signoff sim exit status {status}).", ""]
+    if changed:
+        text += ["The working tree had uncommitted changes to " + ", ".join(changed) + " when the runs were made.", ""]
     if misses:
         costliest = max(misses, key=lambda item: item[1].get("total_fj_per_search", 0.0))[0]
         text += [f"The costliest miss count in these runs is {costliest.removeprefix('energy_miss')}.", ""]
@@ -174,6 +176,7 @@ def main():
     records.add_argument("--commit", required=True)
     records.add_argument("--command", required=True)
     records.add_argument("--status", required=True)
+    records.add_argument("--changed", nargs="*", default=[], help="files with uncommitted changes")
     args = parser.parse_args()
     try:
         if args.step == "patterns":
@@ -183,7 +186,7 @@ def main():
         elif args.step == "list":
             print(" ".join(list_cases(args.kind)))
         else:
-            return report(args.runs, args.output, args.cases, args.commit, args.command, args.status)
+            return report(args.runs, args.output, args.cases, args.commit, args.command, args.status, args.changed)
     except OSError as error:
         print(f"energy_cases: {error}", file=sys.stderr)
         return 1

@@ -58,3 +58,13 @@ def test_report_without_a_run_fails(tmp_path):
     status = energy_cases.report(tmp_path, output, ["energy_miss1", "energy_miss2"], "abc1234", "signoff sim", "1")
     assert status == 1
     assert "no run" in output.read_text()
+
+
+def test_report_names_uncommitted_changes(tmp_path):
+    post_log(tmp_path, "energy_random", 1200.0)
+    output = tmp_path / "record.rst"
+    energy_cases.report(tmp_path, output, ["energy_random"], "abc1234-dirty", "signoff sim", "0",
+                        ["spice/wicketmatch.spice"])
+    text = output.read_text()
+    assert "uncommitted changes to spice/wicketmatch.spice" in text
+    assert "costliest" not in text
