@@ -7,7 +7,7 @@ Wicketmatch Sense: key set up t_su before CLK and held t_hold after it
 * runs from CLK to KEYEN and every driver's own complement closed, both measured in the
 * whole macro by macro_check --key-timing, which fails the run if a value here is short.
 .param key_setup_typ=0p key_setup_slow=0p key_setup_fast=0p
-.param key_hold_typ=300p key_hold_slow=450p key_hold_fast=250p
+.param key_hold_typ=320p key_hold_slow=480p key_hold_fast=270p
 .param key_setup={vdd < 1.14 ? key_setup_slow : vdd > 1.26 ? key_setup_fast : key_setup_typ}
 .param key_hold={vdd < 1.14 ? key_hold_slow : vdd > 1.26 ? key_hold_fast : key_hold_typ}
 

@@ -649,3 +649,62 @@ data rows are the extracted drawn row and the rest schematic.
   rose and the macro still stored a match. A match that finishes late therefore gets an
   unknown MATCH in the model, not a miss, and the planted fault draws P1 at 0.5 um, where
   the macro stores 5 of 8 matches at fast as misses.
+
+Third circuit, key path and energy
+----------------------------------
+
+Figures in this section are from ``signoff sim`` at one corner without mismatch, on the
+bench named. sl_path holds one key driver, schematic, on a column of schematic cells. The
+whole-macro benches hold the extracted drawn data rows and the rest as schematics. The
+split of the search_control supply into branches is not on this branch, so every energy
+run here was made with the branch resistors added to spice/search_control.spice and
+spice/wicketmatch.spice as an uncommitted change, which moves no device.
+
+The sixteen key drivers are now off the cycle's path, so they were sized for energy: a
+minimum clocked-inverter latch (0.3/0.15 stacks, minimum forward and feedback inverters,
+a minimum KEYENB inverter) and one 0.6/0.3 inverter to each search line. The latch stays
+a clocked inverter on the KEY gate, so the pin never sees the storage node. The
+transmission-gate latch of the second circuit was not tried again.
+
+Key path attempts (key_fj_per_search, energy bench at typical):
+
+- Second circuit's driver: 844 fJ (sign-off run of commit f880bfc).
+- Minimum latch and 0.6/0.3 line drivers, commit 179dab6: 555 fJ, with 2788 fJ in total
+  (21.8 fJ per bit), the array at 1387 fJ and the control at 846 fJ. sl_path at typical
+  gave 36.3 fJ per key toggle on the macro's line load, against 35.0 fJ for the second
+  circuit's driver on the older, lighter load of that bench.
+- 0.8/0.4 line drivers with a 0.45 um input stack and forward inverter (sl_path only, not
+  taken): 38.5 fJ per toggle at typical for 426 ps of key-to-line delay at slow, against
+  36.3 fJ and 446 ps.
+
+Failures and finds:
+
+- The search lines in the macro are about 21 fF each, not the 10 fF of the budget, so the
+  key path cannot reach 400 fJ with any driver. The drawn row's extraction gives 1.47 fF per
+  row on SL0 and on SLB0 (0.65 fF of it to BL1_0 and 0.43 fF to VSS), and the array still
+  adds its 0.6 fF wire estimate per row on top of that, for 8 x 2.07 fF of line and wire
+  plus the compare gates. The line alone takes about 30 fJ of a 36 fJ toggle at typical,
+  484 of the 555 fJ. The estimate duplicates wire that the drawn row already carries, and
+  removing it would save about 110 fJ per search. sl_path now loads each row's line
+  with both, as the macro does, so its delays fit the whole macro (key to line 446 ps at
+  slow in sl_path, 420 ps in key_timing).
+- The cycle bench at slow failed back_to_back on this branch with the new driver (4
+  errors: the last search's LATCH fell outside the run, and its MATCH was the previous
+  search's). The dummy search line in search_control is a copy of sl_driver, and with
+  the 14 fF of sense gates on its SLB the minimum driver added 166 ps a transition (448
+  against 282 ps in sl_path with that load). The launch grew from 667 to 914 ps and the
+  search from 3.69 to about 4.36 ns, beyond the 3.8 ns a search that the pattern allows.
+  The dummy line gets its own fast cell in the new search control, and this branch was
+  left with the dummy on sl_driver.
+- The first reading of each row's P1 conducting time gave 277 ps for an eight-bit miss,
+  while PRE_N was low for 659 ps (energy bench at typical). The check took the ML's fall
+  as PRE_N rises for a cut-off. A cut-off now counts only while PRE_N is still below 10 %
+  of VDD, and the same run reads 659 ps.
+
+Energy by miss count (make energy-misses at typical, commit e273749 with the supply split,
+doc/energy_misses.rst): every data row a k-bit miss and every column toggling gave 2431,
+2622, 2705, 2735, 2768, 2789 and 2815 fJ per search for k = 1, 2, 3, 4, 6, 8 and 16.
+Without a precharge cut-off every multi-bit miss conducts for the whole 660 ps of
+precharge, so the array grows with k (984 to 1413 fJ) and the costliest k is 16. The
+energy row's pattern (eight-bit misses of real words) gives 2788 fJ, within 0.01 fJ of
+the eight-bit case of invalid and X cells, and 1 % below the costliest.
