@@ -385,9 +385,10 @@ def conduction(waves, time, row):
     PRE_N falls and ends at the earlier of PRE_N rising and the row's cut-off, and within that
     span only the time with MLOUT above half VDD counts, since a row whose precharge has ended
     holds SN at VDD and P1 carries no current. The cut-off is read from the ML alone: the
-    first moment at which ML comes within 1 % of VDD of its highest level in the span, if ML
-    later falls 5 % of VDD below that level while MLOUT is still high and PRE_N still below
-    10 % of VDD. Every ML falls as PRE_N rises, and that is not a cut-off."""
+    first moment at which ML comes within 1 % of VDD (or a tenth of its height, if less) of
+    its highest level in the span, if ML later falls 5 % of VDD (or half its height) below
+    that level while MLOUT is still high and PRE_N still below 10 % of VDD. Every ML falls
+    as PRE_N rises, and that is not a cut-off."""
     supply = signal(waves, "vdd")
     half = [v / 2 for v in supply]
     pre_n = signal(waves, "xdut.pre_n")
@@ -403,9 +404,11 @@ def conduction(waves, time, row):
         if inside:
             peak = max(inside, key=lambda i: ml[i])
             drop = next((i for i in inside if i > peak and pre_n[i] < RUNT_FRACTION * supply[i]
-                         and ml[peak] - ml[i] > CUT_DROP_FRACTION * supply[i]), None)
+                         and ml[peak] - ml[i] > min(CUT_DROP_FRACTION * supply[i], ml[peak] / 2)
+                         and ml[peak] > CUT_PEAK_FRACTION * supply[i]), None)
             if drop is not None and all(high[i] for i in inside if i <= drop):
-                cut = time[next(i for i in inside if ml[i] >= ml[peak] - CUT_PEAK_FRACTION * supply[i])]
+                cut = time[next(i for i in inside
+                                if ml[i] >= ml[peak] - min(CUT_PEAK_FRACTION * supply[i], ml[peak] / 10))]
         spans.append((begin, 1000 * integral(time, high, begin, cut)))
     return spans
 

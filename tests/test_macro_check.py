@@ -358,6 +358,19 @@ def test_conduction_ends_at_the_cut_off():
     assert span == pytest.approx(190, abs=10)
 
 
+def test_conduction_ends_at_an_early_cut_off():
+    # cut at 1.1 ns with ML at 50 mV, which then decays through the misses
+    def cut(t):
+        if t < 1.0:
+            return 0.0
+        if t < 1.1:
+            return 0.5 * (t - 1.0)
+        return 0.05 * max(1.0 - (t - 1.1) / 0.1, 0.0)
+    time, waves = row_waves(cut)
+    [(_, span)] = macro_check.conduction(waves, time, 0)
+    assert span == pytest.approx(90, abs=5)
+
+
 def test_conduction_without_a_row_fails():
     time, waves = row_waves(lambda t: 0.0)
     del waves["xdut.mlout0"]
