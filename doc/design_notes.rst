@@ -708,3 +708,46 @@ Without a precharge cut-off every multi-bit miss conducts for the whole 660 ps o
 precharge, so the array grows with k (984 to 1413 fJ) and the costliest k is 16. The
 energy row's pattern (eight-bit misses of real words) gives 2788 fJ, within 0.01 fJ of
 the eight-bit case of invalid and X cells, and 1 % below the costliest.
+
+Key timing. t_su is the key-to-search-line delay less the CLK-to-PRE_N delay, and t_hold
+runs from CLK to KEYEN below 10 % and every driver's KEYENB above 90 % of VDD, since the
+input PMOS of the latch stays open until its own complement rises. The key_timing bench
+moves every key bit exactly t_su before CLK and again exactly t_hold after it, in both
+directions, and measures both needs in the same run. The needs below are from the runs
+with the datasheet values applied (key_timing at the three corners, circuits of commit
+a9f2013). The hold need moves by a few ps with the key edge, 4 to 7 ps between a key
+falling at 443 and at 473 ps at slow and at 242 and 272 ps at fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Key to line (ps)
+     - CLK to PRE_N (ps)
+     - t_su need (ps)
+     - t_hold need (ps)
+     - Datasheet t_su, t_hold (ps)
+   * - typ_1p20V_27C
+     - 261
+     - 542
+     - -281
+     - 309
+     - 0, 330
+   * - slow_1p08V_m40C
+     - 420
+     - 873
+     - -453
+     - 460
+     - 0, 490
+   * - fast_1p32V_125C
+     - 203
+     - 411
+     - -208
+     - 262
+     - 0, 280
+
+The held 1 survived a key falling 15 ps before its KEYENB reached 90 % at slow (first
+key_timing run, t_hold of 450 ps applied as 443 ps). With the launch of three inversions
+CLK to PRE_N falls to about 250 ps at slow, so t_su becomes positive (about 170 ps at slow
+from these key-to-line delays), and the values in the bench must be set again from its
+printed needs.
