@@ -14,6 +14,9 @@ SHORT_HIGH_NS = 0.5
 # parameter may take. The bench defines both parameters, once for every corner.
 KEY_SHIFTS = {"setup": ("key_setup", -1, 0.0, 0.25), "hold": ("key_hold", 1, 0.05, 0.5)}
 KEY_MODES = ("setup", "hold")
+# A setup search raises CLK this long after its slot starts, so the complement of its key
+# has reached every search line before the key itself moves.
+KEY_LEAD_NS = 1.0
 
 
 class PatternError(ValueError):
@@ -196,7 +199,7 @@ def schedule(path):
             missing = [w for w in range(WORDS) if w not in contents]
             if missing:
                 raise PatternError(f"search {key} before words {missing} are set")
-            clock = time + SETUP_NS
+            clock = time + (KEY_LEAD_NS if "setup" in mode else SETUP_NS)
             if ready_clocked:
                 if not result.searches:
                     result.first_key = key

@@ -136,9 +136,9 @@ def test_key_edges_follow_setup_and_hold(tmp_path):
     plan = stimulus.schedule(write_pattern(tmp_path, KEY_TIMING))
     first, second, third = (search.clock_ns for search in plan.searches)
     edges = key_edges(plan.waves["key0"], 0.12, 0.2)
-    # setup: from the complement at the slot start to the key 0.12 ns before CLK;
-    # hold: the key at the slot start, its complement 0.2 ns after CLK
-    assert edges == pytest.approx([first - 0.12, second - 0.3, second + 0.2, third - 0.3, third - 0.12,
+    # setup: from the complement at the slot start, 1.0 ns before CLK, to the key 0.12 ns
+    # before CLK; hold: the key at the slot start, its complement 0.2 ns after CLK
+    assert edges == pytest.approx([first - 0.12, second - 0.3, second + 0.2, third - 1.0, third - 0.12,
                                    third + 0.2])
     assert [level for _, level in plan.waves["key0"].points][-1] == 0
     assert "{" + f"{first:.3f}e-9-key_setup" + "}" in plan.waves["key15"].pwl()
