@@ -9,7 +9,7 @@ Wicketmatch Sense: key set up t_su before CLK and held t_hold after it
 * The values are for the search control that launches from CLK in three inversions: the
 * measured need plus about 20 ps, with the key edge about 18 ps ahead of the CLK edge at the
 * pins. With the older launch of this circuit's control the hold need is 460 ps at slow.
-.param key_setup_typ=120p key_setup_slow=200p key_setup_fast=100p
+.param key_setup_typ=130p key_setup_slow=215p key_setup_fast=100p
 .param key_hold_typ=250p key_hold_slow=355p key_hold_fast=205p
 .param key_setup={vdd < 1.14 ? key_setup_slow : vdd > 1.26 ? key_setup_fast : key_setup_typ}
 .param key_hold={vdd < 1.14 ? key_hold_slow : vdd > 1.26 ? key_hold_fast : key_hold_typ}

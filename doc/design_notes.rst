@@ -713,10 +713,13 @@ Key timing. t_su is the key-to-search-line delay less the CLK-to-PRE_N delay, an
 runs from CLK to KEYEN below 10 % and every driver's KEYENB above 90 % of VDD, since the
 input PMOS of the latch stays open until its own complement rises. The key_timing bench
 moves every key bit exactly t_su before CLK and again exactly t_hold after it, in both
-directions, and measures both needs in the same run. The needs below are from the runs
-with the datasheet values applied (key_timing at the three corners, circuits of commit
-a9f2013). The hold need moves by a few ps with the key edge, 4 to 7 ps between a key
-falling at 443 and at 473 ps at slow and at 242 and 272 ps at fast.
+directions, and measures both needs in the same run. A setup search first sets the
+complement of its key 1 ns before CLK, so every line makes a full swing at t_su.
+
+The values in the bench are for the search control that launches from CLK in three
+inversions. They were measured with that control merged into this branch as a scratch
+change (search control of commit c085353, with a CHK branch resistor added), key_timing at
+the three corners:
 
 .. list-table::
    :header-rows: 1
@@ -726,28 +729,40 @@ falling at 443 and at 473 ps at slow and at 242 and 272 ps at fast.
      - CLK to PRE_N (ps)
      - t_su need (ps)
      - t_hold need (ps)
-     - Datasheet t_su, t_hold (ps)
+     - t_su, t_hold in the bench (ps)
    * - typ_1p20V_27C
-     - 261
-     - 542
-     - -281
-     - 309
-     - 0, 330
+     - 269
+     - 144
+     - 125
+     - 213
+     - 130, 250
    * - slow_1p08V_m40C
-     - 420
-     - 873
-     - -453
-     - 460
-     - 0, 490
+     - 430
+     - 218
+     - 212
+     - 318
+     - 215, 355
    * - fast_1p32V_125C
-     - 203
-     - 411
-     - -208
-     - 262
-     - 0, 280
+     - 201
+     - 111
+     - 90
+     - 165
+     - 100, 205
 
-The held 1 survived a key falling 15 ps before its KEYENB reached 90 % at slow (first
-key_timing run, t_hold of 450 ps applied as 443 ps). With the launch of three inversions
-CLK to PRE_N falls to about 250 ps at slow, so t_su becomes positive (about 170 ps at slow
-from these key-to-line delays), and the values in the bench must be set again from its
-printed needs.
+At the pins the key edge comes about 18 ps ahead of the CLK edge, so each value applied
+in the bench is its parameter plus 18 ps for setup and less 18 ps for hold, which leaves
+19 to 29 ps over every need. The slow and typical setup values were raised by 15 and 10 ps
+after these runs, which met the row with 200 and 120 ps. The needs were first measured with the setup complement only
+0.3 ns ahead, where the lines had not finished that swing, and the slow setup need came
+out 13 ps lower (198 ps, search control of commit 846b36b).
+
+With this branch's own search control the launch takes 542, 873 and 411 ps (typical, slow,
+fast), so the setup need is negative (-281, -453 and -208 ps) and the hold need is 309,
+460 and 262 ps, from the slower CLK-to-KEYEN path. key_timing therefore fails its hold
+on this branch alone. The held 1 survived a key falling 15 ps before its KEYENB reached
+90 % at slow (t_hold of 450 ps applied as 443 ps, need 458 ps), and every MATCH was right
+with the setup applied 200 ps short of its need in the merged run at slow, because a line
+that arrives during precharge still pulls down a missing ML. The bench's timing check, not
+MATCH, is what holds the values to their need. With the search control of commit 846b36b
+merged the same way, the cycle bench at slow met back_to_back (0 errors) with this key
+driver, at a 3.19 ns cycle.
