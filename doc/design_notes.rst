@@ -766,3 +766,13 @@ that arrives during precharge still pulls down a missing ML. The bench's timing 
 MATCH, is what holds the values to their need. With the search control of commit 846b36b
 merged the same way, the cycle bench at slow met back_to_back (0 errors) with this key
 driver, at a 3.19 ns cycle.
+
+Energy by miss count with the new search control and the precharge cut-off (make
+energy-misses at typical, with the search control of commit 3c39071 and the sense amplifier
+of commit 1f39bf2 merged into this branch as a scratch change, not recorded in
+doc/energy_misses.rst): 3478, 3730, 3902, 4108, 4158, 4154 and 4184 fJ per search for
+k = 1, 2, 3, 4, 6, 8 and 16, with every MATCH right, the key path at 551 to 557 fJ, the
+control at 1462 to 1598 fJ and a 2.29 ns cycle. In the four-bit case row 0's ML rose to
+0.39 V and P1 conducted for the whole 767 ps of precharge, so no row was cut off in those
+runs, and the costliest k was again 16. The cut-off was still being designed at those
+commits.
