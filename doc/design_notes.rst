@@ -702,7 +702,7 @@ Failures and finds:
   of VDD, and the same run reads 659 ps.
 
 Energy by miss count (make energy-misses at typical, commit e273749 with the supply split,
-doc/energy_misses.rst): every data row a k-bit miss and every column toggling gave 2431,
+recorded in Energy by miss count): every data row a k-bit miss and every column toggling gave 2431,
 2622, 2705, 2735, 2768, 2789 and 2815 fJ per search for k = 1, 2, 3, 4, 6, 8 and 16.
 Without a precharge cut-off every multi-bit miss conducts for the whole 660 ps of
 precharge, so the array grows with k (984 to 1413 fJ) and the costliest k is 16. The
@@ -769,10 +769,9 @@ driver, at a 3.19 ns cycle.
 
 Energy by miss count with the new search control and the precharge cut-off (make
 energy-misses at typical, with the search control of commit 3c39071 and the sense amplifier
-of commit 1f39bf2 merged into this branch as a scratch change, not recorded in
-doc/energy_misses.rst): 3478, 3730, 3902, 4108, 4158, 4154 and 4184 fJ per search for
+of commit 1f39bf2 merged into this branch as a scratch change, not recorded in Energy by
+miss count): 3478, 3730, 3902, 4108, 4158, 4154 and 4184 fJ per search for
 k = 1, 2, 3, 4, 6, 8 and 16, with every MATCH right, the key path at 551 to 557 fJ, the
 control at 1462 to 1598 fJ and a 2.29 ns cycle. In the four-bit case row 0's ML rose to
 0.39 V and P1 conducted for the whole 767 ps of precharge, so no row was cut off in those
-runs, and the costliest k was again 16. The cut-off was still being designed at those
-commits.
+runs, and the costliest k was again 16.
