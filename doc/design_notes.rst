@@ -687,7 +687,7 @@ Failures and finds:
   484 of the 555 fJ. The estimate duplicates wire that the drawn row already carries, and
   removing it would save about 110 fJ per search. sl_path now loads each row's line
   with both, as the macro does, so its delays fit the whole macro (key to line 446 ps at
-  slow in sl_path, 420 ps in key_timing).
+  slow in sl_path, 420 to 430 ps in key_timing).
 - The cycle bench at slow failed back_to_back on this branch with the new driver (4
   errors: the last search's LATCH fell outside the run, and its MATCH was the previous
   search's). The dummy search line in search_control is a copy of sl_driver, and with
@@ -701,9 +701,9 @@ Failures and finds:
   as PRE_N rises for a cut-off. A cut-off now counts only while PRE_N is still below 10 %
   of VDD, and the same run reads 659 ps.
 
-Energy by miss count (make energy-misses at typical, commit e273749 with the supply split,
-recorded in Energy by miss count): every data row a k-bit miss and every column toggling gave 2431,
-2622, 2705, 2735, 2768, 2789 and 2815 fJ per search for k = 1, 2, 3, 4, 6, 8 and 16.
+make energy-misses at typical (commit e273749 with the supply split, recorded in Energy by
+miss count), with every data row a k-bit miss and every column toggling, gave 2431, 2622,
+2705, 2735, 2768, 2789 and 2815 fJ per search for k = 1, 2, 3, 4, 6, 8 and 16.
 Without a precharge cut-off every multi-bit miss conducts for the whole 660 ps of
 precharge, so the array grows with k (984 to 1413 fJ) and the costliest k is 16. The
 energy row's pattern (eight-bit misses of real words) gives 2788 fJ, within 0.01 fJ of
@@ -752,16 +752,16 @@ the three corners:
 At the pins the key edge comes about 18 ps ahead of the CLK edge, so each value applied
 in the bench is its parameter plus 18 ps for setup and less 18 ps for hold, which leaves
 19 to 29 ps over every need. The slow and typical setup values were raised by 15 and 10 ps
-after these runs, which met the row with 200 and 120 ps. The needs were first measured with the setup complement only
-0.3 ns ahead, where the lines had not finished that swing, and the slow setup need came
-out 13 ps lower (198 ps, search control of commit 846b36b).
+after these runs, which met the row with 200 and 120 ps. The needs were first measured
+with the setup complement only 0.3 ns ahead, where the lines had not finished that swing,
+and the slow setup need came out 13 ps lower (198 ps, search control of commit 846b36b).
 
 With this branch's own search control the launch takes 542, 873 and 411 ps (typical, slow,
 fast), so the setup need is negative (-281, -453 and -208 ps) and the hold need is 309,
 460 and 262 ps, from the slower CLK-to-KEYEN path. key_timing therefore fails its hold
 on this branch alone. The held 1 survived a key falling 15 ps before its KEYENB reached
 90 % at slow (t_hold of 450 ps applied as 443 ps, need 458 ps), and every MATCH was right
-with the setup applied 200 ps short of its need in the merged run at slow, because a line
+with the setup applied about 180 ps short of its need in the first merged run at slow, because a line
 that arrives during precharge still pulls down a missing ML. The bench's timing check, not
 MATCH, is what holds the values to their need. With the search control of commit 846b36b
 merged the same way, the cycle bench at slow met back_to_back (0 errors) with this key
