@@ -23,10 +23,11 @@ xctl clk rmlout code code code code keyen mlrst pre_n latch ready vdd vss search
 + v(xctl.latched)=0 v(xctl.latched_n)={vdd} v(xctl.accept)={vdd} v(xctl.accept_n)=0
 
 * OTHER ROWS AND DRIVERS
-* Five data rows and fourteen key drivers are not simulated. Their P1, reset and
+* Five data rows and fourteen key drivers are not simulated. Their P1, reset, cut-off and
 * KEYEN gates and the vertical wire stand here as capacitance.
 cpre_rows pre_n 0 15f
 crst_rows mlrst 0 10f
+cchk_rows chk 0 10f
 ckeyen_drivers keyen 0 40f
 cready ready 0 10f
 
@@ -49,7 +50,7 @@ cslb_lo slb_lo 0 5f
 * Even columns see key 1 and odd columns key 0. Every cell stores its key bit
 * except cell 0, the farthest from the amplifier, which stores 0 and misses
 * through its SL stack as the reference does.
-xword vdd vss pre_n mlrst vss mlout sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo
+xword vdd vss pre_n mlrst chk vss mlout sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo
 + sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo
 + slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
@@ -57,11 +58,11 @@ xword vdd vss pre_n mlrst vss mlout sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl
 + vdd vdd vdd vdd vdd vdd ml_row
 
 * REFERENCE ROW
-xref vdd vss pre_n mlrst rmlout ref_row
+xref vdd vdd vss pre_n mlrst rmlout chk ref_row
 
 * MATCHING ROW, WORST LEAKAGE
 * Every cell stores its key bit, so each of the 32 stacks has exactly one device off.
-xmatch vdd vss pre_n mlrst vss mlout_match sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi
+xmatch vdd vss pre_n mlrst chk vss mlout_match sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi
 + sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo
 + slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
@@ -71,7 +72,7 @@ xmatch vdd vss pre_n mlrst vss mlout_match sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo s
 * TWO-BIT MISS ROW
 * Cells 0 and 1 miss. With P1 above twice the miss current this word may pull
 * MLOUT low during precharge, so it must come back high no later than the one-bit miss.
-xtwo vdd vss pre_n mlrst vss mlout_two sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo
+xtwo vdd vss pre_n mlrst chk vss mlout_two sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo
 + sl_hi sl_lo sl_hi sl_lo sl_hi sl_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo
 + slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo slb_hi slb_lo vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
@@ -145,9 +146,9 @@ cmatch_two match_two 0 10f
 + v(xtwo.xc15_q0)=0 v(xtwo.xc15_q0b)={vdd} v(xtwo.xc15_q1)={vdd} v(xtwo.xc15_q1b)=0
 
 * RUN LENGTH
-* The search, its reset and READY end within 3.6 ns of the CLK edge at slow and 2.4 ns at
+* The search, its reset and READY end within 4.0 ns of the CLK edge at slow and 2.6 ns at
 * typical and fast, so the run stops a little after that at each corner.
-.param tstop={vdd < 1.15 ? 4.5n : 3.3n}
+.param tstop={vdd < 1.15 ? 5n : 3.5n}
 .tran 5p {tstop} 0 20p uic
 
 .control
@@ -156,7 +157,7 @@ save v(vdd) v(clk) v(pre_n) v(mlrst) v(rmlout) v(latch) v(ready)
 + v(mlout) v(mlout_two) v(mlout_match) v(match) v(match_two) v(match_match)
 + v(xlatch_word.q) v(xlatch_word.mlb)
 + v(xword.ml) v(xword.xsa_sn) v(xtwo.ml) v(xtwo.xsa_sn) v(xmatch.ml) v(xmatch.xsa_sn)
-+ v(xref.ml) v(xref.xsa.sn)
++ v(xref.ml) v(xref.xsa.sn) v(chk) v(xmatch.xsa_low)
 run
 write detect.raw
 .endc

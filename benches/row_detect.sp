@@ -27,10 +27,11 @@ rrst rst_src rst_in 1k
 xrst rst_in mlrst vdd vss row_inverter
 
 * ROW UNDER TEST
+* CHK is held low, so the row never cuts its precharge.
 * The stored pattern is the reference row's. Every cell sees SL high and SLB low, cell 0
 * (the farthest from the amplifier) stores 0 and misses through its SL stack, and cells 1
 * to 15 store X. WL is tied high, so the latches follow the tied bitlines.
-xrow vdd vss pre_n mlrst vdd mlout
+xrow vdd vss pre_n mlrst vss vdd mlout
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss

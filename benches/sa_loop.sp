@@ -14,13 +14,15 @@ vrst rst_src 0 0
 rrst rst_src mlrst 1k
 
 * REFERENCE ROW, ONE MISS
-xref vdd vss pre_n mlrst rmlout ref_row
+xref vdd vdd vss pre_n mlrst rmlout chk ref_row
 crmlout rmlout 0 4f
+cchk chk 0 14f
 
 * MATCHING ROW, WORST LEAKAGE
+* The data rows hold CHK low here, so no row cuts its precharge.
 * Every cell stores 1 under key 1, so each SLB stack has its upper device off
 * over a conducting data device and each SL stack has its data device off.
-xml0 vdd vss pre_n mlrst vdd mlout0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
+xml0 vdd vss pre_n mlrst vss vdd mlout0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd
@@ -29,7 +31,7 @@ cmlout0 mlout0 0 4f
 
 * TWO-BIT MISS ROW
 * Cells 0 and 1 store 0 under key 1, the rest store 1.
-xml2 vdd vss pre_n mlrst vdd mlout2 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
+xml2 vdd vss pre_n mlrst vss vdd mlout2 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vdd vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vdd vdd vdd vdd
@@ -39,10 +41,10 @@ cmlout2 mlout2 0 4f
 * I1 AND I2 TRANSFER
 * ML and SN follow one sweep, so N1 carries no current and P1 is off.
 vsweep sweep 0 0
-xtf sweep vdd vss mlout_tf vdd vss srss_sa
+xtf sweep vdd vss vss mlout_tf vdd vss srss_sa
 vtfsn xtf.sn sweep 0
 cmlout_tf mlout_tf 0 4f
-xtfref sweep vdd vss rmlout_tf vdd vss srss_ref
+xtfref sweep vdd vss rmlout_tf chk_tf vdd vdd vss srss_ref
 vtfrefsn xtfref.sn sweep 0
 crmlout_tf rmlout_tf 0 4f
 
@@ -50,18 +52,18 @@ crmlout_tf rmlout_tf 0 4f
 * ML, SN and CS are held by sources, so N1 drain current flows only from vn1sn
 * and the keeper current only into vn1ml.
 vn1ml n1ml 0 0.4
-xn1 n1ml vdd vss mlout_n1 vdd vss srss_sa
+xn1 n1ml vdd vss vss mlout_n1 vdd vss srss_sa
 vn1sn xn1.sn 0 {vdd}
 vn1cs xn1.cs 0 {vdd}
 
 * REFERENCE MISS CURRENT
 * The reference ML is held with CS high, so only the compare stacks draw current.
-xrefm vdd vss vdd vss rmlout_m ref_row
+xrefm vdd vdd vss vdd vss rmlout_m chk_m ref_row
 vmiss xrefm.ml 0 0.4
 vmisscs xrefm.xsa.cs 0 {vdd}
 
 * ML0 LEAKAGE
-xleak vdd vss vdd vss vdd mlout_leak vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
+xleak vdd vss vdd vss vss vdd mlout_leak vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vdd vdd vdd vdd vdd vdd
@@ -113,12 +115,15 @@ dc vsweep 0 $vsupply 10m
 let i1_gap = v(xtf.cs) - v(sweep)
 let i2_gap = v(mlout_tf) - v(sweep)
 let ref_i2_gap = v(xtfref.snb) - v(sweep)
+let cut_gap = v(xtf.low) - v(sweep)
 meas dc vm_i1 when i1_gap=0
+meas dc vm_cut when cut_gap=0
 meas dc vm_i2 when i2_gap=0
 meas dc vm_ref_i2 when ref_i2_gap=0
 set vm_i1 = "$&vm_i1"
 set vm_i2 = "$&vm_i2"
 set vm_ref_i2 = "$&vm_ref_i2"
+set vm_cut = "$&vm_cut"
 
 * N1, KEEPER AND STACK CURRENTS AT VM(I1)
 alter vn1ml dc = $vm_i1
@@ -227,6 +232,7 @@ echo "headroom_mv = $headroom"
 echo "vm_i1_v = $vm_i1"
 echo "vm_i2_v = $vm_i2"
 echo "vm_ref_i2_v = $vm_ref_i2"
+echo "vm_cut_v = $vm_cut"
 echo "i2_above_i1_mv = $&i2_above_i1_mv"
 echo "ref_i2_above_i1_mv = $&ref_i2_above_i1_mv"
 echo "vt_n1_v = $vt_n1"

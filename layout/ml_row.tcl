@@ -11,8 +11,13 @@ set pi2_w 1.0;  set pi2_l 0.13;  set pi2_nf 1
 set ni2_w 0.15; set ni2_l 0.13
 set pk_w 0.15;  set pk_l 1.0
 set nr_w 1.2;   set nr_l 0.13
-set nrs_w 0.3;  set nrs_l 0.13
+set nrs_w 0.5;  set nrs_l 0.13
 set nc_w 1.0;   set nc_l 0.5;    set nc_nf 1
+set ps_w 0.15;  set ps_l 0.5
+set ns_w 1.0;   set ns_l 0.3
+set pcut_w 0.3; set ncut_w 0.3;  set cut_l 0.13
+set pinv_w 0.3; set ninv_w 0.15
+set tg_w 0.8;   set pu_w 0.3
 
 # ROW
 # The ML runs between its VSS shields with shield_gap on each side. Everything above the
@@ -204,7 +209,16 @@ set track(middle,CS) [expr {$nmos_gate_y + 1.3}]
 set track(middle,ML) [expr {$nmos_gate_y + 2.1}]
 set track(middle,SN) [expr {$nmos_gate_y + 2.9}]
 set track(middle,PRE_N) [expr {$nmos_gate_y + 3.7}]
-set pmos_gate_y [expr {$nmos_gate_y + 4.2}]
+# The cut-off nets are reached from both bands, so they have middle tracks only, on a
+# tighter pitch than the amplifier's own nets.
+set track(middle,P1G) [expr {$nmos_gate_y + 4.2}]
+set track(middle,CHK) [expr {$nmos_gate_y + 4.7}]
+set track(middle,LOW) [expr {$nmos_gate_y + 5.2}]
+set track(middle,CUT_N) [expr {$nmos_gate_y + 5.7}]
+set track(middle,CUT) [expr {$nmos_gate_y + 6.2}]
+set track(middle,XC) [expr {$nmos_gate_y + 6.7}]
+set track(middle,RST_N) [expr {$nmos_gate_y + 7.2}]
+set pmos_gate_y [expr {$nmos_gate_y + 7.7}]
 set pmos_bottom [expr {$pmos_gate_y + 0.4}]
 set track(upper,SN) [expr {$pmos_bottom + 1.6}]
 set track(upper,ML) [expr {$pmos_bottom + 2.4}]
@@ -237,6 +251,9 @@ proc device {kind x w l nf cols gate {dummy 0} {stack 0} {pc_index 0}} {
     global nmos_bottom nmos_gate_y pmos_bottom pmos_gate_y track vss_rail vdd_rail
     set hl [expr {$l / 2.0}]
     set side [expr {0.225 + $hl}]
+    # A column taken to a middle track runs beside the gate's own metal1, so it sits
+    # further from the gate.
+    if {[string match "*^*" $cols]} { set side [expr {$side + 0.17}] }
     if {$kind eq "n"} {
         set ybot $nmos_bottom; set diff ndiff; set ctype ndc; set gy $nmos_gate_y
         set channel lower
@@ -310,7 +327,13 @@ proc device {kind x w l nf cols gate {dummy 0} {stack 0} {pc_index 0}} {
     # source and drain columns to their tracks or rails
     foreach cx $xs net $cols {
         lassign [column_contacts $ctype $cx $ybot $w] lo hi
-        if {$net eq "VSS"} {
+        if {[string index $net 0] eq "^"} {
+            set net [string range $net 1 end]
+            set ty $track(middle,$net)
+            rect m1 [expr {$cx - 0.10}] [expr {min($lo, $ty - 0.11)}] [expr {$cx + 0.10}] [expr {max($hi, $ty + 0.11)}]
+            via1 $cx $ty
+            touch middle $net $cx
+        } elseif {$net eq "VSS"} {
             rect m1 [expr {$cx - 0.10}] [lindex $vss_rail 0] [expr {$cx + 0.10}] $hi
         } elseif {$net eq "VDD"} {
             rect m1 [expr {$cx - 0.10}] $lo [expr {$cx + 0.10}] [lindex $vdd_rail 1]
@@ -338,7 +361,7 @@ proc alternate {outer inner nf} {
 
 proc draw_srss_sa {} {
     global track reach vss_rail vdd_rail
-    foreach name {p1 n1 pi1 ni1 pi2 ni2 pk nr nrs nc} {
+    foreach name {p1 n1 pi1 ni1 pi2 ni2 pk nr nrs nc ps ns pcut ncut cut pinv ninv tg pu} {
         foreach field {w l nf} { if {[info exists ::${name}_$field]} { set ${name}_$field [set ::${name}_$field] } }
     }
     load srss_sa -silent
@@ -358,8 +381,29 @@ proc draw_srss_sa {} {
     set x [expr {max(1.0, $n1_x - 4.6)}]
     set x [expr {[device p $x $pk_w $pk_l 1 {ML VDD} CS] + 0.45}]
     set x [expr {[device p $x [expr {$pi1_w / $pi1_nf}] $pi1_l $pi1_nf {CS VDD} ML 1] + 0.45}]
-    set x [expr {[device p $x [expr {$p1_w / $p1_nf}] $p1_l $p1_nf {SN VDD} PRE_N] + 0.45}]
+    set x [expr {[device p $x [expr {$p1_w / $p1_nf}] $p1_l $p1_nf {SN VDD} P1G] + 0.45}]
     set x [expr {[device p $x [expr {$pi2_w / $pi2_nf}] $pi2_l $pi2_nf {MLOUT VDD} SN 1] + 0.45}]
+    set pmos_end $x
+
+    # Cut-off east of the amplifier: sampler, NAND of CHK and LOW, inverter, the P1 gate
+    # switch and the sampler's reset, each NMOS below its PMOS
+    set x [expr {max($nmos_end, $pmos_end) + 0.6}]
+    foreach {pdev ndev} [list \
+        [list $ps_w $ps_l {^LOW VDD} SN] [list $ns_w $ns_l {^LOW VSS} SN] \
+        [list $pcut_w $cut_l {^CUT_N VDD} CHK] [list $ncut_w $cut_l {^CUT_N ^XC} CHK] \
+        [list $pcut_w $cut_l {^CUT_N VDD} LOW] [list $ncut_w $cut_l {VSS ^XC} LOW] \
+        [list $pinv_w $cut_l {^CUT VDD} CUT_N] [list $ninv_w $cut_l {^CUT VSS} CUT_N] \
+        [list $tg_w $cut_l {^P1G ^PRE_N} CUT] [list $tg_w $cut_l {^P1G ^PRE_N} CUT_N] \
+        [list $pu_w $cut_l {^P1G VDD} CUT_N] {} \
+        [list $pinv_w $cut_l {^RST_N VDD} MLRST] [list $ninv_w $cut_l {^RST_N VSS} MLRST] \
+        [list $pu_w $cut_l {^LOW VDD} RST_N] {}] {
+        set xp $x
+        set xn $x
+        if {[llength $pdev]} { set xp [device p $x {*}[lrange $pdev 0 1] 1 {*}[lrange $pdev 2 3]] }
+        if {[llength $ndev]} { set xn [device n $x {*}[lrange $ndev 0 1] 1 {*}[lrange $ndev 2 3]] }
+        set x [expr {max($xp, $xn) + 0.45}]
+    }
+    set nmos_end $x
     set pmos_end $x
 
     # Metal3 columns joining the channels, each at the middle of its own net and at
@@ -395,6 +439,7 @@ proc draw_srss_sa {} {
     touch lower ML 0.0
     touch middle PRE_N $east
     touch middle MLRST $east
+    touch middle CHK $east
 
     # tracks
     foreach key [array names reach] {
@@ -464,6 +509,7 @@ proc draw_ml_row {} {
     set east [expr {$sa_x + $sa_width}]
     port_label PRE_N m2 [expr {$east - 0.05}] $::track(middle,PRE_N) 0.10 0.20
     port_label MLRST m2 [expr {$east - 0.05}] $::track(middle,MLRST) 0.10 0.20
+    port_label CHK m2 [expr {$east - 0.05}] $::track(middle,CHK) 0.10 0.20
     port_label MLOUT m2 [expr {$sa_x + $::mlout_column}] $::track(upper,MLOUT) 0.20 0.20
     set ytop [expr {$::cell_height - 0.10}]
     for {set i 0} {$i < $cells} {incr i} {

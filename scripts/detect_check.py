@@ -13,6 +13,9 @@ RESET_NODES = ("xword.ml", "xword.xsa_sn", "xtwo.ml", "xtwo.xsa_sn", "xmatch.ml"
 # A step that never happens gives this slack, so the slack row fails as well as the error count.
 MISSING_SLACK_NS = -10.0
 
+# A matching row whose sampler never switches, or a CHK that never rises, gives this margin.
+MISSING_MARGIN_MV = -1000.0
+
 
 def first(edges, after):
     return next((t for t in edges if t >= after), None)
@@ -92,9 +95,21 @@ def detect_figures(waves):
     stored_miss = value_at(time, signal(waves, "xlatch_word.q"), end) > value_at(time, half, end)
     if latch_fall < end and ready is not None and stored_miss:
         slack = latch_fall - max(ready, latch_rise)
+        arrival = latch_fall - ready
     else:
-        slack = MISSING_SLACK_NS
+        slack = arrival = MISSING_SLACK_NS
         errors += ready is None
+
+    # Cut-off margin of the leaky match: its SN when CHK rises, less its SN when its own
+    # sampler output fell through half VDD. The sampler's delay is part of its level.
+    check = first(edges("chk", True), pre_fall)
+    errors += check is None or check >= pre_rise
+    sampled = last_before(edges("xmatch.xsa_low", False), pre_fall, pre_rise)
+    match_sn = signal(waves, "xmatch.xsa_sn")
+    if check is None or sampled is None:
+        margin = MISSING_MARGIN_MV
+    else:
+        margin = 1e3 * (value_at(time, match_sn, check) - value_at(time, match_sn, sampled))
 
     # LATCH above 10 % of VDD anywhere after CLK except in the strobe itself
     tenth = 0.1 * max(supply)
@@ -116,7 +131,9 @@ def detect_figures(waves):
 
     return {"detect_ns": word_rise - pre_rise, "ref_detect_ns": reference_rise - pre_rise,
             "precharge_ns": reference_fall - pre_fall, "two_miss_detect_ns": two_rise - pre_rise,
-            "latch_slack_ns": slack, "reset_ns": settle - reset_rise, "match_mlout_peak_v": peak,
+            "latch_slack_ns": slack, "arrival_slack_ns": arrival, "latch_width_ns": latch_fall - latch_rise,
+            "cut_match_margin_mv": margin, "chk_ns": (check if check is not None else end) - pre_fall,
+            "reset_ns": settle - reset_rise, "match_mlout_peak_v": peak,
             "latch_strays": latch_strays, "detect_errors": errors}
 
 

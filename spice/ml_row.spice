@@ -1,4 +1,4 @@
-.subckt ml_row VDD VSS PRE_N MLRST WL MLOUT SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12
+.subckt ml_row VDD VSS PRE_N MLRST CHK WL MLOUT SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12
 + SL13 SL14 SL15 SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14
 + SLB15 BL0_0 BL0_1 BL0_2 BL0_3 BL0_4 BL0_5 BL0_6 BL0_7 BL0_8 BL0_9 BL0_10 BL0_11 BL0_12 BL0_13
 + BL0_14 BL0_15 BL0B_0 BL0B_1 BL0B_2 BL0B_3 BL0B_4 BL0B_5 BL0B_6 BL0B_7 BL0B_8 BL0B_9 BL0B_10
@@ -25,6 +25,6 @@ xc14 ml SL14 SLB14 BL0_14 BL0B_14 BL1_14 BL1B_14 WL VDD VSS tcam_cell
 xc15 ml SL15 SLB15 BL0_15 BL0B_15 BL1_15 BL1B_15 WL VDD VSS tcam_cell
 
 * SENSE AMPLIFIER
-xsa ml PRE_N MLRST MLOUT VDD VSS srss_sa
+xsa ml PRE_N MLRST CHK MLOUT VDD VSS srss_sa
 
 .ends ml_row

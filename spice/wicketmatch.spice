@@ -10,6 +10,7 @@
 rsl VDD vdd_sl 0.2
 rarray VDD vdd_array 0.2
 rctl VDD vdd_ctl 0.2
+rchk VDD vdd_chk 0.2
 
 * CONTROL
 xctl CLK rmlout PM0 PM1 LM0 LM1 keyen mlrst pre_n latch READY vdd_ctl VSS search_control
@@ -61,7 +62,7 @@ xwl6 WL6 WE wordline6 vdd_array VSS wl_driver
 xwl7 WL7 WE wordline7 vdd_array VSS wl_driver
 
 * ARRAY
-xarr vdd_array VSS pre_n mlrst rmlout mlout0 mlout1 mlout2 mlout3 mlout4 mlout5 mlout6 mlout7
+xarr vdd_array vdd_chk VSS pre_n mlrst rmlout mlout0 mlout1 mlout2 mlout3 mlout4 mlout5 mlout6 mlout7
 + wordline0 wordline1 wordline2 wordline3 wordline4 wordline5 wordline6 wordline7 sl0 sl1 sl2 sl3
 + sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7
 + slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 bl0_0 bl0_1 bl0_2 bl0_3 bl0_4 bl0_5 bl0_6 bl0_7

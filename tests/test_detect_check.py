@@ -21,7 +21,8 @@ def ramp_down(time, start, stop):
     return [VDD if t <= start else 0.0 if t >= stop else VDD * (stop - t) / (stop - start) for t in time]
 
 
-def search(word_rise=2.3, two_rise=2.1, latch=(2.5, 2.8), reset=2.85, stored=None, reset_end=3.1):
+def search(word_rise=2.3, two_rise=2.1, latch=(2.5, 2.8), reset=2.85, stored=None, reset_end=3.1,
+           check=(1.6, 2.3), sampled=1.4):
     time = [i * STEP for i in range(1001)]
     match = {"match": 0.0, "match_two": 0.0, "match_match": VDD}
     match.update(stored or {})
@@ -34,11 +35,15 @@ def search(word_rise=2.3, two_rise=2.1, latch=(2.5, 2.8), reset=2.85, stored=Non
         "mlout": level(time, [1.35, word_rise], True), "mlout_two": level(time, [1.0, two_rise], True),
         "mlout_match": level(time, [1.2, reset + 0.05], True),
         "xlatch_word.mlb": level(time, [1.36, word_rise + 0.02], False),
-        "xlatch_word.q": level(time, [word_q_rise], False)}
+        "xlatch_word.q": level(time, [word_q_rise], False),
+        "chk": level(time, list(check), False), "xmatch.xsa_low": level(time, [sampled, reset], True)}
     for name, value in match.items():
         waves[name] = [value] * len(time)
     for name in detect_check.RESET_NODES:
         waves[name] = [0.0 if t < 0.8 else v for t, v in zip(time, ramp_down(time, reset, reset_end))]
+    # the leaky match's SN climbs from 0 at 0.8 to VDD at 1.8 during precharge
+    waves["xmatch.xsa_sn"] = [min(v, VDD * (t - 0.8)) if t > 0.8 else 0.0
+                              for t, v in zip(time, waves["xmatch.xsa_sn"])]
     return waves
 
 
@@ -58,11 +63,44 @@ def test_known_answer():
     assert result["reset_ns"] == pytest.approx(0.225, abs=0.006)
     assert result["latch_strays"] == 0
     assert result["detect_errors"] == 0
+    # the input arrives at 2.32 and LATCH is high from 2.5 to 2.8
+    assert result["arrival_slack_ns"] == pytest.approx(0.48, abs=0.006)
+    assert result["latch_width_ns"] == pytest.approx(0.3, abs=0.006)
+    # SN is at 0.6 VDD when the sampler falls at 1.4 and at 0.8 VDD when CHK rises at 1.6
+    assert result["cut_match_margin_mv"] == pytest.approx(240, abs=8)
+    assert result["chk_ns"] == pytest.approx(0.8, abs=0.006)
 
 
 def test_slack_follows_a_late_word():
     result = figures(search(word_rise=2.7))
     assert result["latch_slack_ns"] == pytest.approx(0.08, abs=0.006)
+    assert result["arrival_slack_ns"] == pytest.approx(0.08, abs=0.006)
+    assert result["latch_width_ns"] == pytest.approx(0.3, abs=0.006)
+
+
+@pytest.mark.parametrize("check, sampled, expected", [(1.6, 1.4, 240), (1.4, 1.6, -240), (1.5, 1.7, -240)])
+def test_cut_margin_sign_follows_the_order(check, sampled, expected):
+    result = figures(search(check=(check, 2.3), sampled=sampled))
+    assert result["cut_match_margin_mv"] == pytest.approx(expected, abs=8)
+
+
+def test_check_that_never_rises_fails():
+    waves = search()
+    waves["chk"] = [0.0] * len(waves["time"])
+    result = figures(waves)
+    assert result["cut_match_margin_mv"] == detect_check.MISSING_MARGIN_MV
+    assert result["detect_errors"] == 1
+
+
+def test_check_after_precharge_counts():
+    result = figures(search(check=(2.1, 2.3)))
+    assert result["detect_errors"] == 1
+
+
+def test_match_sampler_that_never_switches_fails():
+    waves = search()
+    waves["xmatch.xsa_low"] = [VDD] * len(waves["time"])
+    assert figures(waves)["cut_match_margin_mv"] == detect_check.MISSING_MARGIN_MV
 
 
 def test_storage_node_left_at_match_fails():

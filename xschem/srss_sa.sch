@@ -8,15 +8,16 @@ T {Junction areas: as and ad stay 0, so the kit subcircuits fill them in from z1
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=ML}
 C {devices/ipin.sym} -400 -170 0 0 {name=p2 lab=PRE_N}
 C {devices/ipin.sym} -400 -140 0 0 {name=p3 lab=MLRST}
-C {devices/opin.sym} -400 -110 0 0 {name=p4 lab=MLOUT}
-C {devices/iopin.sym} -400 -80 0 0 {name=p5 lab=VDD}
-C {devices/iopin.sym} -400 -50 0 0 {name=p6 lab=VSS}
+C {devices/ipin.sym} -400 -110 0 0 {name=p7 lab=CHK}
+C {devices/opin.sym} -400 -80 0 0 {name=p4 lab=MLOUT}
+C {devices/iopin.sym} -400 -50 0 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} -400 -20 0 0 {name=p6 lab=VSS}
 
 T {PRECHARGE PATH} 0 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {precharges the reference ML at slow in about 0.68 ns, and every 0.2 um less adds about 0.1 ns} 0 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=PRE_N}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=P1G}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=SN}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MN1 w=2.6u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -72,8 +73,8 @@ C {devices/lab_pin.sym} 320 1170 0 0 {name=l33 lab=ML}
 C {devices/lab_pin.sym} 280 1200 0 0 {name=l34 lab=MLRST}
 C {devices/lab_pin.sym} 320 1230 0 0 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 320 1200 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=MNRS w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clears SN at once, so a matching row's SN does not wait for N1 and the ML reset} 600 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=MNRS w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clears SN at once, so a matching row's SN does not wait for N1 and the ML reset, and is wide enough for the cut-off sampler on SN} 600 1260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 1170 0 0 {name=l37 lab=SN}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l38 lab=MLRST}
 C {devices/lab_pin.sym} 620 1230 0 0 {name=l39 lab=VSS}
@@ -86,3 +87,84 @@ C {devices/lab_pin.sym} 20 1570 0 0 {name=l41 lab=VSS}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l42 lab=CS}
 C {devices/lab_pin.sym} 20 1630 0 0 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 20 1600 0 0 {name=l44 lab=VSS}
+
+T {PRECHARGE CUT-OFF} 0 1800 0 0 0.3 0.3 {}
+T {SN stands about one N1 drop above ML while P1 charges the row, so a plain inverter on SN samples ML near half VM(I1), where an inverter on ML could not switch.} 0 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=MPS w=0.15u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide NMOS against a long PMOS, so the sampler switches low on SN} 0 2060 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 1970 0 0 {name=l45 lab=VDD}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l46 lab=SN}
+C {devices/lab_pin.sym} 20 2030 0 0 {name=l47 lab=LOW}
+C {devices/lab_pin.sym} 20 2000 0 0 {name=l48 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2000 0 0 {name=MNS w=1.0u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1970 0 0 {name=l49 lab=LOW}
+C {devices/lab_pin.sym} 280 2000 0 0 {name=l50 lab=SN}
+C {devices/lab_pin.sym} 320 2030 0 0 {name=l51 lab=VSS}
+C {devices/lab_pin.sym} 320 2000 0 0 {name=l52 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MPCA w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NAND of CHK and LOW} 0 2260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 2170 0 0 {name=l53 lab=VDD}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l54 lab=CHK}
+C {devices/lab_pin.sym} 20 2230 0 0 {name=l55 lab=CUT_N}
+C {devices/lab_pin.sym} 20 2200 0 0 {name=l56 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2200 0 0 {name=MPCB w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 2170 0 0 {name=l57 lab=VDD}
+C {devices/lab_pin.sym} 280 2200 0 0 {name=l58 lab=LOW}
+C {devices/lab_pin.sym} 320 2230 0 0 {name=l59 lab=CUT_N}
+C {devices/lab_pin.sym} 320 2200 0 0 {name=l60 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2200 0 0 {name=MNCA w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 2170 0 0 {name=l61 lab=CUT_N}
+C {devices/lab_pin.sym} 580 2200 0 0 {name=l62 lab=CHK}
+C {devices/lab_pin.sym} 620 2230 0 0 {name=l63 lab=XC}
+C {devices/lab_pin.sym} 620 2200 0 0 {name=l64 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2200 0 0 {name=MNCB w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 2170 0 0 {name=l65 lab=XC}
+C {devices/lab_pin.sym} 880 2200 0 0 {name=l66 lab=LOW}
+C {devices/lab_pin.sym} 920 2230 0 0 {name=l67 lab=VSS}
+C {devices/lab_pin.sym} 920 2200 0 0 {name=l68 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MPCI w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2370 0 0 {name=l69 lab=VDD}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l70 lab=CUT_N}
+C {devices/lab_pin.sym} 20 2430 0 0 {name=l71 lab=CUT}
+C {devices/lab_pin.sym} 20 2400 0 0 {name=l72 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2400 0 0 {name=MNCI w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 2370 0 0 {name=l73 lab=CUT}
+C {devices/lab_pin.sym} 280 2400 0 0 {name=l74 lab=CUT_N}
+C {devices/lab_pin.sym} 320 2430 0 0 {name=l75 lab=VSS}
+C {devices/lab_pin.sym} 320 2400 0 0 {name=l76 lab=VSS}
+
+T {P1 GATE SWITCH} 0 2600 0 0 0.3 0.3 {}
+T {A pass gate carries PRE_N to P1 and a pull-up holds P1 off once the row is cut. It adds only its own resistance to PRE_N's path and none to P1's current path.} 0 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=MNT w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2770 0 0 {name=l77 lab=PRE_N}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l78 lab=CUT_N}
+C {devices/lab_pin.sym} 20 2830 0 0 {name=l79 lab=P1G}
+C {devices/lab_pin.sym} 20 2800 0 0 {name=l80 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2800 0 0 {name=MPT w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 2770 0 0 {name=l81 lab=PRE_N}
+C {devices/lab_pin.sym} 280 2800 0 0 {name=l82 lab=CUT}
+C {devices/lab_pin.sym} 320 2830 0 0 {name=l83 lab=P1G}
+C {devices/lab_pin.sym} 320 2800 0 0 {name=l84 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2800 0 0 {name=MPU w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 2770 0 0 {name=l85 lab=VDD}
+C {devices/lab_pin.sym} 580 2800 0 0 {name=l86 lab=CUT_N}
+C {devices/lab_pin.sym} 620 2830 0 0 {name=l87 lab=P1G}
+C {devices/lab_pin.sym} 620 2800 0 0 {name=l88 lab=VDD}
+
+T {SAMPLER RESET} 0 3000 0 0 0.3 0.3 {}
+T {The long sampler PMOS takes about 1 ns to lift LOW after a match, so LOW is pulled up in the reset. Otherwise a CHK or a cut left over from the last search would meet the next precharge.} 0 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=MPRI w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3170 0 0 {name=l401 lab=VDD}
+C {devices/lab_pin.sym} -20 3200 0 0 {name=l402 lab=MLRST}
+C {devices/lab_pin.sym} 20 3230 0 0 {name=l403 lab=RST_N}
+C {devices/lab_pin.sym} 20 3200 0 0 {name=l404 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3200 0 0 {name=MNRI w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 3170 0 0 {name=l405 lab=RST_N}
+C {devices/lab_pin.sym} 280 3200 0 0 {name=l406 lab=MLRST}
+C {devices/lab_pin.sym} 320 3230 0 0 {name=l407 lab=VSS}
+C {devices/lab_pin.sym} 320 3200 0 0 {name=l408 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3200 0 0 {name=MPLR w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 3170 0 0 {name=l409 lab=VDD}
+C {devices/lab_pin.sym} 580 3200 0 0 {name=l410 lab=RST_N}
+C {devices/lab_pin.sym} 620 3230 0 0 {name=l411 lab=LOW}
+C {devices/lab_pin.sym} 620 3200 0 0 {name=l412 lab=VDD}
