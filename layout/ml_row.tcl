@@ -17,7 +17,7 @@ set ps_w 0.15;  set ps_l 0.5
 set ns_w 1.0;   set ns_l 0.3
 set pcut_w 0.3; set ncut_w 0.3;  set cut_l 0.13
 set pinv_w 0.3; set ninv_w 0.15
-set tg_w 0.8;   set pu_w 0.3
+set tg_w 0.5;   set pu_w 0.3
 
 # ROW
 # The ML runs between its VSS shields with shield_gap on each side. Everything above the

@@ -160,12 +160,12 @@ C {devices/lab_pin.sym} 320 3400 0 0 {name=l241 lab=VSS}
 
 T {P1 GATE SWITCH} 0 3800 0 0 0.3 0.3 {}
 T {the data rows' pass gate and pull-up, held on, so P1 sees the same gate network} 0 3840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4000 0 0 {name=MNT w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4000 0 0 {name=MNT w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 3970 0 0 {name=l301 lab=PRE_N}
 C {devices/lab_pin.sym} -20 4000 0 0 {name=l302 lab=VDD}
 C {devices/lab_pin.sym} 20 4030 0 0 {name=l303 lab=P1G}
 C {devices/lab_pin.sym} 20 4000 0 0 {name=l304 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 4000 0 0 {name=MPT w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 4000 0 0 {name=MPT w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 3970 0 0 {name=l305 lab=PRE_N}
 C {devices/lab_pin.sym} 280 4000 0 0 {name=l306 lab=VSS}
 C {devices/lab_pin.sym} 320 4030 0 0 {name=l307 lab=P1G}

@@ -135,12 +135,12 @@ C {devices/lab_pin.sym} 320 2400 0 0 {name=l76 lab=VSS}
 
 T {P1 GATE SWITCH} 0 2600 0 0 0.3 0.3 {}
 T {A pass gate carries PRE_N to P1 and a pull-up holds P1 off once the row is cut. It adds only its own resistance to PRE_N's path and none to P1's current path.} 0 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=MNT w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=MNT w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2770 0 0 {name=l77 lab=PRE_N}
 C {devices/lab_pin.sym} -20 2800 0 0 {name=l78 lab=CUT_N}
 C {devices/lab_pin.sym} 20 2830 0 0 {name=l79 lab=P1G}
 C {devices/lab_pin.sym} 20 2800 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2800 0 0 {name=MPT w=0.8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2800 0 0 {name=MPT w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 2770 0 0 {name=l81 lab=PRE_N}
 C {devices/lab_pin.sym} 280 2800 0 0 {name=l82 lab=CUT}
 C {devices/lab_pin.sym} 320 2830 0 0 {name=l83 lab=P1G}
