@@ -453,3 +453,172 @@ data rows are the extracted drawn row and the rest schematic.
   rose and the macro still stored a match. A match that finishes late therefore gets an
   unknown MATCH in the model, not a miss, and the planted fault draws P1 at 0.5 um, where
   the macro stores 5 of 8 matches at fast as misses.
+
+Third circuit, sense amplifier and reference
+---------------------------------------------
+
+Figures in this section come from ``signoff sim signoff/wicketmatch.toml BENCH --corner
+NAME --samples 0`` on this section's working tree, with the data rows extracted from the
+drawn row and everything else schematic, unless an entry names a hand-run deck. The
+hand-run decks hold schematic leaves only, with 22 or 27 fF of ML wire, and PRE_N and MLRST
+from kit inverters driven through 1 kOhm. The baseline is commit 0ab2a93.
+
+Each data row cuts its own precharge off at CHK. Its srss_sa carries a sampler on SN (a
+1.0/0.3 NMOS against a 0.15/0.5 PMOS), a NAND of CHK and the sampler output LOW, an
+inverter, and a pass gate from PRE_N to P1's gate with a pull-up that holds P1 off once the
+NAND has fired. A cut row's ML and SN then fall through its own misses, so the cut holds
+itself until CHK falls. LOW is pulled up while MLRST is high. The reference row samples its
+own SN with a copy of the sampler and drives CHK over the nine rows through three inverters
+on their own supply VCHK. The reference's own P1 sits behind the same pass gate and
+pull-up, held on, so its P1 sees the data rows' gate network.
+
+CHK is made in the reference row and holds no control state. It is a function of the
+reference's SN alone, so it rises as the reference passes the sampler's level in
+precharge and falls as that SN falls, in evaluate or in the reset. No control phase, power-up
+state or watchdog path can leave it set, and search_control needs no new input or output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports, in order
+   * - srss_sa
+     - ML PRE_N MLRST CHK MLOUT VDD VSS
+   * - srss_ref
+     - ML PRE_N MLRST RMLOUT CHK VDD VCHK VSS
+   * - ml_row
+     - VDD VSS PRE_N MLRST CHK WL MLOUT, then SL, SLB, BL0, BL0B, BL1, BL1B as before
+   * - ref_row
+     - VPWR VCHK VSS PRE_N MLRST RMLOUT CHK
+   * - tcam_array
+     - VPWR VCHK VSS PRE_N MLRST RMLOUT, then MLOUT, WL, SL, SLB and bitlines as before
+
+We depart from the plan in three places:
+
+- The sampler watches SN, not ML. In hand-run DC sweeps, inverters on ML made of a 0.5 to
+  2 um NMOS of 0.2 to 0.5 um length against a 0.15 um PMOS of 0.5 to 4 um switched at
+  0.37 to 0.62 V at slow, 0.31 to 0.56 V at typical and 0.22 to 0.48 V at fast, and took
+  100 to 220 ps from ML passing their level to a half-VDD output on a ramp like a match's.
+  In the hand-run row deck an eight-bit miss settles at an ML of 0.14, 0.17 and 0.26 V
+  (slow, typical, fast), and sa_loop settles the reference at 0.394 V at slow. No inverter
+  sits between those at every corner near half of VM(I1), and the ones that come close
+  are slow. While P1 charges a row, SN stands about 0.1 V above ML at typical (N1's drop at
+  P1's current), so an inverter of moderate skew on SN samples ML near 0.3 V. sa_loop gives
+  its level on SN as 0.421 V at slow and 0.384 V at typical.
+- CHK rises later than half way to VM(I1): 0.48, 0.84 and 0.31 ns after PRE_N falls
+  (detect at typical, slow and fast), against a reference precharge of 0.63, 1.00 and
+  0.46 ns. The sampler and the three driver stages take 130 to 190 ps between them (hand
+  deck at typical). The matching row's margin is large (below), so CHK could come earlier
+  with a faster sampler. Removing one driver stage gained only 20 ps in the hand deck.
+- P1 is switched at its gate by a pass gate, not cut by a series device. In the hand deck
+  at typical a series PMOS of 2.4 and 4.0 um under P1 delayed the reference's RMLOUT by
+  190 and 100 ps, and the pass gate by 20 ps. The pass gate loads PRE_N, though (below).
+
+Results of the detect bench at samples 0, for the circuit of this section's last commit
+at typical and fast, and for the same circuit with a 0.8 um pass gate at slow:
+
+.. list-table::
+   :header-rows: 1
+
+   * - detect
+     - typical
+     - slow
+     - fast
+   * - reference precharge, baseline (ns)
+     -
+     - 0.791
+     - 0.373
+   * - reference precharge (ns)
+     - 0.638
+     - 1.000
+     - 0.462
+   * - reference detect, baseline (ns)
+     -
+     - 0.600
+     - 0.491
+   * - reference detect (ns)
+     - 0.508
+     - 0.706
+     - 0.564
+   * - one-miss detect, baseline (ns)
+     -
+     - 0.396
+     - 0.310
+   * - one-miss detect (ns)
+     - 0.390
+     - 0.567
+     - 0.417
+   * - CHK after PRE_N falls (ns)
+     - 0.503
+     - 0.842
+     - 0.326
+   * - cut_match_margin (mV)
+     - 323
+     - 223
+     - 278
+   * - arrival slack (ns)
+     - 0.414
+     - 0.575
+     - 0.365
+   * - LATCH width (ns)
+     - 0.213
+     - 0.336
+     - 0.156
+
+The baseline typical figures were not run. The LATCH slack equals the LATCH width at every
+corner, because the one-bit miss reaches its latch before LATCH opens. The arrival slack
+is the margin that the reference detect and the LATCH step could give up.
+
+Failures met:
+
+- CHK stayed high for about 1 ns after the reset in the detect bench at slow, and every
+  data row was cut from power-up. The 0.15/0.5 sampler PMOS alone lifts LOW that slowly
+  after a match, so a CHK or a cut left over from one search could meet the next
+  precharge. LOW now has a 0.3 um pull-up driven by an inverter on MLRST.
+- With the sampler on SN, the matching row's SN was still at 0.135 V when the slow detect
+  run ended, and detect_sequence counted one error. The 0.3 um SN reset also discharges the
+  sampler's gate now. It was widened to 0.5 um, and the slow run was lengthened from 4.5
+  to 5 ns because the whole search now ends later.
+- The reference precharge at slow grew from 0.791 to 1.000 ns. With the reference row's
+  ML and WL set back to the old 19 and 12 fF estimates it is 0.949 ns, so the drawn row's
+  loads take about 50 ps and the cut-off about 160 ps. In the hand deck at typical the
+  reference's sampler took 24 ps and the pass gate 20 ps of the reference's RMLOUT. In the
+  detect bench PRE_N took 200 ps to fall from 0.54 to 0.16 V against 100 ps before, because
+  every row now hangs the pass gate's diffusion, P1's gate behind it and a longer PRE_N
+  track on PRE_N, and the bench's PRE_N driver and its 15 fF stand-in for the other rows are
+  those of the second circuit. A 0.8 um pass gate gave 1.000 ns at slow against 0.994 ns at
+  0.5 um, so it went back to 0.5 um.
+- The one-miss detect grew by about 170 ps at slow, because the sampler's gate and the SN
+  reset add to SN, which N1 must dump onto ML. latch_slack is unchanged at slow, since the
+  miss still reaches its latch before LATCH opens.
+- Energy attempt 1, on the working tree before commit b57c63b and without the sampler
+  reset: 30.7 fJ per bit at typical (energy bench;
+  key path 857, array 2025, control 949 fJ per search), against 24.6 in the sign-off run of
+  commit f880bfc. Attempt 2, with the sampler reset, a 0.8 um pass gate and the 0.5 um SN
+  reset (commit b57c63b): 32.5 fJ per bit (array 2165, control 1023 fJ per search). A
+  scratch copy of attempt 2 with the internal nodes saved showed why. search_control's
+  PRE_N driver, sized for the second circuit's load, took about 400 ps to pull PRE_N down
+  through the added load, CHK rose about 550 ps after PRE_N fell, and the eight-bit rows
+  were cut only 100 to 200 ps before PRE_N rose. In the extracted row PRE_N now carries
+  about 2.7 fF of wire (the track runs on to the east edge beside P1G, CHK and CUT_N),
+  both pass-gate diffusions and, behind them, P1's gate and the P1G track, about 4 fF per
+  row more than before. Each row still cuts: in the hand deck at typical an eight-bit
+  row drew 101 fJ in its first 400 ps and 128 fJ in 1 ns with the cut (27 fF of ML wire),
+  against 270 fJ in 1 ns without it (22 fF). The cut pays only once PRE_N is driven for the new load. The 2, 3 and
+  4-bit patterns were not run.
+- The cycle bench at slow gave 4.35 ns (launch 802, reference precharge 1172, precharge
+  end 282, reference detect 686, LATCH 571, reset 687 ps), against 3.69 ns in the sign-off
+  run of commit f880bfc, with the 0.5 um pass gate. Its fourth search had not ended when
+  the run stopped at 17.2 ns, which gave 3 MATCH errors and 1 LATCH error. The same run with
+  CHK held low at every data row gave 4.36 ns and the same errors, so they come from the
+  slower edges and the longer run, not from a cut. The launch, the precharge end and much
+  of the reference precharge grow with PRE_N's load. Until the PRE_N driver is sized for
+  it, the cut-off costs about 0.65 ns of cycle at slow and saves no energy.
+
+We did not shorten the reference's output chain or bring its overshoot under 50 mV at PRE_N
+rising, and sa_loop does not print that excess. The hand deck at typical traced the
+overshoot: while ML and SN rise, N1's channel, about 6 fF of gate, lifts CS from 1.20 to
+1.48 V, and a match's CS stays above 1.2 V until about 150 ps after its ML has passed
+VM(I1). N1 stays on meanwhile, so ML runs on to 0.72 V against a VM(I1) of 0.397 V. At fast
+in the detect bench the one-bit miss and the reference both stood near 0.6 V when PRE_N
+rose, and the miss then took most of its 0.42 ns detect to bring ML back to VM(I1).
