@@ -603,7 +603,7 @@ Failures met:
   about 2.7 fF of wire (the track runs on to the east edge beside P1G, CHK and CUT_N),
   both pass-gate diffusions and, behind them, P1's gate and the P1G track, about 4 fF per
   row more than before. Each row still cuts: in the hand deck at typical an eight-bit
-  row drew 101 fJ in its first 400 ps and 128 fJ in 1 ns with the cut (27 fF of ML wire),
+  row drew 101 fJ in its first 400 ps and 130 fJ in 1 ns with the cut (27 fF of ML wire),
   against 270 fJ in 1 ns without it (22 fF). The cut pays only once PRE_N is driven for the new load. The 2, 3 and
   4-bit patterns were not run.
 - The cycle bench at slow gave 4.35 ns (launch 802, reference precharge 1172, precharge

@@ -385,18 +385,18 @@ proc draw_srss_sa {} {
     set x [expr {[device p $x [expr {$pi2_w / $pi2_nf}] $pi2_l $pi2_nf {MLOUT VDD} SN 1] + 0.45}]
     set pmos_end $x
 
-    # Cut-off east of the amplifier: sampler, NAND of CHK and LOW, inverter, the P1 gate
-    # switch and the sampler's reset, each NMOS below its PMOS
+    # Cut-off east of the amplifier, each NMOS below its PMOS. The CHK half of the NAND
+    # comes last, next to the CHK port, to keep the CHK track short.
     set x [expr {max($nmos_end, $pmos_end) + 0.6}]
     foreach {pdev ndev} [list \
         [list $ps_w $ps_l {^LOW VDD} SN] [list $ns_w $ns_l {^LOW VSS} SN] \
-        [list $pcut_w $cut_l {^CUT_N VDD} CHK] [list $ncut_w $cut_l {^CUT_N ^XC} CHK] \
         [list $pcut_w $cut_l {^CUT_N VDD} LOW] [list $ncut_w $cut_l {VSS ^XC} LOW] \
         [list $pinv_w $cut_l {^CUT VDD} CUT_N] [list $ninv_w $cut_l {^CUT VSS} CUT_N] \
         [list $tg_w $cut_l {^P1G ^PRE_N} CUT] [list $tg_w $cut_l {^P1G ^PRE_N} CUT_N] \
         [list $pu_w $cut_l {^P1G VDD} CUT_N] {} \
         [list $pinv_w $cut_l {^RST_N VDD} MLRST] [list $ninv_w $cut_l {^RST_N VSS} MLRST] \
-        [list $pu_w $cut_l {^LOW VDD} RST_N] {}] {
+        [list $pu_w $cut_l {^LOW VDD} RST_N] {} \
+        [list $pcut_w $cut_l {^CUT_N VDD} CHK] [list $ncut_w $cut_l {^CUT_N ^XC} CHK]] {
         set xp $x
         set xn $x
         if {[llength $pdev]} { set xp [device p $x {*}[lrange $pdev 0 1] 1 {*}[lrange $pdev 2 3]] }
