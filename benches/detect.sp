@@ -26,8 +26,9 @@ xctl clk rmlout code code code code keyen mlrst pre_n latch ready vdd vss search
 * Five data rows and fourteen key drivers are not simulated. Their P1, reset, cut-off and
 * KEYEN gates and the vertical wire stand here as capacitance. On CHK each drawn row
 * carries about 3.6 fF (its extracted CHK track and the NAND input), and the wire over
-* nine rows about 5 fF.
-cpre_rows pre_n 0 15f
+* nine rows about 5 fF. On PRE_N each row carries about 11 fF: its PRE_N track, the
+* pass gate and, behind it, P1's gate and the P1G track.
+cpre_rows pre_n 0 55f
 crst_rows mlrst 0 10f
 cchk_rows chk 0 25f
 ckeyen_drivers keyen 0 40f
