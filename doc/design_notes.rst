@@ -622,3 +622,11 @@ overshoot: while ML and SN rise, N1's channel, about 6 fF of gate, lifts CS from
 VM(I1). N1 stays on meanwhile, so ML runs on to 0.72 V against a VM(I1) of 0.397 V. At fast
 in the detect bench the one-bit miss and the reference both stood near 0.6 V when PRE_N
 rose, and the miss then took most of its 0.42 ns detect to bring ML back to VM(I1).
+
+The extracted row of this section's last commit carries, per row, 2.8 fF of wire on PRE_N,
+4.7 fF on P1G behind the pass gate, 2.9 fF on CHK, 5.0 fF on MLRST and 5.4 fF on SN. The
+CHK half of the NAND was moved next to the CHK port, which took CHK from 5.8 to 2.9 fF.
+Every row therefore hangs about 11 fF on PRE_N against about 3 fF before, and about 3.6 fF
+on CHK. The detect bench now loads PRE_N and CHK with five rows' share of these. PRE_N's
+driver in search_control was sized for the old load, and every figure above that involves
+PRE_N's edge comes from that driver.
