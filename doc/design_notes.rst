@@ -514,8 +514,8 @@ We depart from the plan in three places:
   at typical a series PMOS of 2.4 and 4.0 um under P1 delayed the reference's RMLOUT by
   190 and 100 ps, and the pass gate by 20 ps. The pass gate loads PRE_N, though (below).
 
-Results of the detect bench at samples 0, for the circuit of this section's last commit
-at typical and fast, and for the same circuit with a 0.8 um pass gate at slow:
+Detect bench with 30 mismatch samples at each corner, circuit of commit 2d1fb77 (mean and
+sigma; the baseline is commit 0ab2a93 at samples 0):
 
 .. list-table::
    :header-rows: 1
@@ -524,50 +524,54 @@ at typical and fast, and for the same circuit with a 0.8 um pass gate at slow:
      - typical
      - slow
      - fast
-   * - reference precharge, baseline (ns)
+   * - reference precharge (ns), baseline
      -
      - 0.791
      - 0.373
    * - reference precharge (ns)
-     - 0.638
-     - 1.000
-     - 0.462
-   * - reference detect, baseline (ns)
+     - 0.688 (0.010)
+     - 1.088 (0.018)
+     - 0.493 (0.008)
+   * - reference detect (ns), baseline
      -
      - 0.600
      - 0.491
    * - reference detect (ns)
-     - 0.508
-     - 0.706
-     - 0.564
-   * - one-miss detect, baseline (ns)
+     - 0.449 (0.023)
+     - 0.649 (0.042)
+     - 0.522 (0.022)
+   * - one-miss detect (ns), baseline
      -
      - 0.396
      - 0.310
    * - one-miss detect (ns)
-     - 0.390
-     - 0.567
-     - 0.417
+     - 0.344 (0.015)
+     - 0.539 (0.030)
+     - 0.386 (0.014)
    * - CHK after PRE_N falls (ns)
-     - 0.503
-     - 0.842
-     - 0.326
+     - 0.550 (0.008)
+     - 0.934 (0.015)
+     - 0.351 (0.005)
    * - cut_match_margin (mV)
-     - 323
-     - 223
-     - 278
+     - 364 (9.3)
+     - 242 (7.8)
+     - 347 (25.9)
    * - arrival slack (ns)
-     - 0.414
-     - 0.575
-     - 0.365
+     - 0.401 (0.021)
+     - 0.541 (0.041)
+     - 0.353 (0.022)
    * - LATCH width (ns)
-     - 0.213
-     - 0.336
-     - 0.156
+     - 0.214 (0.002)
+     - 0.335 (0.004)
+     - 0.156 (0.002)
 
-The baseline typical figures were not run. The LATCH slack equals the LATCH width at every
-corner, because the one-bit miss reaches its latch before LATCH opens. The arrival slack
-is the margin that the reference detect and the LATCH step could give up.
+detect_spread came out 0.043, 0.057 and 0.036, and every other row of the bench was met.
+The matching row clears its sampler by 39, 31 and 13 sigma, far beyond the 4 sigma design
+target, so CHK could come much earlier with a faster sampler. The LATCH slack equals the
+LATCH width at every corner, because the one-bit miss reaches its latch before LATCH opens.
+The arrival slack is the margin that the reference detect and the LATCH step could give
+up. sa_loop met every row at the three corners (phase margin 53.96, 62.75 and 56.39
+degrees), and ``signoff run signoff/ml_row.toml`` ended SIGNOFF PASS at commit 2d1fb77.
 
 Failures met:
 
