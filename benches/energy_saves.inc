@@ -6,7 +6,6 @@ set num_threads=1
 save v(vdd) i(vdd) v(clk) v(ready) v(xdut.latch) v(xdut.pre_n) v(xdut.xctl.expired)
 + @r.xdut.rsl[i] @r.xdut.rarray[i] @r.xdut.rctl[i] @r.xdut.rkeyen[i] @r.xdut.rpre[i]
 + @r.xdut.rmlrst[i] @r.xdut.rlatch[i] @r.xdut.rdummy[i] @r.xdut.rwatch[i] @r.xdut.rmatch[i]
-+ @r.xdut.rchk[i]
 + v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
 + v(xdut.xarr.xrow0.ml) v(xdut.xarr.xrow1.ml) v(xdut.xarr.xrow2.ml) v(xdut.xarr.xrow3.ml)
 + v(xdut.xarr.xrow4.ml) v(xdut.xarr.xrow5.ml) v(xdut.xarr.xrow6.ml) v(xdut.xarr.xrow7.ml)

@@ -685,7 +685,8 @@ Failures and finds:
   adds its 0.6 fF wire estimate per row on top of that, for 8 x 2.07 fF of line and wire
   plus the compare gates. The line alone takes about 30 fJ of a 36 fJ toggle at typical,
   484 of the 555 fJ. The estimate duplicates wire that the drawn row already carries, and
-  removing it would save about 110 fJ per search. sl_path now loads each row's line
+  removing it would save about 110 fJ per search. It was then removed from tcam_array
+  (bitlines too), since every data row is the drawn row. sl_path now loads each row's line
   with both, as the macro does, so its delays fit the whole macro (key to line 446 ps at
   slow in sl_path, 420 to 430 ps in key_timing).
 - The cycle bench at slow failed back_to_back on this branch with the new driver (4
@@ -775,3 +776,38 @@ k = 1, 2, 3, 4, 6, 8 and 16, with every MATCH right, the key path at 551 to 557 
 control at 1462 to 1598 fJ and a 2.29 ns cycle. In the four-bit case row 0's ML rose to
 0.39 V and P1 conducted for the whole 767 ps of precharge, so no row was cut off in those
 runs, and the costliest k was again 16.
+
+Third circuit, precharge cut-off (not taken)
+--------------------------------------------
+
+Each data row was given its own precharge cut-off, built and run on a branch of its own
+(commits b57c63b to c1fb3ed, kept in the history by a merge that takes none of its files).
+Its srss_sa sampled SN, not ML, with a 1.0/0.3 NMOS against a 0.15/0.5 PMOS, and a NAND of
+CHK and the sampler output switched P1's gate from PRE_N to VDD through a 0.5 um pass gate
+and a pull-up. The reference row sampled its own SN with a copy and drove CHK over the
+nine rows on its own supply, with no control state. The drawn row was redrawn with the
+cut-off, and ``signoff run signoff/ml_row.toml`` ended SIGNOFF PASS on that branch.
+
+- An inverter on ML could not be placed between an eight-bit miss's settled ML (0.14,
+  0.17 and 0.26 V at slow, typical and fast, hand-run row deck) and the reference's
+  settled level (0.394 V at slow) at every corner. Those that came close took 100 to 220 ps
+  to switch. SN stands about one N1 drop above ML while P1 charges, so the sampler went on
+  SN.
+- The matching row cleared its sampler by 364, 242 and 347 mV (sigma 9.3, 7.8 and 25.9 mV,
+  detect with 30 samples at typical, slow and fast), but CHK came 0.55, 0.93 and 0.35 ns
+  after PRE_N fell, late in a reference precharge of 0.69, 1.09 and 0.49 ns.
+- The pass gate and P1's gate network put about 11 fF a row on PRE_N against about 3 fF.
+  With the second circuit's PRE_N driver the slow cycle went from 3.69 to 4.35 ns
+  (reference precharge 1.17 ns, launch 0.80 ns) and typical energy from 24.6 to 32.5 fJ
+  per bit (array 2165 fJ per search). PRE_N took about 400 ps to fall, so the cut landed
+  only 100 to 200 ps before PRE_N rose. A series PMOS under P1 instead delayed RMLOUT by
+  100 to 190 ps in a hand-run deck at typical.
+- With the third search control merged as a scratch change, make energy-misses gave 3478
+  to 4184 fJ per search and no row was cut off (a four-bit miss's ML rose to 0.39 V and its
+  P1 conducted through the whole precharge), as recorded in the key path section above.
+
+We therefore kept the second circuit's srss_sa and reference row in this circuit. The
+cut-off needs CHK well before the reference's half way point, a sampler that does not load
+PRE_N, and a PRE_N driver sized for whatever load remains. The reference's overshoot was
+traced on that branch: N1's channel lifts CS from 1.20 to 1.48 V, so ML runs on to about
+0.72 V. It was not reduced.

@@ -294,7 +294,6 @@ BRANCHES = [
     ("control", "pre", "PRE_N driver, nine P1 gates and about 5.4 fF of wire"),
     ("control", "mlrst", "MLRST driver, nine ML and SN resets and about 5.4 fF of wire"),
     ("control", "latch", "LATCH driver, eight match latches and about 4.8 fF of wire"),
-    ("control", "chk", "CHK driver in the reference row, nine cut-off samplers"),
     ("control", "dummy", "dummy key driver and its eight-row column"),
     ("control", "watch", "watchdog chain and its expiry gate"),
     ("control", "match", "eight match latches and their MATCH pins"),

@@ -122,10 +122,10 @@ xstrobe latch_fast_n latch_slow_n strobe VDD VSS ctl_nand2_x4
 
 * ONE LATCH PER SEARCH
 * strobe is a small copy of the LATCH driver, so the strobe ends and MLRST and KEYEN
-* rise without waiting for the loaded LATCH net. latched is cleared only by the accepted
-* CLK edge, while precharged is low, so the clear never arms the strobe, and no LATCH
-* can follow MLRST.
-xltclr go_n precharged_n latched_clear_n VDD VSS ctl_nand2
+* rise without waiting for the loaded LATCH net. latched is cleared in idle, once go and
+* precharged are low and CLK is low. While a held CLK keeps READY low the watchdog can
+* still expire, and it then finds latched set and makes no second LATCH.
+xltclr go_n precharged_n clk_n latched_clear_n VDD VSS ctl_nand3
 xltn latched_clear_n strobe latched latched_n VDD VSS ctl_oai21_x2
 xlt latched_n latched VDD VSS ctl_inv
 
