@@ -265,7 +265,8 @@ def test_energy_known_answer(key, array):
     assert result["array_fj_per_search"] == pytest.approx(VDD * array * 2.5e-9 * 1e15, rel=1e-3)
     assert result["control_fj_per_search"] == pytest.approx(VDD * 50e-6 * 2.5e-9 * 1e15, rel=1e-3)
     assert result["sl_fc_per_search"] == pytest.approx(key * 2.5e-9 * 1e15, rel=1e-3)
-    assert result["pre_fj_per_search"] == pytest.approx(VDD * 50e-6 / 9 * 2.5e-9 * 1e15, rel=1e-3)
+    # the control current is split evenly over its eight branches
+    assert result["pre_fj_per_search"] == pytest.approx(VDD * 50e-6 / 8 * 2.5e-9 * 1e15, rel=1e-3)
     assert result["array_fj_per_data_row"] == pytest.approx(VDD * array * 2.5e-9 * 1e15 / 8, rel=1e-3)
     total = VDD * (key + array + 50e-6) * 2.5e-9 * 1e15
     assert result["total_fj_per_search"] == pytest.approx(total, rel=1e-3)
