@@ -2,11 +2,11 @@ Wicketmatch Sense: supply ripple edges in the evaluate phase
 .param vlogic={vripple}
 * The middle of the evaluate phase after each accepted CLK edge, for the first search at the
 * low ripple level and the second at the high one, at each corner's ripple centre. The
-* times are the phase midpoints of the sign-off run of commit 36af76f plus the 28 ps by
+* times are the phase midpoints of the sign-off run of commit f12285a plus the 28 ps by
 * which an edge's midpoint precedes its nominal time, and macro_check --ripple checks
 * that each edge lands in its phase.
-.param ripple_rise_offset={vripple < 1.16 ? 1.98n : (vripple > 1.24 ? 1.22n : 1.46n)}
-.param ripple_fall_offset={vripple < 1.16 ? 1.67n : (vripple > 1.24 ? 1.17n : 1.32n)}
+.param ripple_rise_offset={vripple < 1.16 ? 1.66n : (vripple > 1.24 ? 1.01n : 1.2n)}
+.param ripple_fall_offset={vripple < 1.16 ? 1.37n : (vripple > 1.24 ? 0.96n : 1.07n)}
 .include macro_dut.inc
 .include ../build/stimulus/ripple.inc
 .include ripple_supply.inc

@@ -2,11 +2,11 @@ Wicketmatch Sense: supply ripple edges in the precharge phase
 .param vlogic={vripple}
 * The middle of the precharge phase after each accepted CLK edge, for the first search at the
 * low ripple level and the second at the high one, at each corner's ripple centre. The
-* times are the phase midpoints of the sign-off run of commit 36af76f plus the 28 ps by
+* times are the phase midpoints of the sign-off run of commit f12285a plus the 28 ps by
 * which an edge's midpoint precedes its nominal time, and macro_check --ripple checks
 * that each edge lands in its phase.
-.param ripple_rise_offset={vripple < 1.16 ? 1.075n : (vripple > 1.24 ? 0.62n : 0.78n)}
-.param ripple_fall_offset={vripple < 1.16 ? 0.965n : (vripple > 1.24 ? 0.6n : 0.74n)}
+.param ripple_rise_offset={vripple < 1.16 ? 0.74n : (vripple > 1.24 ? 0.42n : 0.54n)}
+.param ripple_fall_offset={vripple < 1.16 ? 0.67n : (vripple > 1.24 ? 0.41n : 0.51n)}
 .include macro_dut.inc
 .include ../build/stimulus/ripple.inc
 .include ripple_supply.inc

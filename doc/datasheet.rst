@@ -50,8 +50,8 @@ Pins
        ignored.
    * - KEY[15:0]
      - in
-     - Search key, captured at the accepted CLK edge and held by the key latches while
-       KEYEN is low
+     - Search key, set up t_su before the accepted CLK edge and held t_hold after it,
+       then held by the key latches while KEYEN is low
    * - PM[1:0]
      - in
      - Precharge margin code, 0 is the tightest. Held while READY is low.
@@ -86,13 +86,38 @@ Search
 ------
 
 An accepted CLK edge closes the key latches (KEYEN falls), releases the match-line reset
-(MLRST falls) and starts the precharge (PRE_N falls). Every ML charges through its
+(MLRST falls) and starts the precharge (PRE_N falls), each three inversions after CLK. Every ML charges through its
 amplifier until that amplifier's own threshold is reached. Once the reference row has
 precharged, RMLOUT falls, and that ends the precharge of every row (PRE_N rises). In evaluate a missing word discharges its ML, and its amplifier
 raises MLOUT. A matching word's ML is held by the keeper, and its MLOUT stays low. When the
 reference detects, RMLOUT rises again and search_control makes exactly one LATCH pulse.
 The match latches take MLOUT while LATCH is high and hold MATCH when it falls. MLRST then
-clears every ML and sense node, KEYEN reopens, and READY rises once the reset is done.
+clears every ML and sense node, KEYEN reopens, and the dummy search line, toggled at the
+launch behind its closed latch, follows its input again. READY rises when it has, while
+CLK is low. MLRST and KEYEN stay high until the next launch.
+
+The key is searched as it stands on the search lines when PRE_N falls, so t_su is the
+key-to-search-line delay less the CLK-to-PRE_N delay. t_hold runs from CLK until KEYEN
+and every key driver's own complement have closed the key latches. The values below are
+those that the key_timing bench applies, each about 20 ps over the need that the same
+bench measured with the search control of commit c085353 (design notes, Third circuit, key
+path and energy). key_timing holds them at every corner in the sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t_su (ps)
+     - t_hold (ps)
+   * - typ_1p20V_27C
+     - 130
+     - 250
+   * - slow_1p08V_m40C
+     - 215
+     - 355
+   * - fast_1p32V_125C
+     - 100
+     - 205
 
 Codes above 0 on PM and LM add one to three delay steps to the end of precharge and to the
 strobe. The watchdog runs while READY is low. If it expires, it forces the end of

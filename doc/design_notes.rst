@@ -811,3 +811,23 @@ cut-off needs CHK well before the reference's half way point, a sampler that doe
 PRE_N, and a PRE_N driver sized for whatever load remains. The reference's overshoot was
 traced on that branch: N1's channel lifts CS from 1.20 to 1.48 V, so ML runs on to about
 0.72 V. It was not reduced.
+
+Third circuit, integration
+--------------------------
+
+- control_sequence missed at fast after the search control and key path were merged (14
+  errors, ``signoff sim`` control at fast, commit 79fac6b). In the case whose CLK is held
+  high past the end of a search, READY waits for CLK to fall and the watchdog runs on. At
+  fast it expired 3 ns after the search, and since latched had been cleared in idle the
+  slow strobe made a second LATCH. latched is now cleared in idle only while CLK is low
+  as well, so an expiry under a held CLK finds it set. control_sequence was then met at
+  slow and fast, and watchdog_recovery at fast (commit 4a293c9).
+- ripple_latch missed at every corner in the sign-off run of commit f12285a (1 or 2 edges
+  outside the latch phase). The ripple edges were placed at the phase midpoints of the
+  second circuit, and the third control's latch phase is shorter and earlier (0.34 to
+  0.60 ns, ending as MLRST rises one gate after LATCH falls). Every ripple edge was moved
+  to the midpoint of its phase in that run, and the three ripple rows were met at the
+  three corners (``signoff sim`` of each ripple bench).
+- The array's column wire estimate of 0.6 fF a row on every search line and bitline
+  duplicated the wire that the drawn row's extraction holds (1.47 fF a row on SL0), so it
+  was removed. The key path fell from 555 to 438 fJ per search (energy bench at typical).

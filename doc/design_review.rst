@@ -5,7 +5,8 @@ The plan was reviewed before design work by working concrete cases through it by
 Thirteen faults were found, and the plan was changed for each. A second reading of the
 corrected plan against the specification found six more cases. After the first circuit
 the plan was revised in the control and the precharge, and that revision was reviewed the
-same way (second round, cases 14 to 19). The first circuit's netlists, benches and scripts
+same way (second round, cases 14 to 19), and again after the second circuit (third round,
+cases 20 to 25). The first circuit's netlists, benches and scripts
 were then read against their own claims, which found seven more faults (repairs). No simulator was used in
 either review. The table gives each case, its severity, what we changed and the bench or
 run that covers it now.
@@ -216,6 +217,73 @@ Second round, after the first circuit
        READY, so a CLK raised as READY rises rests on timing alone.
      - READY waits for the dummy line to be back down.
      - back_to_back at every corner, and the cycle bench at the fast crossing.
+
+Third round, after the second circuit
+-------------------------------------
+
+The second circuit missed the cycle at slow and the energy at typical. Its cycle and
+energy benches were rerun with the control's and reference's nodes saved and the supply
+split by phase, the plan was revised from those runs, and the revision was worked through
+by hand as before (cases 20 to 25). The third circuit built the control part of it. The
+per-row precharge cut-off of case 23 was built and run, and not taken (design notes, Third
+circuit, precharge cut-off), so case 23 stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 30 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 20
+     - serious
+     - With the dummy key toggled at the reset, only the search latch holds READY low
+       through a search, and a clear that reaches READY before the toggle pulses it high,
+       so the next CLK is accepted before the key reaches the search lines.
+     - The dummy input toggles at the launch behind its closed latch, and READY rises when
+       the line equals its input again, which only KEYEN reopening allows, and only while
+       CLK is low.
+     - cycle and back_to_back count READY rises per search and fail one before the dummy
+       line crosses half VDD after LATCH falls (ready_order_errors). control_sequence runs
+       a case started with the dummy line unequal to its input and KEYEN closed.
+   * - 21
+     - serious
+     - The reference detect and the LATCH step together are the code-0 margin, and the
+       151 ps latch_slack at fast is the LATCH pulse width.
+     - The two steps are sized from the detect bench, which prints the arrival slack and
+       the pulse width apart on the cut-off branch.
+     - latch_slack and latch_slack_sigma with 30 samples at every corner. The arrival
+       slack print is on the cut-off branch only, so it is not in this circuit's detect
+       bench.
+   * - 22
+     - serious
+     - The control steps were budgeted below their inversions.
+     - Every step is budgeted by its inversions and each global net has a two-stage
+       taper.
+     - cycle prints each step with its inversion count and the 10 to 90 % edge of KEYEN,
+       PRE_N, MLRST and LATCH. sl_path prints KEYEN opening to line arrival.
+   * - 23
+     - serious
+     - No choice of P1 alone brings eight multi-bit misses under the energy limit.
+     - Each row cuts its own P1 off at CHK. Built on its own branch and not taken, because
+       its sampler network tripled the load on PRE_N and no row was cut in the merged runs.
+     - Open. energy prints each data row's P1 conducting time, and make energy-misses
+       records the energy by miss count.
+   * - 24
+     - serious
+     - The control's 300 fJ was below the CV^2 of its own nets.
+     - The control's supply is split into its drivers, dummy line, watchdog, match
+       latches and the rest.
+     - energy prints each branch's charge and energy per search beside its load list.
+   * - 25
+     - moderate
+     - t_hold ended at KEYEN, but sl_driver makes KEYENB one inverter later, so a key bit
+       falling at t_hold could lose a stored 1.
+     - t_hold runs to KEYEN and every driver's KEYENB both closed.
+     - key_timing at every corner, with every bit falling from 1 to 0 exactly t_hold
+       after CLK and every bit changing exactly t_su before it.
 
 Repairs found in the first circuit
 ----------------------------------

@@ -13,9 +13,10 @@ LATCH strobe, so the macro is self-timed from one CLK edge.
  WL[7:0] ─▶ wl_driver x8 ─▶ rows 0..7  ml_row = 16 x tcam_cell + srss_sa ───────┴─▶ MLOUT[7:0] ─▶ match_latch x8 ─▶ MATCH[7:0]
                             reference  ml_row with its own tied lines, WL high ───▶ RMLOUT
  CLK ─▶ search_control ◀── RMLOUT, PM[1:0], LM[1:0]
-          ├─▶ KEYEN to the key latches, dummy search line ─▶ precharge start
-          ├─▶ MLRST, PRE_N to all nine rows
-          ├─▶ LATCH (once per search), READY
+          ├─▶ KEYEN to the key latches, closed at the launch
+          ├─▶ MLRST, PRE_N to all nine rows, launched by the accepted CLK edge
+          ├─▶ LATCH (once per search)
+          ├─▶ dummy search line, toggled at the launch ─▶ READY
           └─ watchdog from READY low
 ```
 
@@ -123,11 +124,22 @@ The energy is about twice its limit and stands on the pending list with its atte
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | CLK | in | a rising edge while READY is high starts a search, an edge while READY is low is ignored |
-| KEY[15:0] | in | captured at the accepted CLK edge |
+| KEY[15:0] | in | set up t_su before the accepted CLK edge and held t_hold after it (table below); free to change from t_hold after one accepted edge to t_su before the next |
 | PM[1:0], LM[1:0] | in | precharge and latch margin codes, 0 is the tightest, held while READY is low |
 | WE, WL[7:0], WD[15:0], WM[15:0] | in | write enable, one-hot word select, data and care mask, written while READY is high and CLK is low |
 | MATCH[7:0] | out | 1 for a matching word, valid from LATCH until the next accepted search |
 | READY | out | high when the macro can accept a search. It rises only while CLK is low, so a CLK edge raised as READY rises is always accepted |
+
+The key's setup and hold times are those that the key_timing bench applies at each corner,
+each about 20 ps over the need measured in the same bench (doc/design_notes.rst, Third
+circuit, key path and energy). t_su is the key-to-search-line delay less the CLK-to-PRE_N
+delay, and t_hold runs from CLK to KEYEN and every key driver's complement closed.
+
+| Corner | t_su (ps) | t_hold (ps) |
+|---|---|---|
+| typ_1p20V_27C | 130 | 250 |
+| slow_1p08V_m40C | 215 | 355 |
+| fast_1p32V_125C | 100 | 205 |
 
 A word stores Q0 = WD and Q1 = WD xor WM in each cell. WM = 1 stores WD, WM = 0 with
 WD = 0 stores X (never misses), and WM = 0 with WD = 1 stores the invalid state, which
@@ -153,8 +165,9 @@ tests/cases/, runs the tests and then `signoff run` on each configuration in sig
 It needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with
 OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 (pytest and matplotlib go into a virtual environment
 under build/) and the IHP SG13G2 kit under `PDK_ROOT`. `make crossings`,
-`make energy-corners` and `make model-records` run the longer records outside CI;
-doc/crossings.rst and doc/model_records.rst are their last records. `make datasheet plots`
+`make energy-corners`, `make energy-misses`, `make energy-random` and `make model-records` run
+the longer records outside CI; doc/crossings.rst, doc/energy_misses.rst, doc/energy_random.rst
+and doc/model_records.rst are their last records. `make datasheet plots`
 writes the tables and plots of doc/datasheet.rst from a sign-off run's reports.
 
 ## Model and margin sequencer
@@ -184,13 +197,21 @@ corners with a 5 % derate.
   drives RMLOUT) directly, with estimated ML and WL wire loads, so it stays schematic.
 - The drawn cell pitch is 5.56 by 6.78 um, not 4.8 by 4.0 um. The drawn ML carries 27 fF
   and WL 31 fF against the estimated 19 and 12 fF.
-- READY rises only while CLK is low. It is taken from the armed accept latch, so a CLK
-  edge raised as READY rises is always accepted.
-- The key driver is the first circuit's. A transmission-gate latch halved the key path's
-  energy but disturbed the held key in the whole macro (doc/design_notes.rst).
-- benches/sl_path.sp (the key driver on a loaded column) sizes sl_driver. It is run by
-  `make crossings` and by hand, and is not part of the sign-off, because the whole-macro
-  benches cover the key path.
+- The search launches from the accepted CLK edge in three inversions, and MLRST and KEYEN
+  stay high from one gate after LATCH falls until the next launch. The dummy search line
+  has its own fast driver (dsl_driver). Its input toggles at the launch behind its closed
+  latch, and READY rises when the line follows it again, only while CLK is low.
+- The sixteen key drivers are sized for energy (a minimum clocked-inverter latch and one
+  0.6/0.3 inverter a line), since the key is set up before CLK. A transmission-gate latch
+  of the second circuit was not tried again.
+- The per-row precharge cut-off of the plan was built and run, and is not in this circuit.
+  Its sampler network tripled the load on PRE_N, and no row was cut in the merged runs
+  (doc/design_notes.rst, Third circuit, precharge cut-off).
+- The array carries no column wire estimate, because the drawn row's extraction holds its
+  own share of every search line and bitline.
+- benches/sl_path.sp (the key driver on a loaded column) sizes sl_driver and gives the
+  key-to-line delay. It is run by `make crossings` and by hand, and is not part of the
+  sign-off, because key_timing and the whole-macro benches cover the key path.
 
 ## Layout
 
