@@ -1,7 +1,7 @@
-.. Written by scripts/datasheet_tables.py (make datasheet) from the sign-off run of commit f880bfc (2026-12-22),
-   reports under /tmp/ci/main/build/signoff. Edits are lost when it is written again.
+.. Written by scripts/datasheet_tables.py (make datasheet) from the sign-off run of commit 01511aa (2026-12-23),
+   reports under /tmp/ci2/main/build/signoff. Edits are lost when it is written again.
 
-.. list-table:: Drawn row, sign-off run of commit f880bfc (2026-12-22)
+.. list-table:: Drawn row, sign-off run of commit 01511aa (2026-12-23)
    :header-rows: 1
    :widths: 70 30
 

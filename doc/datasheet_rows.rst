@@ -1,7 +1,7 @@
-.. Written by scripts/datasheet_tables.py (make datasheet) from the sign-off run of commit f880bfc (2026-12-22),
-   reports under /tmp/ci/main/build/signoff. Edits are lost when it is written again.
+.. Written by scripts/datasheet_tables.py (make datasheet) from the sign-off run of commit 01511aa (2026-12-23),
+   reports under /tmp/ci2/main/build/signoff. Edits are lost when it is written again.
 
-.. list-table:: Specification rows, sign-off run of commit f880bfc (2026-12-22)
+.. list-table:: Specification rows, sign-off run of commit 01511aa (2026-12-23)
    :header-rows: 1
    :widths: 16 11 14 13 14 11 21
 
@@ -35,30 +35,30 @@
      - data rows extracted, rest schematic
    * - search_cycle
      - at most 3 ns
-     - 3.694 ns (slow)
+     - 3.239 ns (slow)
      - -
-     - 3.694 ns (slow)
+     - 3.239 ns (slow)
      - not met, pending
      - data rows extracted, rest schematic
    * - search_cycle_stretch
      - at most 2 ns
-     - 3.694 ns (slow)
+     - 3.239 ns (slow)
      - -
-     - 3.694 ns (slow)
+     - 3.239 ns (slow)
      - stretch goal, not met
      - data rows extracted, rest schematic
    * - detect_spread
      - at most 0.1
-     - 0.05254 (fast)
-     - 0.06597
-     - 0.07539 (slow)
+     - 0.04818 (typ)
+     - 0.04818
+     - 0.05528 (slow)
      - met
      - data rows extracted, rest schematic
    * - energy
      - at most 12 fJ
-     - 24.62 fJ (typ)
-     - 24.62 fJ
-     - 24.62 fJ (typ)
+     - 26.14 fJ (typ)
+     - 26.14 fJ
+     - 26.14 fJ (typ)
      - not met, pending
      - data rows extracted, rest schematic
    * - ripple_precharge
@@ -91,9 +91,9 @@
      - data rows extracted, rest schematic
    * - model_agreement
      - at most 10 %
-     - 1.419 % (typ)
-     - 1.419 %
-     - 1.533 % (slow)
+     - 1.467 % (fast)
+     - 1.782 %
+     - 2.151 % (slow)
      - met
      - model against the macro, data rows extracted, rest schematic
    * - sa_loop_stability
@@ -175,16 +175,16 @@
      - data rows extracted, rest schematic
    * - latch_slack
      - at least 0 ns
-     - 0.151 ns (fast, sample 15)
-     - 0.2141 ns (mean of 30)
-     - 0.3421 ns (slow, sample 20)
+     - 0.1303 ns (fast, sample 15)
+     - 0.1847 ns (mean of 30)
+     - 0.2872 ns (slow, sample 9)
      - met
      - data rows extracted, rest schematic
    * - latch_slack_sigma
      - at most 0.25
-     - 0.01195 (slow)
-     - 0.01208
-     - 0.01351 (fast)
+     - 0.01266 (slow)
+     - 0.01522
+     - 0.01982 (fast)
      - met
      - data rows extracted, rest schematic
    * - write_path
@@ -213,6 +213,13 @@
      - 0 (typ)
      - 0
      - 0 (typ)
+     - met
+     - data rows extracted, rest schematic
+   * - key_timing
+     - at most 0
+     - 0 (all 3 runs)
+     - 0
+     - 0 (all 3 runs)
      - met
      - data rows extracted, rest schematic
    * - reset_residue
@@ -365,6 +372,9 @@
 
 ``energy_sequence`` (wicketmatch)
    the searches of the energy bench give the right MATCH with one LATCH each, so none is dropped from the energy window. Held at typ_1p20V_27C.
+
+``key_timing`` (wicketmatch)
+   whole macro with every key bit changed exactly t_su before CLK and again exactly t_hold after it, at the corner's datasheet values: the right MATCH with one LATCH each, every search line at its searched level from arrival to LATCH falling, and neither value below what the run measures. Held at typ_1p20V_27C, slow_1p08V_m40C, fast_1p32V_125C.
 
 ``reset_residue`` (wicketmatch)
    every ML and SN is below 10 % of VDD when MLRST releases the next search. Held at typ_1p20V_27C, slow_1p08V_m40C, fast_1p32V_125C.

@@ -13,7 +13,7 @@ from datasheet_runs import (RunError, bench_runs, figure_at, limit_text, load_co
 MACRO_VIEW = "data rows extracted, rest schematic"
 VIEWS = {name: MACRO_VIEW for name in (
     "function_full", "function", "cycle", "energy", "leakage", "margin", "ripple_precharge",
-    "ripple_evaluate", "ripple_latch", "detect", "watchdog_miss", "watchdog_match")}
+    "ripple_evaluate", "ripple_latch", "detect", "watchdog_miss", "watchdog_match", "key_timing")}
 VIEWS |= {
     "row_detect": "extracted ml_row alone",
     "sa_loop": "amplifiers schematic, data rows extracted",

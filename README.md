@@ -23,20 +23,21 @@ LATCH strobe, so the macro is self-timed from one CLK edge.
 ## Results
 
 Every figure below names the run that made it and its view. The rows are those of the
-sign-off run of commit f880bfc on a clean clone with an empty HOME (`.ci/run`, 2026-12-22),
+sign-off run of commit 01511aa on a clean clone with an empty HOME (`.ci/run`, 2026-12-23),
 which ended SIGNOFF PASS for ml_row and SIGNOFF OPEN for the macro, with the three planted
 faults of the macro and the one of ml_row caught. row_detect_spread is judged on the
 extracted drawn row alone. Wherever a bench holds data rows, they are the extracted drawn
-row, and the reference row, amplifier sweeps, control and drivers are schematic, with
-estimated wire loads; control and watchdog use a replica reference. The model row compares
-the real-number model with the whole macro, and the sequencer rows come from Icarus and the
-routed sequencer. A status of "missed, pending" means the row stands in signoff/pending
-with its figure and reason. The cycle and energy rows carry three recorded attempts
-(doc/design_notes.rst). That run took 27 minutes on 8 cores and 154 CPU minutes (user and
-system time of `.ci/run`). The sign-off runs of commits 891d1fe and 00d7357, whose circuits and
-benches differ only in a comment of the model, gave every figure of the table again and
-took 24 and 26 minutes, 144 and 159 CPU minutes. `.ci/run` prints each bench run's time. The full row table
-with minimum, typical and maximum per row is in doc/datasheet.rst.
+row, and the reference row, amplifier sweeps, control and drivers are schematic; control
+and watchdog use a replica reference. The model rows compare the real-number model with the
+whole macro, and the sequencer rows come from Icarus and the routed sequencer. A status of
+"missed, pending" means the row stands in signoff/pending with its figure and reason. The
+stretch row search_cycle_stretch (at most 2.0 ns at slow) is printed and gates nothing; it
+reads the same 3.24 ns. That run took 31 minutes on 8 cores and 198 CPU minutes (user
+and system time of `.ci/run`), just under the 200 CPU minutes that we allow ourselves. The
+run of commit f12285a, whose benches differ only in the ripple edges, took 210, so that margin stands on the
+pending list. `.ci/run` prints each bench run's time. The full row table with
+minimum, typical and maximum per row is in doc/datasheet.rst, from the same run. Its plots
+are still those of the second circuit.
 
 | Row | Limit | Figure | Status | View |
 |---|---|---|---|---|
@@ -44,31 +45,32 @@ with minimum, typical and maximum per row is in doc/datasheet.rst.
 | function_typical | at most 0 | 0 (at most 0) at typ_1p20V_27C | met | data rows extracted, rest schematic |
 | function_corners | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | data rows extracted, rest schematic |
 | leakage | at most 0 | 0 (at most 0) at fast_1p32V_125C | met | data rows extracted, rest schematic |
-| search_cycle | at most 3.0 ns | 3.69392 ns (at most 3) at slow_1p08V_m40C | missed, pending | data rows extracted, rest schematic |
-| detect_spread | at most 0.1 | 0.07538687 (at most 0.1) at slow_1p08V_m40C, sigma/mean of 30 samples; 3 values from 0.052539 to 0.075387 | met | data rows extracted, rest schematic |
-| energy | at most 12 fJ | 24.6238 fJ (at most 12) at typ_1p20V_27C | missed, pending | data rows extracted, rest schematic |
+| search_cycle | at most 3 ns | 3.23883 ns (at most 3) at slow_1p08V_m40C | missed, pending | data rows extracted, rest schematic |
+| detect_spread | at most 0.1 | 0.05527507 (at most 0.1) at slow_1p08V_m40C, sigma/mean of 30 samples; 3 values from 0.048182 to 0.055275 | met | data rows extracted, rest schematic |
+| energy | at most 12 fJ | 26.1383 fJ (at most 12) at typ_1p20V_27C | missed, pending | data rows extracted, rest schematic |
 | ripple_precharge | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | data rows extracted, rest schematic |
 | ripple_evaluate | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | data rows extracted, rest schematic |
 | ripple_latch | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | data rows extracted, rest schematic |
 | margin_tightest | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | data rows extracted, rest schematic |
-| model_agreement | at most 10 % | 1.53338 % (at most 10) at slow_1p08V_m40C; 3 values from 1.419 to 1.5334 | met | model against the macro, data rows extracted, rest schematic |
+| model_agreement | at most 10 % | 2.15094 % (at most 10) at slow_1p08V_m40C; 3 values from 1.4669 to 2.1509 | met | model against the macro, data rows extracted, rest schematic |
 | sa_loop_stability | at least 45 deg | 55.619 deg (at least 45) at typ_1p20V_27C; 3 values from 55.619 to 64.226 | met | amplifiers schematic, data rows extracted |
 | logic_bench | at most 0 | 0 (at most 0) at typ_1p20V_27C | met | sequencer RTL with the model |
 | logic_reset | at most 0 | 0 (at most 0) at typ_1p20V_27C | met | sequencer RTL |
 | flow_routed | at most 0 | 0 (at most 0) at typ_1p20V_27C | met | sequencer, routed |
 | flow_setup_slack | at least 0 ns | 0.2626 ns (at least 0) at typ_1p20V_27C | met | sequencer, routed |
 | flow_hold_slack | at least 0 ns | 0.0726 ns (at least 0) at typ_1p20V_27C | met | sequencer, routed |
-| flow_period | at most 3.0 ns | 2.5 ns (at most 3) at typ_1p20V_27C | met | sequencer, routed |
+| flow_period | at most 3 ns | 2.5 ns (at most 3) at typ_1p20V_27C | met | sequencer, routed |
 | watchdog_recovery | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | schematic, replica reference |
 | watchdog_stuck_miss | at most 0 | 0 (at most 0) at slow_1p08V_m40C; 2 values from 0 to 0 | met | data rows extracted, rest schematic |
 | watchdog_stuck_match | at most 0 | 0 (at most 0) at slow_1p08V_m40C; 2 values from 0 to 0 | met | data rows extracted, rest schematic |
 | detect_sequence | at most 0 | 0 (at most 0) at typ_1p20V_27C sample 1; 90 values from 0 to 0 | met | data rows extracted, rest schematic |
-| latch_slack | at least 0 ns | 0.150961 ns (at least 0) at fast_1p32V_125C sample 15; 90 values from 0.15096 to 0.34211 | met | data rows extracted, rest schematic |
-| latch_slack_sigma | at most 0.25 | 0.01351463 (at most 0.25) at fast_1p32V_125C, sigma/mean of 30 samples; 3 values from 0.011952 to 0.013515 | met | data rows extracted, rest schematic |
+| latch_slack | at least 0 ns | 0.130274 ns (at least 0) at fast_1p32V_125C sample 15; 90 values from 0.13027 to 0.28717 | met | data rows extracted, rest schematic |
+| latch_slack_sigma | at most 0.25 | 0.01981674 (at most 0.25) at fast_1p32V_125C, sigma/mean of 30 samples; 3 values from 0.012661 to 0.019817 | met | data rows extracted, rest schematic |
 | write_path | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | data rows extracted, drivers schematic |
 | control_sequence | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | schematic, replica reference |
 | back_to_back | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | data rows extracted, rest schematic |
 | energy_sequence | at most 0 | 0 (at most 0) at typ_1p20V_27C | met | data rows extracted, rest schematic |
+| key_timing | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | data rows extracted, rest schematic |
 | reset_residue | at most 0 | 0 (at most 0) at typ_1p20V_27C; 3 values from 0 to 0 | met | data rows extracted, rest schematic |
 | sa_headroom | at least 150 mV | 225.513 mV (at least 150) at slow_1p08V_m40C | met | amplifiers schematic, data rows extracted |
 | n1_current_ratio | at least 2 | 2.43339 (at least 2) at slow_1p08V_m40C; 3 values from 2.4334 to 7.4532 | met | amplifiers schematic, data rows extracted |
@@ -80,43 +82,61 @@ with minimum, typical and maximum per row is in doc/datasheet.rst.
 
 ### Search timing by step
 
-The plan's seven steps at code 0, from the cycle bench of the same sign-off run. The data
+The plan's steps at code 0, from the cycle bench of the same sign-off run, in ps. The data
 rows are the extracted drawn row, and the reference row, control and drivers are
-schematic. The budget is the plan's, for slow on the schematic. Steps are in ps.
+schematic. The budget is the plan's third-round budget, for slow on the schematic, and the
+inversions are those of the third search control at slow.
 
-| Step | Typical | Slow | Fast | Budget (slow) |
+| Step | Inversions | Typical | Slow | Fast | Budget (slow) |
+|---|---|---|---|---|---|
+| launch, CLK to MLRST release and PRE_N low | 3 | 203 | 337 | 139 | 250 |
+| reference precharge, PRE_N low to RMLOUT falling |  | 483 | 737 | 351 | 700 |
+| precharge end, RMLOUT falling to PRE_N rising | 3 | 198 | 317 | 153 | 180 |
+| reference detect, PRE_N rising to RMLOUT rising |  | 402 | 558 | 482 | 450 |
+| LATCH, RMLOUT rising to LATCH falling | 5 | 313 | 489 | 230 | 300 |
+| LATCH falling to READY rising (MLRST, KEYEN, dummy line, compare) | 7 | 510 | 806 | 377 | 650 |
+| search cycle, CLK to READY | | 2102 | 3239 | 1691 | 2530 |
+
+The slowest edge of each global net at slow, against at most 100 ps:
+
+| | KEYEN | PRE_N | MLRST | LATCH |
 |---|---|---|---|---|
-| launch, CLK to MLRST release and PRE_N low | 425 | 667 | 321 | 550 |
-| reference precharge, PRE_N low to RMLOUT falling | 539 | 824 | 397 | 550 |
-| precharge end, RMLOUT falling to PRE_N rising | 124 | 194 | 90 | 150 |
-| reference detect, PRE_N rising to RMLOUT rising | 452 | 600 | 521 | 330 |
-| LATCH, RMLOUT rising to LATCH falling | 365 | 569 | 267 | 450 |
-| reset, LATCH falling to every ML and SN below 10 % of VDD | 327 | 501 | 259 | 250 |
-| READY, reset done to READY rising | 215 | 344 | 149 | 300 |
-| search cycle, CLK to READY | 2442 | 3694 | 1998 | 2580 |
+| 10 to 90 % edge (ps) | 78 | 74 | 98 | 96 |
 
-The cycle misses its 3.0 ns limit at slow by 0.69 ns and stands on the pending list with
-its attempts. The reference detect is slower at fast than at typical. Its cause was not
-traced.
+The cycle misses its 3.0 ns limit at slow by 0.24 ns and stands on the pending list with
+its attempts. The reference precharge and detect are the second circuit's, and every
+control step is over its budget, because each stage takes 80 to 130 ps at slow against the
+70 ps that the plan assumed.
 
 ### Energy by part
 
-The costliest search (every column toggles, every data row misses eight bits), searches
-clocked from READY, from the energy bench, in fJ per search. Typical is from the sign-off
-run of commit f880bfc, slow and fast from `make energy-corners` at the same commit. The
-parts are the macro's three supply branches over whole searches, from one LATCH fall to
-the last. The data rows are the extracted drawn row, the rest is schematic. The limit of
-12 fJ per bit holds at typical only, and the budget is the plan's, for typical.
+The costliest search of the energy bench (every column toggles, every data row misses
+eight bits), searches clocked from READY, at typical from the same sign-off run, in fJ per
+search from the macro's supply branches over whole searches. The data rows are the
+extracted drawn row, the rest is schematic. The budget is the plan's third-round budget.
+Energy at slow and fast was not run on this circuit (`make energy-corners`).
 
-| Part | Typical | Slow | Fast | Budget (typical) |
-|---|---|---|---|---|
-| key path: search lines, their drivers and key latches | 844 | 682 | 1104 | 350 |
-| array: data and reference rows with their amplifiers | 1382 | 1127 | 1691 | 650 |
-| control: search_control, its nets, match latches, READY | 926 | 718 | 1190 | 300 |
-| total | 3152 | 2526 | 3985 | 1300 |
-| fJ per bit (128 bits) | 24.6 | 19.7 | 31.1 | 10.2 |
+| Part | Typical | Budget |
+|---|---|---|
+| key path: 16 key drivers and latches, 32 search lines | 438 | 400 |
+| array: data and reference rows with their amplifiers | 1605 | 700 |
+| KEYEN driver, 17 key latches and wire | 142 |  |
+| PRE_N driver, nine P1 gates and wire | 85 |  |
+| MLRST driver, nine ML and SN resets and wire | 110 |  |
+| LATCH driver, eight match latches and wire | 61 |  |
+| dummy search line, its driver and column | 84 |  |
+| watchdog | 32 | 30 |
+| match latches and MATCH pins | 30 |  |
+| rest of search_control | 758 |  |
+| control in all (the eight branches above) | 1303 | 350 |
+| total | 3346 | 1450 |
+| fJ per bit (128 bits) | 26.1 | 11.3 |
 
 The energy is about twice its limit and stands on the pending list with its attempts.
+Without the per-row cut-off every eight-bit miss draws P1's current for the whole
+precharge, and the third control's logic draws more than the second's. The energy of a
+random search (random keys and words, the held-key toggle off) is recorded in
+doc/energy_random.rst, from circuits before this merge.
 
 ## Ports
 
