@@ -6,9 +6,8 @@ Wicketmatch Sense: key set up t_su before CLK and held t_hold after it
 * its supply. t_su is the key-to-search-line delay less the CLK-to-PRE_N delay, and t_hold
 * runs from CLK to KEYEN and every driver's own complement closed, both measured in the
 * whole macro by macro_check --key-timing, which fails the run if a value here is short.
-* The values are for the search control that launches from CLK in three inversions: the
-* measured need plus about 20 ps, with the key edge about 18 ps ahead of the CLK edge at the
-* pins. With the older launch of this circuit's control the hold need is 460 ps at slow.
+* The values are the need measured with the search control of commit c085353 plus about
+* 20 ps, with the key edge about 18 ps ahead of the CLK edge at the pins.
 .param key_setup_typ=130p key_setup_slow=215p key_setup_fast=100p
 .param key_hold_typ=250p key_hold_slow=355p key_hold_fast=205p
 .param key_setup={vdd < 1.14 ? key_setup_slow : vdd > 1.26 ? key_setup_fast : key_setup_typ}

@@ -830,4 +830,6 @@ Third circuit, integration
   three corners (``signoff sim`` of each ripple bench).
 - The array's column wire estimate of 0.6 fF a row on every search line and bitline
   duplicated the wire that the drawn row's extraction holds (1.47 fF a row on SL0), so it
-  was removed. The key path fell from 555 to 438 fJ per search (energy bench at typical).
+  was removed. The key path then drew 438 fJ per search (energy bench at typical, with the
+  third search control), against 555 fJ on the key path's own branch with the older control
+  and the estimate in place, so not all of that drop is the wire.

@@ -252,11 +252,12 @@ circuit, precharge cut-off), so case 23 stays open.
      - serious
      - The reference detect and the LATCH step together are the code-0 margin, and the
        151 ps latch_slack at fast is the LATCH pulse width.
-     - The two steps are sized from the detect bench, which prints the arrival slack and
-       the pulse width apart on the cut-off branch.
-     - latch_slack and latch_slack_sigma with 30 samples at every corner. The arrival
-       slack print is on the cut-off branch only, so it is not in this circuit's detect
-       bench.
+     - The two steps are to be sized from the detect bench at every corner. Not done in
+       the third circuit: its reference detect is the second circuit's, and the detect
+       bench that prints the arrival slack and the pulse width apart is on the cut-off
+       branch only.
+     - Open. latch_slack and latch_slack_sigma with 30 samples at every corner still
+       hold the margin (at least 0.130 ns at fast in the sign-off run of 01511aa).
    * - 22
      - serious
      - The control steps were budgeted below their inversions.

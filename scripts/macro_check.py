@@ -287,7 +287,7 @@ def residue(waves, time, nodes):
 BITS_PER_SEARCH = 128
 # part of the energy table, supply branch (a 0.2 Ohm resistor in the macro), load list
 BRANCHES = [
-    ("key", "sl", "16 key drivers with their latches and KEYENB, 32 search lines of about 10 fF"),
+    ("key", "sl", "16 key drivers with their latches and KEYENB, 32 search lines of about 20 fF"),
     ("array", "array", "eight data rows and the reference row with their amplifiers, idle bitline and "
                        "word-line drivers"),
     ("control", "keyen", "KEYEN driver, 17 key latches and about 11.5 fF of wire"),
