@@ -9,7 +9,9 @@ self-referenced amplifier, which stops the precharge of its own line just above 
 threshold of its own inverter, so the inverter's offset cancels. A reference row held at a
 one-bit miss ends the precharge and times the LATCH strobe, so the macro is self-timed
 from the CLK edge to READY. Precharge and latch margins are set on pins, and a watchdog
-returns the macro to idle if the reference never precharges or never detects.
+returns the macro to idle if the reference never precharges or never detects, except at
+ss, 1.08 V and 125 C, where the crossing run shows the never-detects case failing
+(pending list).
 
 Block diagram
 -------------
@@ -119,9 +121,31 @@ path and energy). key_timing holds them at every corner in the sign-off.
      - 100
      - 205
 
-Codes above 0 on PM and LM add one to three delay steps to the end of precharge and to the
-strobe. The watchdog runs while READY is low. If it expires, it forces the end of
-precharge, makes the one LATCH and resets the rows, so a search always ends in idle.
+A code above 0 on PM lengthens the end of precharge (RMLOUT falling to PRE_N rising), and
+one on LM the strobe (RMLOUT rising to LATCH falling). The steps are not equal: code 1
+leaves the code-0 bypass for that pin's own margin delay line, and codes 2 and 3 only move
+the line's tap. With the steps below, PM = LM = 1 lengthens the slow search by about 2 ns,
+and code 3 adds little beyond code 1. The steps are from the model bench's block run of
+commit 4a293c9 (data rows extracted, control schematic), as written to
+tests/cases/model_slow.params and model_fast.params.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - End of precharge, code 0 to 1 / 1 to 2 / 2 to 3 (ns)
+     - Strobe, code 0 to 1 / 1 to 2 / 2 to 3 (ns)
+   * - slow_1p08V_m40C
+     - +0.89 / +0.14 / +0.12
+     - +1.17 / +0.14 / +0.12
+   * - fast_1p32V_125C
+     - +0.39 / +0.05 / +0.06
+     - +0.47 / +0.06 / +0.06
+
+The watchdog runs while READY is low. If it expires, it forces the end of precharge, makes
+the one LATCH and resets the rows, so a search always ends in idle, except at ss, 1.08 V
+and 125 C, where the control bench's crossing run on the circuits of commit b5f4b45 shows
+the never-detects case failing (pending list).
 
 .. figure:: datasheet_timing.png
 
