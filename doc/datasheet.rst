@@ -10,8 +10,9 @@ threshold of its own inverter, so the inverter's offset cancels. A reference row
 one-bit miss ends the precharge and times the LATCH strobe, so the macro is self-timed
 from the CLK edge to READY. Precharge and latch margins are set on pins, and a watchdog
 returns the macro to idle if the reference never precharges or never detects, except at
-ss, 1.08 V and 125 C, where the crossing run shows the never-detects case failing
-(pending list).
+ss, 1.08 V and 125 C, where the control bench's crossing run on the circuits of commit
+b5f4b45 (schematic, replica reference) shows the never-detects case failing (pending
+list).
 
 Block diagram
 -------------
@@ -126,7 +127,7 @@ one on LM the strobe (RMLOUT rising to LATCH falling). The steps are not equal: 
 leaves the code-0 bypass for that pin's own margin delay line, and codes 2 and 3 only move
 the line's tap. With the steps below, PM = LM = 1 lengthens the slow search by about 2 ns,
 and code 3 adds little beyond code 1. The steps are from the model bench's block run of
-commit 4a293c9 (data rows extracted, control schematic), as written to
+commit 4a293c9 (data rows extracted, the rest schematic), as written to
 tests/cases/model_slow.params and model_fast.params.
 
 .. list-table::

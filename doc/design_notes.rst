@@ -520,11 +520,10 @@ Figures in this section are from ``make crossings`` on the circuits of commit 06
   stands on the pending list.
 - On the circuits of commit b5f4b45 the control bench alone at ss, 1.08 V and 125 C
   (``signoff sim crossings/wicketmatch_crossings.toml control --corner ss_1p08V_125C
-  --samples 0``) still misses the never-detects case, with READY low 8.9 ns after its CLK
-  edge; its figures are on the pending list. The fifteen-stage watchdog had met that case
-  in a scratch run on the circuits of commit c085353 (Third circuit, search control), and
-  the cause of the difference was not traced. The other crossing corners were not rerun
-  on these circuits.
+  --samples 0``) still misses the never-detects case; its figures are on the pending list.
+  The note recorded with commit c085353 (Third circuit, search control) has the
+  fifteen-stage watchdog meeting that case in a scratch run, and the cause of the
+  difference was not traced. The other crossing corners were not rerun on these circuits.
 - The power-up case 100 of the watchdog bench misses at ss, 1.08 V and -40 C with both
   the typical and the best-case resistor and capacitor corners, as at slow, and stands on
   the pending list. Every other row of the six benches is met at all six crossings, and
